@@ -1,0 +1,55 @@
+# Pulse source IP
+
+PYTHON ?= .venv/bin/python
+CORNER ?= typical
+BENCH ?= carrier
+CONFIG := signoff/illsrr.toml
+
+.PHONY: all venv rtl test check bench block calibrate main signoff clean
+
+all: rtl
+
+# Python environment with the packages the project imports
+venv: .venv/bin/python
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# logic for co-simulation
+rtl: build/rtl/cal_fsm.vvp
+build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+test: venv rtl
+	$(PYTHON) -m pytest -q tests
+
+# one signoff bench at one corner
+bench: venv rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one block bench at one corner, outside signoff
+block: venv
+	$(PYTHON) -m illsrr.ngspice benches/blocks/$(BLOCK).sp --corner $(CORNER)
+
+# calibration and every code alone, outside signoff
+calibrate: venv rtl
+	$(PYTHON) -m illsrr.calibrate $(CORNER)
+
+# the whole circuit at typical, with its plot
+main: venv rtl
+	signoff sim $(CONFIG) full --corner typical
+	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.full/spec/full/typical doc/calibration.png
+
+signoff: venv rtl
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# the tests and every signoff configuration
+check: venv rtl
+	@status=0; $(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; exit $$status
+
+clean:
+	rm -rf build

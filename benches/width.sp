@@ -1,0 +1,40 @@
+* Pulse width at the shortest and longest window
+
+.include spice/pulse_source.sp
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd ibias {ibias}
+
+* clock through 50 ohm
+vclock clk_source 0 pulse(0 {vdd} 0.98n 40p 40p 0.96n 2n 4)
+rclock clk_source clk 50
+
+* WIDTH 0 for two pulses, then WIDTH 3
+vwidth width_source 0 pwl(0 0 4.4n 0 4.44n {vdd})
+rwidth0 width_source width0 1k
+rwidth1 width_source width1 1k
+rgate_en vdd gate_en 1k
+
+* fixed code 4
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 vdd code2 1k
+rtrack track 0 1k
+rswap swap 0 1k
+
+* device under test and load
+xdut clk ibias width0 width1 gate_en outp outn code0 code1 code2 track swap decision fsm_clk
++ vdd 0 pulse_source
+rload outp outn 100
+cdecision decision 0 5f
+cfsm_clk fsm_clk 0 5f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save clk outp outn
+tran 0.5p 9n
+write width.raw clk outp outn
+.endc
+.end

@@ -1,0 +1,57 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand with the kit's model cards and ran no simulation. Each fault below was fixed in the plan before any circuit was drawn, and no requirement was eased. The last column names the bench or test of this project that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With each emitter switched to VSS, the collector of the cut-off HBT peaks at VDD plus the swing, 1.62 V at fast_hot, over the 1.5 V limit. Nothing set the amplitude.
+     - serious
+     - The two emitter switches meet at a shared tail node fed by an NMOS source mirrored from IBIAS, so the cut-off emitter follows the tail and the tail current sets the amplitude. Budget 1.4 V.
+     - ``carrier.vce_max_v`` (row hbt_vce) at every corner, the instantaneous maximum over every HBT found in the netlist, over the pulses, the long gate and the leakage hold.
+   * - A diode-referenced mirror in series with the switch gave 0.30 mA at slow_cold and a loop gain below R_P / R_on, so start-up took about 1.5 ns.
+     - serious
+     - The tail current comes from an NMOS source and never passes a diode mirror and the switch. Switch plus emitter resistance at most 40 ohm at slow_cold, loop gain at least 3 there.
+     - ``full.startup_ns`` (row startup) at slow_cold, and the oscillator block bench.
+   * - The detector on the limiting buffer output moved only 2 to 9 mV for a 10% later start-up, against a 15 mV comparator offset, so the choice walked to code 7 or stuck at code 1.
+     - serious
+     - Taps on the tank, strobe on the steep part of the rise, every code compared twice with the comparator inputs swapped and kept only when it wins both ways. At least 30 mV for a 10% later start-up.
+     - ``calibrate.startup_ratio`` (rows calibration and calibration_mismatch), and the envelope detector block bench.
+   * - The hold capacitor loaded the rectifier node on the track pulse only, so the held sample sat 18 mV below the live one and every later code won.
+     - serious
+     - A follower drives two matched track-and-holds, live and best, and neither loads the rectifier node.
+     - ``calibrate`` at typical without mismatch, and the envelope detector block bench, which prints live minus best for one waveform.
+   * - Start-up as the last crossing of 90% at the buffer output took the collapse at the clock fall, so every code read about 1.1 ns.
+     - serious
+     - Start-up is the moment after which the tank envelope stays above 90% of the long-gate steady state until the clock falls.
+     - ``tests/test_measure.py``: an envelope that collapses after the clock falls, one that dips and recovers, and one that never starts.
+   * - The model and the transistors were measured at different nodes (tank and buffer output), a 94% disagreement.
+     - serious
+     - Every start-up time is measured differentially at the tank.
+     - ``illsrr.post`` and ``illsrr.calibrate`` read the tank nodes. The model row (model_agreement) is not built yet and stands in signoff/pending.
+   * - The leakage budget forgot the 3 dB on-state loss that the pulse peak already carries.
+     - moderate
+     - Off-state loss of the attenuator at least 31 dB.
+     - ``carrier.leakage_db`` (row leakage) at every corner, and the attenuator block bench.
+   * - Code 0 has no skew and never starts in a noiseless simulation, so a measurement that requires a 90% crossing voids the run.
+     - moderate
+     - A code with no such moment is recorded as not started and left out of the best. The calibrated code's steady state is the reference for every code.
+     - ``illsrr.calibrate`` prints the code as not started, and ``tests/test_measure.py`` has an envelope that never starts.
+   * - The first calibrated pulse followed a code-7 pulse, whose 1% residue could pull the phase by 5.7 degrees.
+     - moderate
+     - In group 7 the code takes the best code before the last pulse, and DONE rises at that pulse's falling edge.
+     - ``rtl/cal_fsm.sv``, and ``full.phase_spread_deg`` (row phase) at every corner.
+   * - A full run at 0.1 ps is about 1.1 million points, over signoff's 30 minute default.
+     - serious
+     - ngspice fixes the largest step for a whole transient, and a breakpoint source was measured to cost more steps than a uniform limit, so the full deck holds 0.09 ps throughout and its minutes are set above the measured run time.
+     - ``full.phase_max_step_ps`` (row phase_step), and the CPU time of each bench in the README.
+   * - The window outlasted the oscillator at slow_cold, and no pulse at 50% duty is 1.2 ns wide at half maximum.
+     - moderate
+     - The window is gated by clk_int. The stretch row width_long stays printed as unmet. A long-pulse mode is the route to it.
+     - ``width.fwhm_long_ns`` (stretch row width_long), printed.

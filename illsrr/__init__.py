@@ -1,0 +1,1 @@
+"""Pulse source IP: measurements, deck assembly and the start-up model."""

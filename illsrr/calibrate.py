@@ -1,0 +1,127 @@
+"""Calibration bench: the co-simulated calibration, then every skew code alone."""
+
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+
+from illsrr import measure, ngspice
+from illsrr.post import PERIOD, long_gate, pulse_edges, settled
+from illsrr.waveform import read_raw, vector
+
+CODES = range(8)
+WORKERS = int(os.environ.get("ILLSRR_WORKERS", "4"))
+
+
+def code_deck(code):
+    text = (ngspice.ROOT / "benches/calibrate_code.sp").read_text()
+    title, _, body = text.partition("\n")
+    bits = "".join(f" bit{k}={(code >> k) & 1}" for k in range(3))
+    return f"{title}\n.param{bits}\n{body}"
+
+
+def simulate(name, text, folder, header, netlist):
+    """Write a deck that includes the corner header and the netlist, and run it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    title, _, body = text.partition("\n")
+    body = body.replace("$ROOT", str(ngspice.ROOT))
+    deck = f"{title}\n.include {header}\n.include {netlist}\n.include {ngspice.STDCELLS}\n{body}"
+    (folder / ".spiceinit").write_text(ngspice.spiceinit())
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exit {result.returncode}, see {folder}/run.log")
+    print(f"  {name} done", flush=True)
+    return name
+
+
+def calibrated_code(waves, vdd):
+    """Code on the CODE pins one period after DONE rose."""
+    t = vector(waves, "time")
+    done = measure.crossings(t, vector(waves, "done"), vdd / 2)
+    if len(done) == 0:
+        raise measure.MeasureError("DONE never rose")
+    at = done[0] + PERIOD / 2
+    if at > t[-1]:
+        raise measure.MeasureError("the run ends too soon after DONE")
+    bits = [float(measure.np.interp(at, t, vector(waves, f"code{k}"))) > vdd / 2 for k in range(3)]
+    return sum(bit << k for k, bit in enumerate(bits)), done[0]
+
+
+def code_startup(waves, vdd, steady):
+    """Start-up of the single pulse before the long gate, None when it never starts."""
+    t = vector(waves, "time")
+    diff = vector(waves, "xdut.ta") - vector(waves, "xdut.tb")
+    pairs = pulse_edges(t, vector(waves, "clk"), vdd)
+    gate = long_gate(pairs)
+    rise, fall = [pair for pair in pairs if pair != gate][0]
+    return measure.startup_time(t, diff, rise, fall, steady)
+
+
+def figures(folder, vdd):
+    waves = read_raw(folder / "logic/calibrate.raw")
+    code, done_at = calibrated_code(waves, vdd)
+
+    runs = {c: read_raw(folder / f"code{c}/code.raw") for c in CODES}
+    t = vector(runs[code], "time")
+    diff = vector(runs[code], "xdut.ta") - vector(runs[code], "xdut.tb")
+    steady, carrier = settled(t, diff, long_gate(pulse_edges(t, vector(runs[code], "clk"), vdd)))
+
+    startups = {c: code_startup(runs[c], vdd, steady) for c in CODES}
+    started = {c: value for c, value in startups.items() if value is not None}
+    result = {"calibrated_code": code, "done_ns": done_at * 1e9,
+              "steady_mv": steady * 1e3, "frequency_ghz": carrier * 1e-9}
+    for c in CODES:
+        result[f"startup_code{c}_ns"] = None if startups[c] is None else startups[c] * 1e9
+    if startups[code] is None or not started:
+        result["startup_ns"] = None
+        result["startup_ratio"] = None
+    else:
+        best = min(started.values())
+        result["best_code"] = min(started, key=started.get)
+        result["startup_ns"] = startups[code] * 1e9
+        result["startup_ratio"] = startups[code] / best
+    return result
+
+
+def standalone(corner):
+    """Header and netlist of one corner, for a run outside signoff."""
+    folder = ngspice.ROOT / "build/calibrate" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(ngspice.corner_header(corner))
+    (folder / "cells.spice").write_text(ngspice.block_netlist())
+    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner,
+                      SIGNOFF_VDD=str(ngspice.corners()[corner]["vdd"]),
+                      SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"))
+
+
+def main():
+    if "SIGNOFF_HEADER" not in os.environ:
+        standalone(sys.argv[1] if len(sys.argv) > 1 else "typical")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    print(f"calibrate at {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
+
+    jobs = {"logic": (ngspice.ROOT / "benches/calibrate_logic.sp").read_text()}
+    jobs.update({f"code{c}": code_deck(c) for c in CODES})
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(simulate, name, text, folder / name, header, netlist)
+                   for name, text in jobs.items()]
+        for future in concurrent.futures.as_completed(futures):
+            future.result()
+
+    for name, value in figures(folder, vdd).items():
+        if value is None:
+            print(f"{name} has no value: that code never reached 90% of the steady state")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

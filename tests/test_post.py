@@ -1,0 +1,87 @@
+"""Bench figures from synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from illsrr import measure, post
+
+VDD = 1.2
+STEP = 0.2e-12
+F0 = 24e9
+
+
+def clock(t, rises, highs):
+    clk = np.zeros_like(t)
+    for rise, high in zip(rises, highs):
+        clk[(t >= rise) & (t < rise + high)] = VDD
+    return clk
+
+
+def synthetic_full(phase_steps_deg, tau=0.1e-9, done_pulse=20, amplitude=0.2):
+    """Calibration-like run: pulses, DONE, 16 pulses and a long gate."""
+    rises = [1e-9 + 2e-9 * k for k in range(done_pulse + 17)]
+    highs = [1e-9] * len(rises)
+    rises.append(rises[-1] + 2e-9)
+    highs.append(4e-9)
+    t = np.arange(0, rises[-1] + 5e-9, STEP)
+    clk = clock(t, rises, highs)
+    done = np.where(t > rises[done_pulse] + 1.05e-9, VDD, 0.0)
+
+    tank = np.zeros_like(t)
+    after = 0
+    for k, (rise, high) in enumerate(zip(rises, highs)):
+        on = (t >= rise) & (t < rise + high)
+        shift = 0.0
+        if rise > rises[done_pulse] + 1.05e-9 and after < len(phase_steps_deg):
+            shift = np.deg2rad(phase_steps_deg[after])
+            after += 1
+        envelope = amplitude * (1 - np.exp(-(t[on] - rise) / tau))
+        tank[on] = envelope * np.sin(2 * np.pi * F0 * (t[on] - rise) + shift)
+    return {
+        "time": t,
+        "clk": clk,
+        "done": done,
+        "xdut.xcore.ta": tank / 2 + 1.2,
+        "xdut.xcore.tb": -tank / 2 + 1.2,
+        "outp": 0.5 * tank / 2,
+        "outn": -0.5 * tank / 2,
+        "i(vsupply)": np.full_like(t, -5e-3),
+    }
+
+
+def test_full_figures_known_answers():
+    phases = [0.0] * 15 + [6.0]
+    figures = post.full_figures(synthetic_full(phases), VDD)
+    assert figures["good_pulses"] == 16
+    assert figures["startup_ns"] == pytest.approx(0.1 * np.log(10), abs=0.005)
+    # a later crossing is a larger phase, so a 6 degree advance shows as 6 degrees of spread
+    assert figures["phase_spread_deg"] == pytest.approx(6.0, abs=0.5)
+    assert figures["phase_max_step_ps"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["frequency_ghz"] == pytest.approx(24.0, rel=1e-3)
+
+
+def test_full_small_output_is_not_good():
+    waves = synthetic_full([0.0] * 16, amplitude=0.25)
+    waves["outp"] = waves["outp"] * 0.5
+    waves["outn"] = waves["outn"] * 0.5
+    # 0.25 V differential tank, 0.0625 V peak at the load: 125 mV peak to peak
+    assert post.full_figures(waves, VDD)["good_pulses"] == 0
+
+
+def test_full_late_done_counts_nothing():
+    figures = post.full_figures(synthetic_full([0.0] * 16, done_pulse=37), VDD)
+    assert figures["good_pulses"] == 0
+
+
+def test_full_slow_start_is_reported_slow():
+    fast = post.full_figures(synthetic_full([0.0] * 16, tau=0.1e-9), VDD)["startup_ns"]
+    slow = post.full_figures(synthetic_full([0.0] * 16, tau=0.2e-9), VDD)["startup_ns"]
+    assert slow == pytest.approx(2 * fast, rel=0.05)
+
+
+def test_full_needs_done():
+    waves = synthetic_full([0.0] * 16)
+    waves["done"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError, match="DONE"):
+        post.full_figures(waves, VDD)
