@@ -11,7 +11,7 @@ iref vdd ibias {ibias}
 vclock clk_source 0 pulse(0 {vdd} 0.98n 40p 40p 0.96n 2n 38)
 rclock clk_source clk 50
 
-* static pins through 1 kohm
+* static pins through 1 kohm, read by the logic
 vreset reset_source 0 pwl(0 0 4.5n 0 4.54n {vdd})
 rreset reset_source rst_n 1k
 rcal vdd cal_en 1k
@@ -23,10 +23,9 @@ rwidth1 width1 0 1k
 rgate vdd gate_en 1k
 
 * device under test and load
-xdut clk ibias rst_n cal_en code_in0 code_in1 code_in2 width0 width1 gate_en outp outn
-+ code0 code1 code2 done vdd 0
-+ logic_clk logic_rst_n logic_cal_en logic_code_in0 logic_code_in1 logic_code_in2 logic_decision
-+ logic_code0 logic_code1 logic_code2 logic_track logic_swap logic_done illsrr_top
+xdut clk ibias width0 width1 gate_en outp outn code0 code1 code2 done vdd 0
++ logic_clk logic_decision logic_code0 logic_code1 logic_code2 logic_track logic_swap logic_done
++ illsrr_top
 rload outp outn 100
 cpin_code0 code0 0 20f
 cpin_code1 code1 0 20f
@@ -37,14 +36,14 @@ cpin_done done 0 20f
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=20p
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-abridge_in [logic_clk logic_rst_n logic_cal_en logic_code_in2 logic_code_in1 logic_code_in0
-+ logic_decision] [d_clk d_rst_n d_cal_en d_code_in2 d_code_in1 d_code_in0 d_decision] to_logic
+abridge_in [logic_clk rst_n cal_en code_in2 code_in1 code_in0 logic_decision]
++ [d_clk d_rst_n d_cal_en d_code_in2 d_code_in1 d_code_in0 d_decision] to_logic
 alogic [d_clk d_rst_n d_cal_en d_code_in2 d_code_in1 d_code_in0 d_decision]
 + [d_code2 d_code1 d_code0 d_track d_swap d_done] cal_logic
 abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 set num_threads=1
 save clk done code0 code1 code2 xdut.xcore.live xdut.xcore.best xdut.xcore.ta xdut.xcore.tb

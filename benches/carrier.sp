@@ -32,7 +32,7 @@ rload outp outn 100
 cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 set num_threads=1
 * Every node is kept, so that each HBT's collector-emitter voltage can be read after the run.

@@ -30,7 +30,7 @@ rload outp outn 100
 cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 set num_threads=1
 save clk outp outn

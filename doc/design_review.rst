@@ -22,11 +22,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - The detector on the limiting buffer output moved only 2 to 9 mV for a 10% later start-up, against a 15 mV comparator offset, so the choice walked to code 7 or stuck at code 1.
      - serious
      - Taps on the tank, strobe on the steep part of the rise, every code compared twice with the comparator inputs swapped and kept only when it wins both ways. At least 30 mV for a 10% later start-up.
-     - ``calibrate.startup_ratio`` (rows calibration and calibration_mismatch), and the envelope detector block bench.
+     - ``calibrate.startup_ratio`` (rows calibration and calibration_mismatch).
    * - The hold capacitor loaded the rectifier node on the track pulse only, so the held sample sat 18 mV below the live one and every later code won.
      - serious
-     - A follower drives two matched track-and-holds, live and best, and neither loads the rectifier node.
-     - ``calibrate`` at typical without mismatch, and the envelope detector block bench, which prints live minus best for one waveform.
+     - A follower drives two matched track-and-holds, live and best, and neither loads the rectifier node. Changed in the detector below: exactly one hold tracks in each pulse, so the node's load is the same whenever it is sampled.
+     - ``calibrate`` at typical without mismatch.
    * - Start-up as the last crossing of 90% at the buffer output took the collapse at the clock fall, so every code read about 1.1 ns.
      - serious
      - Start-up is the moment after which the tank envelope stays above 90% of the long-gate steady state until the clock falls.
@@ -55,3 +55,33 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The window is gated by clk_int. The stretch row width_long stays printed as unmet. A long-pulse mode is the route to it.
      - ``width.fwhm_long_ns`` (stretch row width_long), printed.
+
+Change to the detector, comparator and logic clock
+--------------------------------------------------
+
+The first detector did not follow the envelope (see the design failures), so the detector, the comparator and the timing of the logic clock were changed. The change, with its block-bench figures, was reviewed in the same way by a reviewer who had no part in it and who was given only the specification, the plan and the change. The detector is now a pair of npn13G2 transconductors whose bases are tapped from the tank through 6 fF, read on a 2 kohm load to VDD. Exactly one of two matched track-and-holds tracks in each pulse. The comparator has NMOS inputs, and the logic reads it on a delayed falling edge. The table gives what that review found and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Exchanging the comparator inputs shares charge between a hold and the input node it is switched to. With 20 to 25 fF of input against a 24 fF hold, best moves 30 to 50% of the way to the current live value at each swap, so with a 12 mV offset a code needs up to four times the dead band to win and the search can stall at code 1.
+     - serious
+     - The holds were raised to 54 fF, which reduces the share to about a fifth. The swap changes only on the logic's falling edge, while the latch is in reset. A buffer between the holds and the comparator was not added. The remaining share is not budgeted.
+     - ``calibrate.startup_ratio`` at every corner and the four mismatch samples. A hold bench that toggles swap as the logic does and prints how far best moves is not written yet.
+   * - With the strobe falling at the clock's fall, it was high for about 0.3 ns at slow_cold, while the latch needs about 0.6 ns to resolve 3 to 5 mV. A late decision is stale, which reads as a loss, so the search stalls at the first small gap.
+     - serious
+     - The strobe now stays high until the logic clock falls, and the logic clock's falling edge is delayed by about 0.45 ns at typical and 0.69 ns at slow_cold. The latch keeps firing until the logic has read it.
+     - ``calibrate.startup_ratio`` at slow_cold, and the clock tree block bench, which prints the strobe and logic clock edges.
+   * - The 1.8 um2 input pair gives about 4.1 mV sigma of offset, 12.3 mV at three sigma, while the detector gives about 20 mV for a 10% later start-up at slow_cold. The strobe samples the envelope late in its rise.
+     - moderate
+     - Not changed. The strobe was placed where the detector bench measured the largest split, because the held level lags the envelope by about 100 ps. A larger pair would add input capacitance and so more of the charge sharing above.
+     - ``calibrate.startup_ratio`` on the four mismatch samples (row calibration_mismatch).
+   * - The switches open 0.25 ns after the clock falls and close 0.15 ns after the next edge, so 1.1% of the amplitude remains at typical against the plan's 1%.
+     - minor
+     - Not changed. Every compared and every recorded pulse follows one at the same code, so the residue is the same for each.
+     - ``full.phase_spread_deg`` (row phase).

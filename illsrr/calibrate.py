@@ -11,7 +11,7 @@ from illsrr.post import PERIOD, long_gate, pulse_edges, settled
 from illsrr.waveform import read_raw, vector
 
 CODES = range(8)
-WORKERS = int(os.environ.get("ILLSRR_WORKERS", "4"))
+WORKERS = int(os.environ.get("ILLSRR_WORKERS", "2"))
 
 
 def code_deck(code):
@@ -71,20 +71,30 @@ def figures(folder, vdd):
     steady, carrier = settled(t, diff, long_gate(pulse_edges(t, vector(runs[code], "clk"), vdd)))
 
     startups = {c: code_startup(runs[c], vdd, steady) for c in CODES}
-    started = {c: value for c, value in startups.items() if value is not None}
     result = {"calibrated_code": code, "done_ns": done_at * 1e9,
               "steady_mv": steady * 1e3, "frequency_ghz": carrier * 1e-9}
     for c in CODES:
         result[f"startup_code{c}_ns"] = None if startups[c] is None else startups[c] * 1e9
-    if startups[code] is None or not started:
-        result["startup_ns"] = None
-        result["startup_ratio"] = None
-    else:
-        best = min(started.values())
-        result["best_code"] = min(started, key=started.get)
-        result["startup_ns"] = startups[code] * 1e9
-        result["startup_ratio"] = startups[code] / best
+    ratio, best = startup_ratio(startups, code)
+    result["best_code"] = best
+    result["startup_ns"] = None if startups[code] is None else startups[code] * 1e9
+    result["startup_ratio"] = ratio
     return result
+
+
+def startup_ratio(startups, code):
+    """Start-up of the chosen code over the fastest code that started, and that code.
+
+    Codes that never started (None) are left out of the best. A chosen code that never
+    started has no ratio.
+    """
+    started = {c: value for c, value in startups.items() if value is not None}
+    if not started:
+        return None, None
+    best = min(started, key=started.get)
+    if startups.get(code) is None:
+        return None, best
+    return startups[code] / started[best], best
 
 
 def standalone(corner):

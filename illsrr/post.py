@@ -69,8 +69,11 @@ def full_figures(waves, vdd):
     if len(done_rises) == 0:
         raise measure.MeasureError("DONE never rose")
     done_at = done_rises[0]
-    first_edge = pairs[0][0]
-    done_in_time = done_at - first_edge <= DONE_PERIODS * PERIOD
+    reset_rises = measure.crossings(t, vector(waves, "rst_n"), vdd / 2)
+    if len(reset_rises) == 0:
+        raise measure.MeasureError("RST_N never rose")
+    done_periods = (done_at - reset_rises[0]) / PERIOD
+    done_in_time = done_periods <= DONE_PERIODS
     after = [pair for pair in pairs if pair[0] > done_at and pair != gate][:CALIBRATED_PULSES]
     if len(after) < CALIBRATED_PULSES:
         raise measure.MeasureError(f"{len(after)} pulses after DONE, not {CALIBRATED_PULSES}")
@@ -96,7 +99,7 @@ def full_figures(waves, vdd):
 
     return {
         "good_pulses": good if done_in_time else 0,
-        "done_periods": (done_at - first_edge) / PERIOD,
+        "done_periods": done_periods,
         "startup_ns": None if None in startups else max(startups) * 1e9,
         "phase_spread_deg": measure.phase_spread(phases),
         "phase_max_step_ps": step * 1e12,

@@ -1,20 +1,13 @@
 * Pulse source with its logic interface
 
-.subckt illsrr_top clk ibias rst_n cal_en code_in0 code_in1 code_in2 width0 width1 gate_en
-+ outp outn code0 code1 code2 done vdd vss
-+ logic_clk logic_rst_n logic_cal_en logic_code_in0 logic_code_in1 logic_code_in2 logic_decision
-+ logic_code0 logic_code1 logic_code2 logic_track logic_swap logic_done
+.subckt illsrr_top clk ibias width0 width1 gate_en outp outn code0 code1 code2 done vdd vss
++ logic_clk logic_decision logic_code0 logic_code1 logic_code2 logic_track logic_swap logic_done
 
 xcore clk ibias width0 width1 gate_en outp outn code0 code1 code2 track swap decision fsm_clk
 + vdd vss pulse_source
 
 * into the logic
 xbuf_clk logic_clk fsm_clk vdd vss sg13g2_buf_1
-xbuf_rst logic_rst_n rst_n vdd vss sg13g2_buf_1
-xbuf_cal logic_cal_en cal_en vdd vss sg13g2_buf_1
-xbuf_in0 logic_code_in0 code_in0 vdd vss sg13g2_buf_1
-xbuf_in1 logic_code_in1 code_in1 vdd vss sg13g2_buf_1
-xbuf_in2 logic_code_in2 code_in2 vdd vss sg13g2_buf_1
 xbuf_dec logic_decision decision vdd vss sg13g2_buf_1
 
 * out of the logic

@@ -41,6 +41,7 @@ def synthetic_full(phase_steps_deg, tau=0.1e-9, done_pulse=20, amplitude=0.2):
         "time": t,
         "clk": clk,
         "done": done,
+        "rst_n": np.where(t > 4.5e-9, VDD, 0.0),
         "xdut.xcore.ta": tank / 2 + 1.2,
         "xdut.xcore.tb": -tank / 2 + 1.2,
         "outp": 0.5 * tank / 2,
@@ -70,8 +71,13 @@ def test_full_small_output_is_not_good():
 
 
 def test_full_late_done_counts_nothing():
-    figures = post.full_figures(synthetic_full([0.0] * 16, done_pulse=37), VDD)
-    assert figures["good_pulses"] == 0
+    # DONE 36.8 periods after RST_N rose, then 35.8
+    late = post.full_figures(synthetic_full([0.0] * 16, done_pulse=38), VDD)
+    assert late["done_periods"] == pytest.approx(36.775, abs=0.01)
+    assert late["good_pulses"] == 0
+    in_time = post.full_figures(synthetic_full([0.0] * 16, done_pulse=37), VDD)
+    assert in_time["done_periods"] == pytest.approx(35.775, abs=0.01)
+    assert in_time["good_pulses"] == 16
 
 
 def test_full_slow_start_is_reported_slow():

@@ -1,0 +1,52 @@
+* StrongARM comparator
+
+.subckt comparator live best strobe swap decision vdd vss
+* input swap
+* The detector's level falls as the envelope grows, so with swap low best goes to the positive input and decision is high when live won. live and best sit within 0.5 V of VDD, where PMOS switches pass them.
+xpsw swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnsw swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs1 best swap inp vdd sg13_lv_pmos w=2u l=0.13u
+xs2 live swap inn vdd sg13_lv_pmos w=2u l=0.13u
+xs3 live swap_b inp vdd sg13_lv_pmos w=2u l=0.13u
+xs4 best swap_b inn vdd sg13_lv_pmos w=2u l=0.13u
+
+* firing clock
+* Two inverters fire the latch about 25 ps after the strobe, when the holds have settled.
+xpf1 fire_b strobe vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnf1 fire_b strobe vss vss sg13_lv_nmos w=1u l=0.13u
+xpf2 fire fire_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnf2 fire fire_b vss vss sg13_lv_nmos w=2u l=0.13u
+
+* latch
+xtail src fire vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1 p inp src vss sg13_lv_nmos w=6u l=0.3u ng=2  $ 1.8 um2 for about 2.5 mV sigma of offset
+xm2 q inn src vss sg13_lv_nmos w=6u l=0.3u ng=2
+xm3 outn outp p vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm4 outp outn q vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm5 outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xm6 outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* reset high between firings
+xr1 p fire vdd vdd sg13_lv_pmos w=1u l=0.13u
+xr2 q fire vdd vdd sg13_lv_pmos w=1u l=0.13u
+xr3 outp fire vdd vdd sg13_lv_pmos w=1u l=0.13u
+xr4 outn fire vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* output inverters
+* Equal inverters load both latch outputs, so the state of the set-reset latch cannot pull the next decision its way.
+xpo1 set outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno1 set outn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpo2 clear outp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno2 clear outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* set-reset latch
+* outn falls when the positive input is the higher, which sets decision until the other side wins a later firing.
+xpq1 q_mid clear vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpq2 decision decision_b q_mid vdd sg13_lv_pmos w=2u l=0.13u
+xnq1 decision clear vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq2 decision decision_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpb1 b_mid set vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpb2 decision_b decision b_mid vdd sg13_lv_pmos w=2u l=0.13u
+xnb1 decision_b set vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnb2 decision_b decision vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends

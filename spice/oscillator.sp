@@ -1,0 +1,85 @@
+* Gated oscillator
+
+.subckt oscillator clka clkb clk_int ibias ta tb bufp bufn vdd vss
+* reference
+* This is the only diode on IBIAS, the envelope detector mirrors from the same net.
+xmref ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
+
+* core base bias
+* The diode stands on an NMOS diode, so the bases sit one VBE above about 0.3 V and the shared tail keeps that voltage at every corner. At slow_cold the stack does not fit under VDD and the bases rise to VDD, which is the most headroom there is.
+xrfeed vdd nbias vss rppd w=0.5u l=5.7u  $ 3 kohm
+xqbias nbias nbias ebias vss npn13G2 Nx=1
+xmclamp ebias ebias vss vss sg13_lv_nmos w=20u l=1u ng=4
+* At slow_cold the stack does not fit under VDD and the diode would carry no current, where its self-heating node stalls the operating point. The bleed keeps a few microamps in it.
+xbleed ebias vss vss rhigh w=0.5u l=20u  $ about 55 kohm, 8 uA at typical
+xcbias nbias vss cap_cmim w=20u l=20u
+xrb1 nbias b1 vss rppd w=0.5u l=7.5u  $ 4 kohm, well above the base reactance
+xrb2 nbias b2 vss rppd w=0.5u l=7.5u
+
+* cross-coupled pair
+xq1 ta b1 e1 vss npn13G2 Nx=4  $ lower VBE and 7 ohm of emitter resistance
+xq2 tb b2 e2 vss npn13G2 Nx=4
+xcc1 ta b2 cap_cmim w=8u l=8u  $ about 100 fF, k near 0.8 against the base
+xcc2 tb b1 cap_cmim w=8u l=8u
+
+* tank capacitor
+xct ta tb cap_cmim w=7u l=7u
+
+* emitter switches
+xs1 e1 clka tail vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 32 ohm at slow_cold, 64 fF of gate when on
+xs2 e2 clkb tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* emitter capacitors
+* The falling gate of an opening switch couples into its floating emitter. Load each emitter, so the dip stays small and the collector-emitter voltage stays inside the limit at fast_hot.
+xce1 e1 vss cap_cmim w=9u l=9u
+xce2 e2 vss cap_cmim w=9u l=9u
+
+* tail source
+* The tail current never flows through a diode, only through the switch and this mirror output.
+xmtail tail ibias vss vss sg13_lv_nmos w=140u l=1u ng=28  $ 14 times IBIAS, 0.7 mA near 0.3 V
+xctail tail vss cap_cmim w=16u l=16u  $ holds the tail up while the switches open
+
+* buffer input coupling
+xcin1 ta bb1 cap_cmim w=4.5u l=4.5u
+xcin2 tb bb2 cap_cmim w=4.5u l=4.5u
+
+* buffer base bias
+xrfbuf vdd nbb vss rppd w=0.5u l=3.7u  $ 2 kohm
+xqbb nbb nbb ebb vss npn13G2 Nx=1
+xmbclamp ebb ebb vss vss sg13_lv_nmos w=10u l=1u ng=2
+xbleedb ebb vss vss rhigh w=0.5u l=20u  $ keeps the buffer bias diode conducting at slow_cold
+xcnbb nbb vss cap_cmim w=20u l=20u
+xrbb1 nbb bb1 vss rppd w=0.5u l=3.5u
+xrbb2 nbb bb2 vss rppd w=0.5u l=3.5u
+
+* buffer pair
+xqb1 col1 bb1 ebuf vss npn13G2 Nx=8  $ 5 mA stays below the high-injection knee
+xqb2 col2 bb2 ebuf vss npn13G2 Nx=8
+xrl1 vdd col1 vss rppd w=8u l=2.3u  $ about 80 ohm
+xrl2 vdd col2 vss rppd w=8u l=2.3u
+
+* buffer output coupling
+xco1 col1 bufn cap_cmim w=26u l=26u  $ 1 pF, 7 ohm at 24 GHz
+xco2 col2 bufp cap_cmim w=26u l=26u
+
+* buffer tail bias
+xmpref pbias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
+xmpd pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmpm nbuf pbias vdd vdd sg13_lv_pmos w=30u l=1u ng=6
+xmnd nbuf nbuf vss vss sg13_lv_nmos w=10u l=0.4u ng=2
+xcnbuf nbuf vss cap_cmim w=15u l=15u
+
+* buffer tail
+xsbuf ebuf clk_int etail vss sg13_lv_nmos w=80u l=0.13u ng=16  $ 126 fF on clk_int
+xmbt etail nbuf vss vss sg13_lv_nmos w=500u l=0.4u ng=100  $ 50 times the 75 uA diode
+
+* estimated wire loads
+xwta ta vss cparasitic c=8f
+xwtb tb vss cparasitic c=8f
+xwe1 e1 vss cparasitic c=5f
+xwe2 e2 vss cparasitic c=5f
+xwtail tail vss cparasitic c=8f
+xwca clka vss cparasitic c=5f
+xwcb clkb vss cparasitic c=5f
+xwebuf ebuf vss cparasitic c=5f
+.ends

@@ -1,0 +1,58 @@
+# illsrr: 24 GHz pulse source
+
+illsrr is a duty-cycled 24 GHz pulse source for the UWB front end of a short-range radar chip, in IHP SG13G2 at 1.2 V. Each rising edge of a 500 MHz clock starts a gated LC oscillator of npn13G2 HBTs. Its two emitter switches close a few picoseconds apart, so for that skew the whole tail current flows through one half of the tank. The current impulse leaves the tank with a large initial voltage of fixed phase, and the carrier reaches full amplitude within a few hundred picoseconds, phase-locked to the edge instead of growing from noise. The oscillator is off while the clock is low, so no carrier leaks and no current flows between pulses.
+
+The best skew moves with process, supply and temperature. After reset a state machine tries the eight skew codes, samples the tank envelope at a fixed instant after the edge, and keeps the code that starts fastest. An HBT buffer drives a pi-network NMOS attenuator, which a NAND glitch generator opens for a set window, into a 100 ohm differential load.
+
+```
+                       code[2:0]               track, swap
+           +-------------------------+     +--------------------------+
+           |                         |     |                          |
+      +----+----+   decision    +----+-----+---+   live, best   +-----+--------+
+      | cal_fsm |<--------------|  comparator  |<---------------| env_detector |<-------+
+      +----+----+               +------+-------+                +--------------+        |
+           ^ fsm_clk                   ^ strobe                                  tank taps
+           |                           |                                                |
+ CLK --+---+--------+  clk_int  +------+-----+  clka, clkb  +---------------------------+-+    +------------+
+ (50 R)| clock_tree +---------->| skew_delay +------------->| oscillator                  +--->| attenuator +--> OUTP, OUTN
+       +---+--------+           +------------+              | pair, split switches, tail, |    +-----+------+   (100 ohm)
+           | trig                                           | bias, buffer                |          ^
+           v                                                +--------------+--------------+          | vctrl, vctrl_b
+      +----+-------+  <- WIDTH[1:0], GATE_EN                               | tank                    |
+      | glitch_gen +-------------------------------------------------------|-------------------------+
+      +------------+                                               +-------+--------+
+                                                                   | tank_inductor  |
+                                                                   +----------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic, runs the whole circuit at the typical corner with the logic co-simulated, prints its figures and writes `doc/calibration.png`:
+
+    make main
+
+The second command runs the unit tests and `signoff run` on every configuration in `signoff/`:
+
+    make check
+
+While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
+| `rtl/cal_fsm.sv` | Calibration state machine |
+| `benches/` | Sign-off benches (`full`, `carrier`, `width`, and the decks of the `calibrate` command) and block benches in `benches/blocks/` |
+| `illsrr/` | Measurements, the calibration command, deck assembly and the plot |
+| `tests/` | Tests of the measurements |
+| `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
+| `doc/` | Design review, design failures |

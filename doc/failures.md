@@ -1,0 +1,36 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and its fix. Figures are schematic.
+
+## Calibration logic stepped twice a period
+The co-simulated state machine advanced on both edges of the clock, so calibration finished in half the time. The ADC bridge had an unknown band between 0.3 V and 0.9 V, and a falling input passed 1 to X to 0, which Icarus counts as two negative edges. Both bridge thresholds are now VDD/2, so no input is ever unknown.
+
+## Logic outputs a nanosecond late
+The code and control outputs changed 1 ns after the falling clock edge, in the middle of the next pulse. d_cosim delays its outputs by 1 ns unless told otherwise. Its delay is now 20 ps, like the bridges.
+
+## Step limit by a breakpoint source
+A pulse source with 0.18 ps period, meant to hold the step at 0.09 ps over the 16 calibrated pulses only, gave about 11 points every 0.2 ps on a probe deck, because ngspice cuts the step to a tenth after every breakpoint. A uniform largest step of 0.09 ps costs fewer points, so the full bench holds it for the whole run.
+
+## Emitter follower at the oscillator's switch turn-off
+The collector-emitter voltage reached 1.32 V at typical and then 1.60 V at fast_hot when the emitter switches opened. First the tail node fell to VSS through the half-open switches, then the falling switch gate coupled into its floating emitter and pulled it 0.35 V below the tail. A 250 fF capacitor on the tail and 120 fF on each emitter hold both nodes, which brings the worst case to 1.28 V at fast_hot.
+
+## Core current that followed the supply
+With the core bases held one VBE below VDD, the tail transistor's drain moved from 0.23 V to 0.63 V over the corners and the core current from 0.57 mA to 0.87 mA. The base bias diode now stands on an NMOS diode, so the tail sits near 0.3 V wherever the supply allows. A second-stage tail mirror at low current density was tried first and let tail steps couple onto its gate (1.43 mA at fast_hot), so the tail is mirrored from IBIAS directly.
+
+## Skew steps out of order
+The first skew delay switched poly segments inside the starved NMOS source. The bypass switches' junctions shared charge, so code 3 gave 50 ps and code 4 gave 44 ps. The code now sets a static reference current that a mirror copies into the starving transistor, so no switch sits in the signal path and the skew is monotonic and nearly linear at every corner.
+
+## Detector that could not rank the codes
+A diode rectifier behind a 14 fF tap moved the rectifier node by only 2 to 5 mV between a nominal and a 10% later start-up, because the tap cannot move a larger node within the ten carrier cycles of a start-up. A DC-coupled diode rectifier followed the envelope, but about 100 mV behind it on the steep part of the rise, since each cycle's charge is limited by the diode's exponential, and its level of VDD less one diode drop left no headroom for a follower at slow_cold or fast_hot. The rectifier is now a pair of npn13G2 transconductors whose bases are tapped from the tank through 6 fF. Their collector current grows as I0 of the tap amplitude over VT and is read on a 2 kohm load, which separates the two start-ups by 26 to 44 mV at the holds.
+
+## Comparator that held its last decision
+The first StrongARM decided in 300 to 650 ps and not at all at slow_cold, because its PMOS inputs sat near VSS and its outputs never left the region where neither latch pair has gain. The inputs now sit near VDD on an NMOS-input latch. That latch then always repeated its previous decision for inputs within 5 mV, because the set-reset latch loaded its two outputs unequally depending on its state. Equal inverters now isolate the latch outputs.
+
+## Update pulse biased toward later codes
+With both holds tracking on an update pulse, the level node carried twice the load and lagged, so each code's stored best sat about 8 mV above its own live samples and every later code won. Calibration walked to code 7 at typical. Exactly one hold now tracks in each pulse, and the logic already ignores the decision of an update pulse. Calibration at typical then chose code 4, the best of the eight.
+
+## Operating point at slow_cold
+Two of the eight single-code runs at slow_cold stopped before the first time step ('timestep too small' at the core bias diode). At -40 C the diode stack does not fit under the 1.08 V supply, so the bias diode carries almost no current. A 55 kohm bleed now keeps a few microamps in each bias diode, and the benches use ngspice's default relative tolerance, with which every code converges. A tighter tolerance of 1e-4 did not converge for those two runs, whatever the iteration limits.
+
+## Comparator too slow at slow_cold
+At -40 C and 1.08 V the latch outputs fall to about 0.55 V, where both cross-coupled pairs are near threshold, and a 3 to 5 mV input takes about 0.6 ns to resolve. The strobe fell with the clock, after about 0.3 ns at slow_cold, so the latch was reset before it decided. The logic clock's falling edge is now delayed by a poly RC stage, and the strobe stays high until that edge. Making the cross-coupled PMOS weaker or the NMOS stronger made the latch slower at every corner.
