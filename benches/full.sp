@@ -45,12 +45,19 @@ alogic [d_clk d_rst_n d_cal_en d_code_in2 d_code_in1 d_code_in0 d_decision]
 abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
+* time-step limiter over the 16 calibrated pulses
+* ngspice fixes the largest step for a whole transient, and a permanent breakpoint cuts the next step to a tenth. A triangle source at 11.2 THz sets a temporary breakpoint at each corner instead, so the step stays at or below 0.09 ps while its control is high and is free before and after.
+vlimit limit_on 0 pwl(0 0 74.8n 0 74.81n 1 106.3n 1 106.31n 0)
+alimit limit_on limit_out step_limiter
+.model step_limiter triangle(cntl_array=[0 1] freq_array=[1e3 11.2e12] out_low=0 out_high=1
++ duty_cycle=0.5)
+rlimit limit_out 0 1meg
+
 .options method=gear
 .control
 set num_threads=1
 save clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
-* The step is held at 0.09 ps for the whole run, because ngspice fixes the largest step per transient.
-tran 0.09p 112n 0 0.09p
+tran 0.5p 112n
 write full.raw clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
 .endc
 .end

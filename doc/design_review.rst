@@ -49,7 +49,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ``rtl/cal_fsm.sv``, and ``full.phase_spread_deg`` (row phase) at every corner.
    * - A full run at 0.1 ps is about 1.1 million points, over signoff's 30 minute default.
      - serious
-     - ngspice fixes the largest step for a whole transient, and a breakpoint source was measured to cost more steps than a uniform limit, so the full deck holds 0.09 ps throughout and its minutes are set above the measured run time.
+     - ngspice fixes the largest step for a whole transient, and a permanent breakpoint cuts the next step to a tenth. The full deck limits the step to 0.09 ps over the 16 pulses alone with a gated triangle source, whose temporary breakpoints bring no cut, and prints the largest step there. Its minutes are set above the measured run time.
      - ``full.phase_max_step_ps`` (row phase_step), and the CPU time of each bench in the README.
    * - The window outlasted the oscillator at slow_cold, and no pulse at 50% duty is 1.2 ns wide at half maximum.
      - moderate

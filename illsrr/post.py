@@ -24,6 +24,13 @@ def tank(waves, prefix="xdut.xcore."):
     return vector(waves, prefix + "ta") - vector(waves, prefix + "tb")
 
 
+def node(waves, name):
+    """Node voltage by name, with the ground node as zeros."""
+    if name in ("0", "gnd"):
+        return np.zeros_like(vector(waves, "time"))
+    return vector(waves, name)
+
+
 def pulse_edges(t, clk, vdd):
     """Rising edges, and the falling edge that closes each."""
     rises = measure.clock_edges(t, clk, vdd, rising=True)
@@ -133,7 +140,7 @@ def carrier_figures(waves, vdd, hbt_pairs):
         raise measure.MeasureError("the hold is shorter than 2 ns")
     leak = measure.peak_to_peak(t, out, hold + 1e-9, t[-1])
 
-    vce = max(np.max(vector(waves, c) - vector(waves, e)) for c, e in hbt_pairs)
+    vce = max(np.max(node(waves, c) - node(waves, e)) for c, e in hbt_pairs)
     return {
         "frequency_ghz": carrier * 1e-9,
         "output_mvpp": peak * 1e3,

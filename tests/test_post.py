@@ -91,3 +91,36 @@ def test_full_needs_done():
     waves["done"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.MeasureError, match="DONE"):
         post.full_figures(waves, VDD)
+
+
+def carrier_waves(vce_peak):
+    """Three short pulses, a long gate, GATE_EN low and CLK held high."""
+    t = np.arange(0, 17e-9, 0.5e-12)
+    clk = np.zeros_like(t)
+    for rise, fall in ((1e-9, 2e-9), (3e-9, 4e-9), (5e-9, 6e-9), (7e-9, 11e-9), (13e-9, 17.1e-9)):
+        clk[(t >= rise) & (t < fall)] = VDD
+    gate_en = np.where(t < 12e-9, VDD, 0.0)
+    carrier = 0.2 * np.sin(2 * np.pi * F0 * t) * (clk > 0)
+    out = carrier * np.where(gate_en > 0, 1.0, 0.01)
+    collector = VDD + vce_peak * 0.5 * (1 + np.sin(2 * np.pi * F0 * t))
+    return {"time": t, "clk": clk, "gate_en": gate_en, "xdut.ta": carrier / 2 + VDD,
+            "xdut.tb": -carrier / 2 + VDD, "outp": out / 2, "outn": -out / 2,
+            "xdut.c1": collector, "xdut.e1": np.full_like(t, VDD)}
+
+
+def test_carrier_figures_known_answers():
+    figures = post.carrier_figures(carrier_waves(0.3), VDD, [("xdut.c1", "xdut.e1"), ("xdut.c1", "0")])
+    assert figures["frequency_ghz"] == pytest.approx(24.0, rel=1e-3)
+    assert figures["output_mvpp"] == pytest.approx(400.0, rel=0.01)
+    assert figures["leakage_db"] == pytest.approx(40.0, abs=0.2)
+    # the emitter at ground gives the larger voltage, whichever order the pairs come in
+    assert figures["vce_max_v"] == pytest.approx(VDD + 0.3, abs=1e-3)
+    swapped = post.carrier_figures(carrier_waves(0.3), VDD, [("xdut.c1", "0"), ("xdut.c1", "xdut.e1")])
+    assert swapped["vce_max_v"] == pytest.approx(VDD + 0.3, abs=1e-3)
+
+
+def test_carrier_needs_the_hold():
+    waves = carrier_waves(0.3)
+    waves["gate_en"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(measure.MeasureError, match="GATE_EN"):
+        post.carrier_figures(waves, VDD, [("xdut.c1", "xdut.e1")])

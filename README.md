@@ -29,6 +29,27 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 RESULTS_TABLE
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) |
+| CLK | input | 500 MHz CMOS clock, each rising edge starts a pulse |
+| IBIAS | input | 50 uA into the pin, reference for every mirror |
+| RST_N | input | Low resets the logic, calibration starts when it rises |
+| CAL_EN | input | High calibrates after reset, low takes CODE_IN |
+| CODE_IN[2:0] | input | Skew code used while CAL_EN is low |
+| WIDTH[1:0] | input | Gate window, 0 shortest |
+| GATE_EN | input | Low holds the attenuator off |
+| OUTP, OUTN | output | Differential pulse into 100 ohm |
+| CODE[2:0], DONE | output | Code in use, and calibration finished |
+
+## Calibration
+
+After RST_N rises and two flip-flops have synchronised it, each code from 0 to 7 gets four pulses: a settling pulse at the new code, a comparison of the live sample with the best one, the same comparison with the comparator's inputs exchanged, and an update pulse in which the best hold samples if the code won both comparisons (code 0 always does). A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. In the last group the winner is applied before the last pulse, and DONE rises at that pulse's falling edge, so every pulse after DONE follows one at the same code. Calibration takes 32 pulses. With CAL_EN low the code follows CODE_IN and DONE is high after reset.
+
+The logic acts on the falling edge of its clock, which is delayed by about 0.45 ns after the CLK falling edge at typical, so that the comparator has resolved and the new code settles while the oscillator is off. The envelope detector samples the tank through two npn13G2 transconductors whose collector current grows with the carrier amplitude, so a better code gives a lower held level. The comparator reads the held samples about 0.52 ns after the CLK edge at typical.
+
 ## Commands
 
 You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic, runs the whole circuit at the typical corner with the logic co-simulated, prints its figures and writes `doc/calibration.png`:

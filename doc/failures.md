@@ -8,8 +8,8 @@ The co-simulated state machine advanced on both edges of the clock, so calibrati
 ## Logic outputs a nanosecond late
 The code and control outputs changed 1 ns after the falling clock edge, in the middle of the next pulse. d_cosim delays its outputs by 1 ns unless told otherwise. Its delay is now 20 ps, like the bridges.
 
-## Step limit by a breakpoint source
-A pulse source with 0.18 ps period, meant to hold the step at 0.09 ps over the 16 calibrated pulses only, gave about 11 points every 0.2 ps on a probe deck, because ngspice cuts the step to a tenth after every breakpoint. A uniform largest step of 0.09 ps costs fewer points, so the full bench holds it for the whole run.
+## Step limit over the calibrated pulses
+A pulse source with a 0.18 ps period, meant to hold the step at 0.09 ps over the 16 calibrated pulses only, gave about 11 points every 0.2 ps on a probe deck, because ngspice cuts the step to a tenth after every permanent breakpoint. A uniform largest step of 0.09 ps for the whole 112 ns run was then tried, and the full bench at typical had not finished after 60 CPU minutes. The bench now uses an XSPICE triangle source at 11.2 THz whose control is high over the 16 pulses only. It sets a temporary breakpoint at each corner, which limits the step to 0.09 ps without the cut, and costs about one point every 0.09 ps on the probe deck.
 
 ## Emitter follower at the oscillator's switch turn-off
 The collector-emitter voltage reached 1.32 V at typical and then 1.60 V at fast_hot when the emitter switches opened. First the tail node fell to VSS through the half-open switches, then the falling switch gate coupled into its floating emitter and pulled it 0.35 V below the tail. A 250 fF capacitor on the tail and 120 fF on each emitter hold both nodes, which brings the worst case to 1.28 V at fast_hot.
