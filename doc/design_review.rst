@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand with the kit's model cards and ran no simulation. Each fault below was fixed in the plan before any circuit was drawn, and no requirement was eased. The last column names the bench or test of this project that covers the case.
+The plan was reviewed before design work, independently of its design, from the requirements and the plan alone. Concrete cases were worked by hand with the kit's model cards, and no simulation was run. Each fault below was fixed in the plan before any circuit was drawn, and no requirement was eased. The last column names the bench or test of this project that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 Change to the detector, comparator and logic clock
 --------------------------------------------------
 
-The first detector did not follow the envelope (see the design failures), so the detector, the comparator and the timing of the logic clock were changed. The change, with its block-bench figures, was reviewed in the same way by a reviewer who had no part in it and who was given only the specification, the plan and the change. The detector is now a pair of npn13G2 transconductors whose bases are tapped from the tank through 6 fF, read on a 2 kohm load to VDD. Exactly one of two matched track-and-holds tracks in each pulse. The comparator has NMOS inputs, and the logic reads it on a delayed falling edge. The table gives what that review found and what was done.
+The first detector did not follow the envelope (see the design failures), so the detector, the comparator and the timing of the logic clock were changed. The change, with its block-bench figures, was reviewed in the same way, independently of its design, from the specification, the plan and the change alone, by reading and hand calculation. The detector is now a pair of npn13G2 transconductors whose bases are tapped from the tank through 6 fF, read on a 2 kohm load to VDD. Exactly one of two matched track-and-holds tracks in each pulse. The comparator has NMOS inputs, and the logic reads it on a delayed falling edge. The table gives what that review found and what was done.
 
 .. list-table::
    :header-rows: 1

@@ -29,6 +29,22 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 RESULTS_TABLE
 
+## Commands
+
+You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic, runs the whole circuit at the typical corner with the logic co-simulated, prints its figures and writes `doc/calibration.png`:
+
+    make main
+
+The second command runs the unit tests and `signoff run` on every configuration in `signoff/`:
+
+    make check
+
+While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -50,21 +66,18 @@ After RST_N rises and two flip-flops have synchronised it, each code from 0 to 7
 
 The logic acts on the falling edge of its clock, which is delayed by about 0.45 ns after the CLK falling edge at typical, so that the comparator has resolved and the new code settles while the oscillator is off. The envelope detector samples the tank through two npn13G2 transconductors whose collector current grows with the carrier amplitude, so a better code gives a lower held level. The comparator reads the held samples about 0.52 ns after the CLK edge at typical.
 
-## Commands
+## Open design issues
 
-You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic, runs the whole circuit at the typical corner with the logic co-simulated, prints its figures and writes `doc/calibration.png`:
+These are known from the block benches and are not yet rows of the specification that fail.
 
-    make main
+- The held samples drift while the comparator fires. With both holds floating on the comparator alone and the strobe as wide as at typical, they fall by 0.68 mV for every firing (`make block BLOCK=comparator_hold`, typical, schematic), which is most likely gate current through the thin oxide of the input pair while it is fully on. Over a hold of 30 pulses that is about 20 mV on best, which favours the code already held. In the envelope detector block bench (`make block BLOCK=env_detector`, typical, schematic) best moved by 149 mV over 60 ns and live from one pulse sat 36 mV above best from the next at the same skew, and these two figures have not been traced yet. The calibration runs still chose a code within 3% of the best at every corner and on four mismatch samples.
+- The comparator needs about 0.8 ns to resolve 5 mV at slow_cold (`make block BLOCK=comparator CORNER=slow_cold`, schematic), against about 0.9 ns between the strobe and the logic's falling edge there. A decision that is not resolved in time reads as a loss.
+- The detector separates a nominal and a 10% later start-up by about 24 mV at typical (envelope detector block bench), below the plan's 30 mV budget, and the comparator's offset at three sigma is estimated at 12 mV.
+- clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
-The second command runs the unit tests and `signoff run` on every configuration in `signoff/`:
+## Run time
 
-    make check
-
-While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff.
-
-## Tools
-
-The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
+Each bench at typical, as measured on this machine with every bench of a sign-off run sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 17 minutes, and the full bench FULL_TIME. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
 
 ## Files
 
