@@ -47,7 +47,8 @@ abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 
 * time-step limiter over the 16 calibrated pulses
 * ngspice fixes the largest step for a whole transient, and a permanent breakpoint cuts the next step to a tenth. A triangle source at 11.2 THz sets a temporary breakpoint at each corner instead, so the step stays at or below 0.09 ps while its control is high and is free before and after.
-vlimit limit_on 0 pwl(0 0 74.8n 0 74.81n 1 106.3n 1 106.31n 0)
+* DONE rises between 72 and 75 ns, so the window opens at 70 ns and closes before the long gate.
+vlimit limit_on 0 pwl(0 0 70n 0 70.01n 1 106.9n 1 106.91n 0)
 alimit limit_on limit_out step_limiter
 .model step_limiter triangle(cntl_array=[0 1] freq_array=[1e3 11.2e12] out_low=0 out_high=1
 + duty_cycle=0.5)

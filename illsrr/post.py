@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 2e-9
 LONG_GATE = 3e-9
 PHASE_DELAY = 0.5e-9
+RINGING = 0.3e-9
 CALIBRATED_PULSES = 16
 DONE_PERIODS = 36
 
@@ -99,7 +100,7 @@ def full_figures(waves, vdd):
         phases.append(360.0 * (crossing - rise) * carrier)
 
     window_start, window_stop = after[0][0], after[-1][0] + PERIOD
-    step = measure.max_step(t, window_start, window_stop)
+    step = measure.max_step(t, window_start, after[-1][1] + RINGING)
     charge = np.trapezoid(-supply[(t >= window_start) & (t <= window_stop)],
                           t[(t >= window_start) & (t <= window_stop)])
     power = vdd * charge / (window_stop - window_start)

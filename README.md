@@ -27,7 +27,34 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the sign-off run of `make check` (`signoff run signoff/illsrr.toml`) on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.480 ns | 0.620 ns | 0.475 ns |
+| phase | carrier phase spread over the 16 pulses | at most 10 deg | 20.9 deg, unmet | 9.9 deg | 5.7 deg |
+| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.5 ps, unmet | 0.089 ps | 0.089 ps |
+| power | average at 500 MHz | at most 16 mW | 5.40 mW | 3.64 mW | 7.43 mW |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.008 (code 6, best 5) |
+| calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.001 to 1.025 (code 3) | | |
+| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.403 to 0.412 ns | | |
+| frequency | carrier | 22.5 to 26.5 GHz | 25.07 GHz | 24.01 GHz | 26.32 GHz |
+| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 275 mV | 196 mV | 310 mV |
+| leakage | attenuator off, below the pulse peak | at least 25 dB | 69.1 dB | 67.4 dB | 68.1 dB |
+| hbt_vce | largest collector-emitter voltage | at most 1.5 V | 1.15 V | 1.05 V | 1.32 V |
+| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.278 ns | 0.403 ns | 0.205 ns |
+| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.653 ns, unmet | 0.547 ns, unmet | 0.485 ns, unmet |
+| model_agreement, bandwidth | start-up model | | not built | | |
+| logic_bench, logic_reset, setup_slack, hold_slack, routing | logic bench and flow | | not built | | |
+
+The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench: code 0 never starts from rest, codes 1 to 7 take 0.459, 0.418, 0.402, 0.399, 0.404, 0.411 and 0.419 ns.
+
+The phase row is missed at typical because the first pulses after DONE drift while the skew delay's bias settles from the last code change (the phase holds within 0.1 deg from the sixth pulse on). phase_step was missed at typical in that run because DONE rose at 72.7 ns, before the step limiter's window opened at 74.8 ns. The window now opens at 70 ns and the step is measured over the pulses alone, which gives 0.089 ps at slow_cold and fast_hot from the same run's waveforms. The full bench has not been run again since that change. The phase row stands in signoff/pending with its best figure.
+
+![Calibration and the first calibrated pulse](doc/calibration.png)
+
+The plot is from the full bench of the same sign-off run, typical corner, schematic.
 
 ## Commands
 
@@ -77,7 +104,7 @@ These are known from the block benches and are not yet rows of the specification
 
 ## Run time
 
-Each bench at typical, as measured on this machine with every bench of a sign-off run sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 17 minutes, and the full bench FULL_TIME. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
+Each bench at typical, as measured on this machine with every bench of a sign-off run sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 17 minutes, and the full bench about 64 minutes. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
 
 ## Files
 

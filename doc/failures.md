@@ -34,3 +34,9 @@ Two of the eight single-code runs at slow_cold stopped before the first time ste
 
 ## Comparator too slow at slow_cold
 At -40 C and 1.08 V the latch outputs fall to about 0.55 V, where both cross-coupled pairs are near threshold, and a 3 to 5 mV input takes about 0.6 ns to resolve. The strobe fell with the clock, after about 0.3 ns at slow_cold, so the latch was reset before it decided. The logic clock's falling edge is now delayed by a poly RC stage, and the strobe stays high until that edge. Making the cross-coupled PMOS weaker or the NMOS stronger made the latch slower at every corner.
+
+## Step limiter window missed the first calibrated pulse
+In the sign-off run the largest step over the 16 pulses after DONE read 0.5 ps at every corner. At typical DONE rose at 72.7 ns, before the limiter's window opened at 74.8 ns, and at every corner the step was measured up to a period after the last rising edge, past the window's end. The window now opens at 70 ns and closes at 106.9 ns, and the step is measured from the first rising edge to 0.3 ns after the last falling edge. The same waveforms then give 0.089 ps at slow_cold and fast_hot.
+
+## Phase drift after calibration
+The phase spread over the 16 pulses after DONE was 20.9 deg at typical, against the specification's 10 deg. The first pulses drift by up to 21 deg and settle by the sixth, because the skew delay's bias node takes a few nanoseconds to follow the code change that group 7 makes before its last pulse. This is not fixed yet. A faster bias node or more pulses at the final code before DONE are the candidates.
