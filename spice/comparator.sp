@@ -5,7 +5,7 @@
 * The detector's level falls as the envelope grows, so with swap low best goes to the positive input and decision is high when live won. live and best sit within 0.5 V of VDD, where PMOS switches pass them.
 xpsw swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnsw swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs1 best swap inp vdd sg13_lv_pmos w=2u l=0.13u
+xs1 best swap inp vdd sg13_lv_pmos w=2u l=0.13u  $ small, because its channel charge is shared onto the holds
 xs2 live swap inn vdd sg13_lv_pmos w=2u l=0.13u
 xs3 live swap_b inp vdd sg13_lv_pmos w=2u l=0.13u
 xs4 best swap_b inn vdd sg13_lv_pmos w=2u l=0.13u
@@ -18,12 +18,12 @@ xpf2 fire fire_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 xnf2 fire fire_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * latch
-xtail src fire vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xtail src fire vss vss sg13_lv_nmos w=8u l=0.13u ng=4  $ discharges p and q in about 80 ps
 xm1 p inp src vss sg13_lv_nmos w=6u l=0.3u ng=2  $ 1.8 um2 for about 2.5 mV sigma of offset
 xm2 q inn src vss sg13_lv_nmos w=6u l=0.3u ng=2
-xm3 outn outp p vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm3 outn outp p vss sg13_lv_nmos w=4u l=0.13u ng=2  $ wider pairs left the outputs near threshold longer at slow_cold
 xm4 outp outn q vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm5 outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xm5 outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ equal to the NMOS pair, the fastest of the ratios tried
 xm6 outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * reset high between firings
