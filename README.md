@@ -50,7 +50,7 @@ Every figure below is from the sign-off run of `make check` (`signoff run signof
 
 The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench: code 0 never starts from rest, codes 1 to 7 take 0.459, 0.418, 0.402, 0.399, 0.404, 0.411 and 0.419 ns.
 
-The phase row is missed at typical because the first pulses after DONE drift while the skew delay's bias settles from the last code change (the phase holds within 0.1 deg from the sixth pulse on). phase_step was missed at typical in that run because DONE rose at 72.7 ns, before the step limiter's window opened at 74.8 ns. The window now opens at 70 ns and the step is measured over the pulses alone, which gives 0.089 ps at slow_cold and fast_hot from the same run's waveforms. The full bench has not been run again since that change. The phase row stands in signoff/pending with its best figure.
+The phase row is missed at typical because the first pulses after DONE drift while the skew delay's bias settles from the last code change (the phase holds within 0.1 deg from the sixth pulse on). phase_step was missed at typical in that run because DONE rose at 72.7 ns, before the step limiter's window opened at 74.8 ns. The window now opens at 70 ns and the step is measured over the pulses alone, which gives 0.089 ps at slow_cold and fast_hot from the same run's waveforms. The whole full bench has not been run again since that change. The same deck stopped at 77.5 ns at typical gives DONE at 72.7 ns again and 0.089 ps over the two pulses after it. The phase row stands in signoff/pending with its best figure.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
