@@ -3,7 +3,6 @@
 import concurrent.futures
 import os
 import pathlib
-import subprocess
 import sys
 
 from illsrr import measure, ngspice
@@ -22,18 +21,14 @@ def code_deck(code):
 
 
 def simulate(name, text, folder, header, netlist):
-    """Write a deck that includes the corner header and the netlist, and run it."""
-    folder.mkdir(parents=True, exist_ok=True)
+    """Run a deck that includes the corner header, the netlist and the kit's cells."""
     title, _, body = text.partition("\n")
     body = body.replace("$ROOT", str(ngspice.ROOT))
     deck = f"{title}\n.include {header}\n.include {netlist}\n.include {ngspice.STDCELLS}\n{body}"
-    (folder / ".spiceinit").write_text(ngspice.spiceinit())
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exit {result.returncode}, see {folder}/run.log")
+    try:
+        ngspice.run(deck, folder)
+    except RuntimeError as error:
+        raise RuntimeError(f"{name}: {error}, see {folder}/run.log") from None
     print(f"  {name} done", flush=True)
     return name
 

@@ -70,12 +70,16 @@ def compose(deck_text, header):
     return f"{title}\n{header}.include cells.spice\n.include {STDCELLS}\n{body}"
 
 
-def run(deck_text, folder, netlist):
-    """Run ngspice in batch on a composed deck in its own folder; return the log text."""
+def run(deck_text, folder, netlist=None):
+    """Run ngspice in batch on a composed deck in its own folder; return the log text.
+
+    With a netlist, it is written as the cells.spice that the deck includes.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "cells.spice").write_text(netlist)
+    if netlist is not None:
+        (folder / "cells.spice").write_text(netlist)
     (folder / "run.sp").write_text(deck_text)
     env = dict(os.environ, ROOT=str(ROOT))
     with open(folder / "run.log", "w") as log:
