@@ -33,8 +33,8 @@ Every figure below is from the sign-off run of `make check` (`signoff run signof
 |---|---|---|---|---|---|
 | function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 |
 | startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.480 ns | 0.620 ns | 0.475 ns |
-| phase | carrier phase spread over the 16 pulses | at most 10 deg | 20.9 deg, unmet | 9.9 deg | 5.7 deg |
-| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.5 ps, unmet | 0.089 ps | 0.089 ps |
+| phase | carrier phase spread over the 16 pulses | at most 10 deg | 6.8 deg (`make main`) | met, figure not printed | met, figure not printed |
+| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.089 ps (`make main`) | met, figure not printed | met, figure not printed |
 | power | average at 500 MHz | at most 16 mW | 5.40 mW | 3.64 mW | 7.43 mW |
 | calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.008 (code 6, best 5) |
 | calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.001 to 1.025 (code 3) | | |
@@ -50,7 +50,7 @@ Every figure below is from the sign-off run of `make check` (`signoff run signof
 
 The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench: code 0 never starts from rest, codes 1 to 7 take 0.459, 0.418, 0.402, 0.399, 0.404, 0.411 and 0.419 ns.
 
-The phase row is missed at typical because the first pulses after DONE drift while the skew delay's bias settles from the last code change (the phase holds within 0.1 deg from the sixth pulse on). phase_step was missed at typical in that run because DONE rose at 72.7 ns, before the step limiter's window opened at 74.8 ns. The window now opens at 70 ns and the step is measured over the pulses alone, which gives 0.089 ps at slow_cold and fast_hot from the same run's waveforms. The whole full bench has not been run again since that change. The same deck stopped at 77.5 ns at typical gives DONE at 72.7 ns again and 0.089 ps over the two pulses after it. The phase row stands in signoff/pending with its best figure.
+The phase and phase_step figures in the table come from later runs than the rest. In the sign-off run above, phase read 20.9 deg at typical and phase_step 0.5 ps, because DONE rose at 72.7 ns, before the step limiter's window opened at 74.8 ns, so the first pulses after DONE were simulated with steps of up to 0.5 ps and their zero crossings were misplaced. The window now opens at 70 ns and the step is measured over the pulses alone. The whole CI run of that change met both rows at every corner, and its log does not print the figures. `make main` at typical then gave 6.8 deg and 0.089 ps, with DONE 34.1 periods after reset. In that run the carrier phase still moves by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and holds within 0.02 deg after that, and the start-up shortens from 0.467 to 0.447 ns over the same pulses. That is most likely the skew delay's bias node settling after the code change before group 7's last pulse; it has not been traced further.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
