@@ -27,14 +27,14 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 ## Results
 
-Every figure below is from the sign-off run of `make check` (`signoff run signoff/illsrr.toml`) on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
+Every figure below is from one sign-off run of `make check` (`signoff run signoff/illsrr.toml`), run by `.ci/run` on a clean clone at commit b39c32f, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 |
-| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.480 ns | 0.620 ns | 0.475 ns |
-| phase | carrier phase spread over the 16 pulses | at most 10 deg | 6.8 deg (`make main`) | met, figure not printed | met, figure not printed |
-| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.089 ps (`make main`) | met, figure not printed | met, figure not printed |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.467 ns | 0.596 ns | 0.448 ns |
+| phase | carrier phase spread over the 16 pulses | at most 10 deg | 6.8 deg | 5.9 deg | 2.7 deg |
+| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.089 ps | 0.089 ps | 0.089 ps |
 | power | average at 500 MHz | at most 16 mW | 5.40 mW | 3.64 mW | 7.43 mW |
 | calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.008 (code 6, best 5) |
 | calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.001 to 1.025 (code 3) | | |
@@ -50,11 +50,13 @@ Every figure below is from the sign-off run of `make check` (`signoff run signof
 
 The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench: code 0 never starts from rest, codes 1 to 7 take 0.459, 0.418, 0.402, 0.399, 0.404, 0.411 and 0.419 ns.
 
-The phase and phase_step figures in the table come from later runs than the rest. In the sign-off run above, phase read 20.9 deg at typical and phase_step 0.5 ps, because DONE rose at 72.7 ns, before the step limiter's window opened at 74.8 ns, so the first pulses after DONE were simulated with steps of up to 0.5 ps and their zero crossings were misplaced. The window now opens at 70 ns and the step is measured over the pulses alone. The whole CI run of that change met both rows at every corner, and its log does not print the figures. `make main` at typical then gave 6.8 deg and 0.089 ps, with DONE 34.1 periods after reset. In that run the carrier phase still moves by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and holds within 0.02 deg after that, and the start-up shortens from 0.467 to 0.447 ns over the same pulses. That is most likely the skew delay's bias node settling after the code change before group 7's last pulse; it has not been traced further.
+DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The carrier phase is not yet still when DONE rises: at typical it moves by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and holds within 0.02 deg after that, and the start-up shortens from 0.467 to 0.447 ns over the same pulses (`make main`, typical, schematic, the same circuit as the run above). That is most likely the skew delay's late bias node settling after the code change before group 7's last pulse; it has not been traced further, and it is most of the phase figure.
+
+An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, because DONE rose before the step limiter's window opened and the first pulses after DONE were simulated with steps of up to 0.5 ps; the design failures list (Design failures, 'Phase drift after calibration') has the account.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
-The plot is from the full bench of the same sign-off run, typical corner, schematic.
+The plot is from the full bench run by `make main` at typical on the schematic, on the same circuit and deck as the sign-off run above.
 
 ## Commands
 
@@ -104,7 +106,7 @@ These are known from the block benches and are not yet rows of the specification
 
 ## Run time
 
-Each bench at typical, as measured on this machine with every bench of a sign-off run sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 17 minutes, and the full bench about 64 minutes. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
+Each bench at typical, as measured on this machine in the sign-off run above, with every bench sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 15 minutes, and the full bench about 62 minutes; alone, under `make main`, the full bench took 70 minutes. The whole of `.ci/run` took 62 minutes, inside the 120-minute limit of CI but over the plan's budget of 45 minutes on 8 cores. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
 
 ## Files
 
