@@ -22,13 +22,10 @@ def code_deck(code):
 
 def simulate(name, text, folder, header, netlist):
     """Run a deck that includes the corner header, the netlist and the kit's cells."""
-    title, _, body = text.partition("\n")
-    body = body.replace("$ROOT", str(ngspice.ROOT))
-    deck = f"{title}\n.include {header}\n.include {netlist}\n.include {ngspice.STDCELLS}\n{body}"
     try:
-        ngspice.run(deck, folder)
+        ngspice.run(ngspice.compose(text, f".include {header}\n", cells=netlist), folder)
     except RuntimeError as error:
-        raise RuntimeError(f"{name}: {error}, see {folder}/run.log") from None
+        raise RuntimeError(f"{name}: {error}") from None
     print(f"  {name} done", flush=True)
     return name
 

@@ -63,11 +63,11 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def compose(deck_text, header):
+def compose(deck_text, header, cells="cells.spice"):
     """Title line of the deck, then the header, the cells and the rest of the deck."""
     title, _, body = deck_text.partition("\n")
     body = body.replace("$ROOT", str(ROOT))
-    return f"{title}\n{header}.include cells.spice\n.include {STDCELLS}\n{body}"
+    return f"{title}\n{header}.include {cells}\n.include {STDCELLS}\n{body}"
 
 
 def run(deck_text, folder, netlist=None):
@@ -87,7 +87,7 @@ def run(deck_text, folder, netlist=None):
                                 stderr=subprocess.STDOUT, env=env)
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
+        raise RuntimeError(f"ngspice exit {result.returncode}, see {folder}/run.log")
     return text
 
 
