@@ -19,7 +19,7 @@ xnf2 fire fire_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * latch
 xtail src fire vss vss sg13_lv_nmos w=8u l=0.13u ng=4  $ discharges p and q in about 80 ps
-xm1 p inp src vss sg13_lv_nmos w=6u l=0.3u ng=2  $ 1.8 um2 for about 2.5 mV sigma of offset
+xm1 p inp src vss sg13_lv_nmos w=6u l=0.3u ng=2  $ 1.8 um2 for about 4.1 mV sigma of offset, 12 mV at three sigma (area estimate)
 xm2 q inn src vss sg13_lv_nmos w=6u l=0.3u ng=2
 xm3 outn outp p vss sg13_lv_nmos w=4u l=0.13u ng=2  $ wider pairs left the outputs near threshold longer at slow_cold
 xm4 outp outn q vss sg13_lv_nmos w=4u l=0.13u ng=2

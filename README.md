@@ -52,7 +52,7 @@ The longest pulse is bounded by the clock's high time, so width_long is out of r
 
 DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The carrier phase is not yet still when DONE rises: at typical it moves by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and holds within 0.02 deg after that, and the start-up shortens from 0.467 to 0.447 ns over the same pulses (`make main`, typical, schematic, the same circuit as the run above). That is most likely the skew delay's late bias node settling after the code change before group 7's last pulse; it has not been traced further, and it is most of the phase figure.
 
-An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, because DONE rose before the step limiter's window opened and the first pulses after DONE were simulated with steps of up to 0.5 ps; the design failures list (Design failures, 'Phase drift after calibration') has the account.
+An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, because DONE rose before the step limiter's window opened and the first pulses after DONE were simulated with steps of up to 0.5 ps; the design failures list has the account under 'Phase drift after calibration'.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
