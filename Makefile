@@ -5,9 +5,9 @@ CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
 
-.PHONY: all venv rtl test check bench block calibrate main signoff clean
+.PHONY: all venv rtl osdi test check bench block calibrate crossings main signoff clean
 
-all: rtl
+all: rtl osdi
 
 # Python environment with the packages the project imports
 venv: .venv/bin/python
@@ -22,11 +22,17 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# bench step limiter
+osdi: build/osdi/step_limit.osdi
+build/osdi/step_limit.osdi: benches/step_limit.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 # one signoff bench at one corner
-bench: venv rtl
+bench: venv rtl osdi
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner, outside signoff
@@ -37,17 +43,22 @@ block: venv
 calibrate: venv rtl
 	$(PYTHON) -m illsrr.calibrate $(CORNER)
 
-# the whole circuit at typical, with its plot
-main: venv rtl
-	signoff sim $(CONFIG) full --corner typical
-	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.full/spec/full/typical doc/calibration.png
+# every block bench and the carrier bench at the range crossings, outside signoff
+crossings: venv
+	$(PYTHON) -m illsrr.crossings
 
-signoff: venv rtl
+# the whole circuit calibrating itself at typical, each code alone, and the plot
+main: venv rtl osdi
+	signoff sim $(CONFIG) calibrate --corner typical
+	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
+	    doc/calibration.png schematic
+
+signoff: venv rtl osdi
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the tests and every signoff configuration
-check: venv rtl
+check: venv rtl osdi
 	@status=0; $(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 

@@ -45,20 +45,21 @@ alogic [d_clk d_rst_n d_cal_en d_code_in2 d_code_in1 d_code_in0 d_decision]
 abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
-* time-step limiter over the 16 calibrated pulses
-* ngspice fixes the largest step for a whole transient, and a permanent breakpoint cuts the next step to a tenth. A triangle source at 11.2 THz sets a temporary breakpoint at each corner instead, so the step stays at or below 0.09 ps while its control is high and is free before and after.
-* DONE rises between 72 and 75 ns, so the window opens at 70 ns and closes before the long gate.
-vlimit limit_on 0 pwl(0 0 70n 0 70.01n 1 106.9n 1 106.91n 0)
-alimit limit_on limit_out step_limiter
-.model step_limiter triangle(cntl_array=[0 1] freq_array=[1e3 11.2e12] out_low=0 out_high=1
-+ duty_cycle=0.5)
-rlimit limit_out 0 1meg
+* time-step limit over the 16 calibrated pulses
+* The limiter bounds the step through the truncation check, so the step is held at 0.099 ps with no breakpoint and no order reset. Its window opens when DONE rises and stays open for 32.2 ns, which covers the 16 pulses after DONE and the ringing of the last one at every corner.
+bwindow_age 0 window_age i = v(done) > {vdd/2} ? 1u : 0
+cwindow_age window_age 0 1p
+rwindow_age window_age 0 1e12
+bwindow window 0 v = v(done) > {vdd/2} && v(window_age) < 32.2m ? 1 : 0
+nlimit window step_limiter
+.model step_limiter step_limit step=0.099p
 
-.options method=gear
+* Trapezoidal integration at 1 ps outside the window reads the carrier as gear does at 0.5 ps, in half the points.
+.options method=trap
 .control
 set num_threads=1
 save clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
-tran 0.5p 112n
+tran 1p 112n
 write full.raw clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
 .endc
 .end
