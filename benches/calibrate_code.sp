@@ -1,4 +1,4 @@
-* One skew code alone: a pulse and a long gate
+* One skew code alone: a pulse, and a long gate for the reference code
 
 .include spice/pulse_source.sp
 
@@ -31,11 +31,13 @@ rload outp outn 100
 cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
-.options method=gear
+.csparam stop_time={stop_time}
+* Trapezoidal integration at 1 ps reads the start-up as gear does at 0.5 ps, in half the points.
+.options method=trap
 .control
 set num_threads=1
 save clk xdut.ta xdut.tb
-tran 0.5p 8n
+tran 1p $&stop_time
 write code.raw clk xdut.ta xdut.tb
 .endc
 .end

@@ -6,18 +6,22 @@ import pathlib
 import sys
 
 from illsrr import measure, ngspice
-from illsrr.post import PERIOD, long_gate, pulse_edges, settled
+from illsrr.post import LONG_GATE, PERIOD, long_gate, pulse_edges, settled
 from illsrr.waveform import read_raw, vector
 
 CODES = range(8)
 WORKERS = int(os.environ.get("ILLSRR_WORKERS", "2"))
 
+# one pulse through its fall, or the pulse and the long gate
+PULSE_STOP = "2.3n"
+GATE_STOP = "8n"
 
-def code_deck(code):
+
+def code_deck(code, stop_time):
     text = (ngspice.ROOT / "benches/calibrate_code.sp").read_text()
     title, _, body = text.partition("\n")
     bits = "".join(f" bit{k}={(code >> k) & 1}" for k in range(3))
-    return f"{title}\n.param{bits}\n{body}"
+    return f"{title}\n.param{bits} stop_time={stop_time}\n{body}"
 
 
 def simulate(name, text, folder, header, netlist):
@@ -44,23 +48,31 @@ def calibrated_code(waves, vdd):
 
 
 def code_startup(waves, vdd, steady):
-    """Start-up of the single pulse before the long gate, None when it never starts."""
+    """Start-up of the first short pulse, None when it never starts."""
     t = vector(waves, "time")
     diff = vector(waves, "xdut.ta") - vector(waves, "xdut.tb")
-    pairs = pulse_edges(t, vector(waves, "clk"), vdd)
-    gate = long_gate(pairs)
-    rise, fall = [pair for pair in pairs if pair != gate][0]
+    pulses = [pair for pair in pulse_edges(t, vector(waves, "clk"), vdd)
+              if pair[1] - pair[0] <= LONG_GATE]
+    if not pulses:
+        raise measure.MeasureError("no short pulse")
+    rise, fall = pulses[0]
     return measure.startup_time(t, diff, rise, fall, steady)
+
+
+def reference_steady(waves, vdd):
+    """Steady amplitude and carrier of the long gate."""
+    t = vector(waves, "time")
+    diff = vector(waves, "xdut.ta") - vector(waves, "xdut.tb")
+    return settled(t, diff, long_gate(pulse_edges(t, vector(waves, "clk"), vdd)))
 
 
 def figures(folder, vdd):
     waves = read_raw(folder / "logic/calibrate.raw")
     code, done_at = calibrated_code(waves, vdd)
 
+    # every code shares one steady state, so the calibrated code's long gate is the reference
+    steady, carrier = reference_steady(read_raw(folder / "reference/code.raw"), vdd)
     runs = {c: read_raw(folder / f"code{c}/code.raw") for c in CODES}
-    t = vector(runs[code], "time")
-    diff = vector(runs[code], "xdut.ta") - vector(runs[code], "xdut.tb")
-    steady, carrier = settled(t, diff, long_gate(pulse_edges(t, vector(runs[code], "clk"), vdd)))
 
     startups = {c: code_startup(runs[c], vdd, steady) for c in CODES}
     result = {"calibrated_code": code, "done_ns": done_at * 1e9,
@@ -110,12 +122,18 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     print(f"calibrate at {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
 
+    # calibration and single pulses side by side, then the long gate at the chosen code
     jobs = {"logic": (ngspice.ROOT / "benches/calibrate_logic.sp").read_text()}
-    jobs.update({f"code{c}": code_deck(c) for c in CODES})
+    jobs.update({f"code{c}": code_deck(c, PULSE_STOP) for c in CODES})
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(simulate, name, text, folder / name, header, netlist)
-                   for name, text in jobs.items()]
-        for future in concurrent.futures.as_completed(futures):
+        futures = {name: pool.submit(simulate, name, text, folder / name, header, netlist)
+                   for name, text in jobs.items()}
+        futures["logic"].result()
+        code, _ = calibrated_code(read_raw(folder / "logic/calibrate.raw"), vdd)
+        print(f"  calibrated code {code}, its long gate next", flush=True)
+        futures["reference"] = pool.submit(simulate, "reference", code_deck(code, GATE_STOP),
+                                           folder / "reference", header, netlist)
+        for future in futures.values():
             future.result()
 
     for name, value in figures(folder, vdd).items():

@@ -54,6 +54,26 @@ def test_code_startup_known_answer_and_order():
     assert slow == pytest.approx(1.5 * fast, rel=0.05)
 
 
+def test_code_startup_of_a_single_pulse_run():
+    run = code_run(0.1e-9)
+    keep = run["time"] < 2.3e-9
+    single = {name: values[keep] for name, values in run.items()}
+    assert calibrate.code_startup(single, VDD, 0.2) == pytest.approx(0.1e-9 * np.log(10), abs=5e-12)
+
+
+def test_code_startup_needs_a_short_pulse():
+    run = code_run(0.1e-9)
+    run["clk"] = np.where((run["time"] > 3e-9) & (run["time"] < 7e-9), VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="short pulse"):
+        calibrate.code_startup(run, VDD, 0.2)
+
+
+def test_reference_steady_reads_the_long_gate():
+    steady, carrier = calibrate.reference_steady(code_run(0.1e-9, amplitude=0.2), VDD)
+    assert steady == pytest.approx(0.2, rel=0.02)
+    assert carrier == pytest.approx(24e9, rel=0.01)
+
+
 def test_code_startup_of_a_code_that_never_starts():
     assert calibrate.code_startup(code_run(0.1e-9, amplitude=0.05), VDD, 0.2) is None
 
