@@ -2,7 +2,17 @@
 
 import re
 
-HBT = "npn13g2"
+# kit HBTs, whose first three nodes are collector, base and emitter
+HBT = r"npn13g2[lv]?(_5t)?"
+
+# other kit devices that a netlist may instantiate; standard cells go by their prefix
+KIT_DEVICES = {
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
+    "rppd", "rsil", "rhigh", "rparasitic", "cap_cmim", "cap_rfcmim", "cparasitic",
+    "ntap1", "ptap1", "dantenna", "dpantenna", "ddnwpsub", "dpwdnw", "isolbox", "pnpmpa",
+    "schottky_nbl1",
+}
+STANDARD_CELL = "sg13g2_"
 
 
 class NetlistError(Exception):
@@ -51,7 +61,11 @@ def parse(texts):
 
 
 def hbt_terminals(texts):
-    """(collector, emitter) node names of every npn13G2, as ngspice names them."""
+    """(instance, collector, emitter) of every npn13G2, as ngspice names them.
+
+    An instance of a cell that is neither a subcircuit of the texts nor a kit device fails,
+    so that no HBT can hide in a cell that was not read.
+    """
     subckts, top = parse(texts)
     found = []
 
@@ -60,12 +74,15 @@ def hbt_terminals(texts):
             actual = [mapping.get(node, node if node in ("0", "gnd") else prefix + node)
                       for node in nodes]
             if re.fullmatch(HBT, cell):
-                found.append((actual[0], actual[2]))
+                found.append((prefix + name, actual[0], actual[2]))
             elif cell in subckts:
                 ports, inner = subckts[cell]
                 if len(ports) != len(actual):
                     raise NetlistError(f"{name}: {len(actual)} nodes for {len(ports)} ports of {cell}")
                 walk(inner, f"{prefix}{name}.", dict(zip(ports, actual)))
+            elif cell not in KIT_DEVICES and not cell.startswith(STANDARD_CELL):
+                raise NetlistError(f"{prefix}{name}: cell {cell} is neither a subcircuit that was read "
+                                   "nor a kit device")
 
     walk(top, "", {})
     return found

@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -110,6 +111,7 @@ def full_figures(waves, vdd):
         "done_periods": done_periods,
         "startup_ns": None if None in startups else max(startups) * 1e9,
         "phase_spread_deg": measure.phase_spread(phases),
+        "phase_max_change_deg": measure.largest_phase_change(phases),
         "phase_max_step_ps": step * 1e12,
         "power_mw": power * 1e3,
         "frequency_ghz": carrier * 1e-9,
@@ -117,7 +119,28 @@ def full_figures(waves, vdd):
     }
 
 
-def carrier_figures(waves, vdd, hbt_pairs):
+def simulated_hbts(waves):
+    """Instance paths of every npn13G2 that the simulator ran, from its devices' inner nodes."""
+    found = set()
+    for name in waves:
+        match = re.fullmatch(r"(?:v\()?q\.(.+)\.qnpn13g2#\w+\)?", name)
+        if match:
+            found.add(match.group(1))
+    return found
+
+
+def check_hbt_count(waves, hbts):
+    """The netlist walk must have found exactly the HBTs that were simulated."""
+    walked = {path for path, _, _ in hbts}
+    simulated = simulated_hbts(waves)
+    if walked != simulated:
+        missing = sorted(simulated - walked)[:4]
+        raise measure.MeasureError(f"{len(walked)} npn13G2 found in the netlist, {len(simulated)} "
+                                   f"simulated; not found: {', '.join(missing) or 'none'}")
+    return len(walked)
+
+
+def carrier_figures(waves, vdd, hbts):
     t = vector(waves, "time")
     clk = vector(waves, "clk")
     gate_en = vector(waves, "gate_en")
@@ -141,8 +164,10 @@ def carrier_figures(waves, vdd, hbt_pairs):
         raise measure.MeasureError("the hold is shorter than 2 ns")
     leak = measure.peak_to_peak(t, out, hold + 1e-9, t[-1])
 
-    vce = max(np.max(node(waves, c) - node(waves, e)) for c, e in hbt_pairs)
+    count = check_hbt_count(waves, hbts)
+    vce = max(np.max(node(waves, c) - node(waves, e)) for _, c, e in hbts)
     return {
+        "hbt_count": count,
         "frequency_ghz": carrier * 1e-9,
         "output_mvpp": peak * 1e3,
         "leakage_db": 20 * math.log10(peak / leak),
@@ -175,10 +200,10 @@ def main():
         texts = [(folder / name).read_text() for name in ("cells.spice", "run.sp")
                  if (folder / name).exists()]
         texts.append((ROOT / "spice/pulse_source.sp").read_text())
-        pairs = hbt_terminals(texts)
-        if not pairs:
+        hbts = hbt_terminals(texts)
+        if not hbts:
             raise SystemExit("no npn13G2 found in the netlist")
-        figures = carrier_figures(waves, vdd, pairs)
+        figures = carrier_figures(waves, vdd, hbts)
     elif bench == "width":
         figures = width_figures(waves, vdd)
     else:

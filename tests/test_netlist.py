@@ -25,10 +25,27 @@ xdut n1 n2 vdd 0 top
 def test_every_hbt_with_its_full_node_names():
     found = hbt_terminals([CELLS, BENCH])
     assert sorted(found) == sorted([
-        ("n1", "xdut.xcore.e1"),
-        ("n2", "xdut.t"),
-        ("vdd", "xdut.out"),
+        ("xdut.xcore.xq1", "n1", "xdut.xcore.e1"),
+        ("xdut.xcore.xq2", "n2", "xdut.t"),
+        ("xdut.xbuf", "vdd", "xdut.out"),
     ])
+
+
+def test_an_unread_wrapper_cell_fails():
+    # the core sits in a wrapper whose text was never read, as an included extracted netlist would
+    wrapped = CELLS.replace("xcore a b\n+ t vdd vss core", "xcore a b t vdd vss core_wrapper")
+    with pytest.raises(NetlistError, match="core_wrapper"):
+        hbt_terminals([wrapped, BENCH])
+
+
+def test_kit_devices_and_standard_cells_need_no_text():
+    text = """* kit only
+xr a b vss rppd w=0.5u l=2u
+xc a vss cap_cmim w=2u l=2u
+xbuf y a vdd vss sg13g2_buf_1
+xq c b e vss npn13G2l
+"""
+    assert hbt_terminals([text]) == [("xq", "c", "e")]
 
 
 def test_port_count_mismatch_fails():

@@ -105,22 +105,39 @@ def carrier_waves(vce_peak):
     collector = VDD + vce_peak * 0.5 * (1 + np.sin(2 * np.pi * F0 * t))
     return {"time": t, "clk": clk, "gate_en": gate_en, "xdut.ta": carrier / 2 + VDD,
             "xdut.tb": -carrier / 2 + VDD, "outp": out / 2, "outn": -out / 2,
-            "xdut.c1": collector, "xdut.e1": np.full_like(t, VDD)}
+            "xdut.c1": collector, "xdut.e1": np.full_like(t, VDD),
+            "v(q.xdut.xq1.qnpn13g2#collci)": collector, "v(q.xdut.xq2.qnpn13g2#collci)": collector}
+
+
+HBTS = [("xdut.xq1", "xdut.c1", "xdut.e1"), ("xdut.xq2", "xdut.c1", "0")]
 
 
 def test_carrier_figures_known_answers():
-    figures = post.carrier_figures(carrier_waves(0.3), VDD, [("xdut.c1", "xdut.e1"), ("xdut.c1", "0")])
+    figures = post.carrier_figures(carrier_waves(0.3), VDD, HBTS)
     assert figures["frequency_ghz"] == pytest.approx(24.0, rel=1e-3)
     assert figures["output_mvpp"] == pytest.approx(400.0, rel=0.01)
     assert figures["leakage_db"] == pytest.approx(40.0, abs=0.2)
     # the emitter at ground gives the larger voltage, whichever order the pairs come in
     assert figures["vce_max_v"] == pytest.approx(VDD + 0.3, abs=1e-3)
-    swapped = post.carrier_figures(carrier_waves(0.3), VDD, [("xdut.c1", "0"), ("xdut.c1", "xdut.e1")])
+    swapped = post.carrier_figures(carrier_waves(0.3), VDD, HBTS[::-1])
     assert swapped["vce_max_v"] == pytest.approx(VDD + 0.3, abs=1e-3)
+    assert figures["hbt_count"] == 2
+
+
+def test_carrier_fails_on_an_hbt_that_the_walk_missed():
+    with pytest.raises(measure.MeasureError, match="1 npn13G2 found in the netlist, 2 simulated"):
+        post.carrier_figures(carrier_waves(0.3), VDD, HBTS[:1])
+
+
+def test_carrier_fails_on_an_hbt_that_was_not_simulated():
+    waves = carrier_waves(0.3)
+    del waves["v(q.xdut.xq2.qnpn13g2#collci)"]
+    with pytest.raises(measure.MeasureError, match="2 npn13G2 found in the netlist, 1 simulated"):
+        post.carrier_figures(waves, VDD, HBTS)
 
 
 def test_carrier_needs_the_hold():
     waves = carrier_waves(0.3)
     waves["gate_en"] = np.full_like(waves["time"], VDD)
     with pytest.raises(measure.MeasureError, match="GATE_EN"):
-        post.carrier_figures(waves, VDD, [("xdut.c1", "xdut.e1")])
+        post.carrier_figures(waves, VDD, HBTS)
