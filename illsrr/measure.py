@@ -121,6 +121,14 @@ def phase_spread(phases_deg):
     return float(360.0 - np.max(gaps))
 
 
+def largest_phase_change(phases_deg):
+    """Largest change, in degrees, from one pulse to the next, taken the short way round."""
+    if len(phases_deg) < 2:
+        raise MeasureError("a change needs two phases at least")
+    steps = np.diff(np.asarray(phases_deg, dtype=float))
+    return float(np.max(np.abs((steps + 180.0) % 360.0 - 180.0)))
+
+
 def max_step(t, start, stop):
     """Largest simulator time step from start to stop."""
     keep = (t >= start) & (t <= stop)

@@ -133,3 +133,18 @@ def test_good_pulse_limits():
     assert not measure.is_good_pulse(0.149, 24e9)
     assert not measure.is_good_pulse(0.2, 22.4e9)
     assert not measure.is_good_pulse(0.2, 26.6e9)
+
+
+def test_largest_phase_change_known_answer_in_either_order():
+    assert measure.largest_phase_change([10.0, 13.2, 15.1, 16.0]) == pytest.approx(3.2)
+    assert measure.largest_phase_change([16.0, 15.1, 13.2, 10.0]) == pytest.approx(3.2)
+
+
+def test_largest_phase_change_across_the_wrap():
+    assert measure.largest_phase_change([359.0, 1.5, 2.0]) == pytest.approx(2.5)
+    assert measure.largest_phase_change([1.5, 359.0]) == pytest.approx(2.5)
+
+
+def test_largest_phase_change_needs_two_phases():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_phase_change([5.0])
