@@ -1,4 +1,4 @@
-"""Plot of a full run: the calibration and one calibrated pulse."""
+"""Plot of a calibration run: the code, the tank and the first calibrated pulse."""
 
 import pathlib
 import sys
@@ -15,10 +15,11 @@ from illsrr.waveform import read_raw, vector  # noqa: E402
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1])
+    source = pathlib.Path(sys.argv[1])
     target = pathlib.Path(sys.argv[2])
-    vdd = float(sys.argv[3]) if len(sys.argv) > 3 else 1.2
-    waves = read_raw(folder / "full.raw")
+    views = sys.argv[3] if len(sys.argv) > 3 else "schematic"
+    vdd = 1.2
+    waves = read_raw(source)
     t = vector(waves, "time")
     diff = tank(waves)
     out = vector(waves, "outp") - vector(waves, "outn")
@@ -28,7 +29,7 @@ def main():
     pulse = rises[rises > done_at][0]
 
     # thin the long trace for the overview
-    stride = max(1, len(t) // 200000)
+    stride = max(1, len(t) // 100000)
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(8, 8))
     top.plot(t[::stride] * 1e9, code[::stride], drawstyle="steps-post")
     top.axvline(done_at * 1e9, color="gray", linestyle="--", label="DONE")
@@ -43,7 +44,7 @@ def main():
     bottom.set_xlabel("time after the CLK edge (ns)")
     bottom.set_ylabel("differential (mV)")
     bottom.legend(loc="upper right")
-    figure.suptitle("Calibration and the first calibrated pulse, typical corner, schematic")
+    figure.suptitle(f"Calibration and the first calibrated pulse, typical corner, {views}")
     figure.tight_layout()
     figure.savefig(target, dpi=100)
     print(f"wrote {target}")
