@@ -26,7 +26,11 @@ def corners():
 
 def corner_header(name, mismatch=False, seed=1):
     """Model and parameter lines for one corner, as signoff writes them."""
-    corner = corners()[name]
+    return header_lines(corners()[name], mismatch, seed)
+
+
+def header_lines(corner, mismatch=False, seed=1):
+    """Model and parameter lines for a table of process, passives, supply and temperature."""
     suffix = "_mismatch" if mismatch else ""
     process = corner["process"]
     lines = [

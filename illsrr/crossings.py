@@ -1,0 +1,163 @@
+"""Range crossings: every block bench and the carrier bench beyond the three corners."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+from illsrr import ngspice
+
+# slow and cold is the slow_cold corner of the sign-off run; IBIAS follows the MOS corner
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs",
+                  "hbt": "wcs", "params": {"ibias": 45e-6}},
+    "fast_hot_low_supply": {"process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs",
+                            "hbt": "bcs", "params": {"ibias": 55e-6}},
+    "slow_mos_fast_passives": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs",
+                               "hbt": "bcs", "params": {"ibias": 45e-6}},
+    "fast_mos_slow_passives": {"process": "ff", "vdd": 1.32, "temp": 105, "res": "wcs", "cap": "wcs",
+                               "hbt": "wcs", "params": {"ibias": 55e-6}},
+}
+
+
+def within(low=None, high=None):
+    def check(value):
+        return (low is None or value >= low) and (high is None or value <= high)
+    check.text = (f"{low} to {high}" if low is not None and high is not None
+                  else f"at least {low}" if low is not None else f"at most {high}")
+    return check
+
+
+def measured(value):
+    return True
+
+
+measured.text = "measured"
+
+
+def skew_rises(figures):
+    skews = [figures[f"skew_code{code}"] for code in range(8)]
+    return all(later > earlier for earlier, later in zip(skews, skews[1:]))
+
+
+skew_rises.text = "skew rises with every code"
+
+
+# figures judged at each crossing: the rows of the specification, and whether the block still works
+CHECKS = {
+    "carrier": {"frequency_ghz": within(22.5, 26.5), "output_mvpp": within(150),
+                "leakage_db": within(25), "vce_max_v": within(high=1.5)},
+    "oscillator": {"started": within(1), "startup_ns": within(high=0.8),
+                   "frequency_ghz": within(22.5, 26.5), "vce_max_v": within(high=1.5),
+                   "residue_pct": measured, "injected_mv": measured},
+    "attenuator": {"on_off_ratio_db": within(25), "on_loss_db": measured},
+    "clock_tree": {"clk_int_rise_delay_ps": measured, "trig_rise_delay_ps": measured,
+                   "strobe_rise_delay_ps": measured, "fsm_clk_fall_delay_ps": measured},
+    "glitch_gen": {"window_ns_width0": measured, "window_ns_width3": measured,
+                   "close_before_clock_fall_ps": within(0), "disabled_vctrl_max_v": within(high=0.12)},
+    "skew_delay": {"skew_code1": measured, "skew_code7": measured, "skew_rises": skew_rises},
+    "comparator": {"decision_3": within(high=0.12), "decision_4": within(1.08),
+                   "decision_5": within(1.08), "decision_6": within(high=0.12)},
+    "comparator_hold": {"best_droop_mv": measured},
+    "env_detector": {"live_split_mv": within(0), "live_minus_best_mv": measured,
+                     "best_droop_mv": measured},
+}
+
+
+def figures_of(text):
+    """Every 'name = number' line of a log, the last value of a name kept."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals or " " in name.strip():
+            continue
+        try:
+            found[name.strip()] = float(value.split()[0])
+        except (ValueError, IndexError):
+            continue
+    return found
+
+
+def carrier_figures(folder, vdd):
+    """Run the carrier post on a finished carrier run."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    result = subprocess.run([sys.executable, "-m", "illsrr.post", "carrier"], env=env,
+                            cwd=ngspice.ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"carrier post failed: {result.stderr.strip() or result.stdout.strip()}")
+    return figures_of(result.stdout)
+
+
+def judge(bench, figures):
+    """Rows of (figure, value, bound, verdict) for one run."""
+    rows = []
+    for name, check in CHECKS[bench].items():
+        if name in figures:
+            value = figures[name]
+            rows.append((name, f"{value:.4g}", check.text, "pass" if check(value) else "fail"))
+        elif name == check.__name__:
+            try:
+                verdict = "pass" if check(figures) else "fail"
+            except KeyError as missing:
+                verdict = f"fail, {missing} not measured"
+            rows.append((name, "", check.text, verdict))
+        else:
+            rows.append((name, "not measured", check.text, "fail"))
+    return rows
+
+
+def run_one(bench, crossing):
+    settings = CROSSINGS[crossing]
+    deck = ngspice.ROOT / ("benches/carrier.sp" if bench == "carrier" else f"benches/blocks/{bench}.sp")
+    folder = ngspice.ROOT / "build/crossings" / bench / crossing
+    text = ngspice.compose(deck.read_text(), ngspice.header_lines(settings))
+    try:
+        log = ngspice.run(text, folder, ngspice.block_netlist())
+        figures = carrier_figures(folder, settings["vdd"]) if bench == "carrier" else figures_of(log)
+    except RuntimeError as error:
+        return [("run", "", "completes", f"fail, {error}")]
+    return judge(bench, figures)
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ngspice.ROOT,
+                            capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           cwd=ngspice.ROOT, capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def main():
+    benches = sys.argv[1:] or list(CHECKS)
+    table = []
+    for bench in benches:
+        for crossing in CROSSINGS:
+            print(f"{bench} at {crossing}", flush=True)
+            for row in run_one(bench, crossing):
+                table.append((bench, crossing) + row)
+                print("  " + " | ".join(row), flush=True)
+
+    lines = [
+        "# Range crossings",
+        "",
+        f"This table was written by `make crossings` (`python -m illsrr.crossings`) at commit {commit()}, "
+        "on the schematic of every block. Each block bench from benches/blocks/ and the carrier bench "
+        "ran once at each crossing below, one at a time. A bound is a row of the specification or what "
+        "the block needs to work. A figure marked measured has no bound and is recorded.",
+        "",
+        "| Crossing | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, settings in CROSSINGS.items():
+        lines.append(f"| {name} | {settings['process']} | {settings['hbt']} | {settings['vdd']} V "
+                     f"| {settings['temp']} C | {settings['params']['ibias'] * 1e6:.0f} uA |")
+    lines += ["", "| Block | Crossing | Figure | Value | Bound | Result |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in table]
+    target = ngspice.ROOT / "doc/crossings.md"
+    target.write_text("\n".join(lines) + "\n")
+    failed = sum(1 for row in table if row[-1].startswith("fail"))
+    print(f"wrote {target}: {len(table) - failed} passed, {failed} failed")
+
+
+if __name__ == "__main__":
+    main()
