@@ -1,11 +1,12 @@
 # Pulse source IP
 
 PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
 
-.PHONY: all venv rtl test check bench block calibrate main signoff clean
+.PHONY: all venv rtl layout test check bench block calibrate main signoff clean
 
 all: rtl
 
@@ -21,6 +22,15 @@ rtl: build/rtl/cal_fsm.vvp
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn cells, one prerequisite line each
+layout: build/layout/attenuator.gds
+
+# The kit's PCells load only with its klayout folder on the path and an empty home folder.
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout build/klayout_home
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout_home \
+	    klayout -zz -r $<
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
@@ -47,7 +57,7 @@ signoff: venv rtl
 	    echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the tests and every signoff configuration
-check: venv rtl
+check: venv rtl layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
