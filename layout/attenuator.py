@@ -52,6 +52,7 @@ def strip(x, k):
 def strip_vias(x, y1, y2, mirror=False):
     count = int((y2 - y1 - 0.39) / VIA_STEP) + 1
     first = (y1 + y2 - (count - 1) * VIA_STEP) / 2
+    box(METAL[1], x - 0.105, first - 0.145, x + 0.105, first + (count - 1) * VIA_STEP + 0.145, mirror)
     for n in range(count):
         via(1, x, first + n * VIA_STEP, mirror)
 
@@ -66,7 +67,6 @@ XS = 8.0
 place("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}, XS, GAP)
 place("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}, XS, -GAP, mirror=True)
 for k in range(9):
-    box(METAL[1], strip(XS, k) - 0.105, GAP, strip(XS, k) + 0.105, GAP + 5, mirror=True)
     if k % 2:
         strip_vias(strip(XS, k), GAP + 0.1, GAP + 2.3, mirror=True)
     else:
@@ -87,7 +87,6 @@ def shunt(x, stacks):
     for half, start in enumerate(halves):
         place("nmos", {"w": "8u", "l": "0.13u", "ng": "2"}, start, -2.0)
         for k in range(3):
-            box(METAL[1], strip(start, k) - 0.105, -2.0, strip(start, k) + 0.105, 2.0)
             if (k + half) % 2 == 0:
                 strip_vias(strip(start, k), 0.25, 1.9)
             else:
