@@ -27,7 +27,7 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 ## Results
 
-Every figure below is from one sign-off run of `make check` (`signoff run signoff/illsrr.toml`), run by `.ci/run` on a clean clone at commit b39c32f, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
+Every figure below is from one sign-off run of `make check` (`signoff run signoff/illsrr.toml`), run by `.ci/run` on a clean clone at commit b39c32f, on the schematic with estimated wire loads. Nothing was drawn or extracted at that commit, so the rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -58,6 +58,32 @@ An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, be
 
 The plot is from the full bench run by `make main` at typical on the schematic, on the same circuit and deck as the sign-off run above.
 
+## Layout
+
+The attenuator is drawn by `layout/attenuator.py` from the kit's PCells, and `make layout` writes its GDS into `build/layout/`. The two lines are mirrored about the horizontal axis. Each shunt switch is drawn as two halves whose source and drain strips are exchanged, so it is point-symmetric between the lines and each line sees the same diffusion and wiring. A ptap ring is the only substrate tie (VSS). The input ports are on the left edge and the outputs on the right, with vctrl (Metal3) and vctrl_b (Metal4) entering along the axis.
+
+![Drawn attenuator](doc/attenuator_layout.png)
+
+`signoff run signoff/attenuator.toml` checks the drawn attenuator on its own, and reads `SIGNOFF PASS`:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no errors |
+| LVS, Magic and netgen | match, 24 nmos fingers and 4 rppd in the extracted netlist |
+| Area | 447.5 um2 (20.7 um by 21.7 um) |
+| Wiring capacitance | 41.1 fF |
+| Planted fault (one finger of each series switch unconnected) | caught by LVS |
+
+The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator from the oscillator's buffer on the schematic pulse source. The clock is held high for 3 ns with GATE_EN low, then gives one pulse at the longest window with GATE_EN high. The bench took 43 s of CPU at typical.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| isolation_db, extracted (limit at least 25 dB) | 36.8 dB | 35.5 dB | 35.3 dB |
+| Output with the window open | 251 mV | 178 mV | 304 mV |
+| Output with the window closed | 3.6 mV | 3.0 mV | 5.2 mV |
+
+On the schematic the same bench reads 64.4 dB at typical. The difference is the 5.6 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 64.9 dB at typical. The illsrr configuration still simulates the attenuator's schematic.
+
 ## Commands
 
 You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic, runs the whole circuit at the typical corner with the logic co-simulated, prints its figures and writes `doc/calibration.png`:
@@ -68,11 +94,11 @@ The second command runs the unit tests and `signoff run` on every configuration 
 
     make check
 
-While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff.
+`make layout` builds the GDS of every drawn cell, and `make check` builds it first. While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
+The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
 
 ## Pins
 
@@ -113,6 +139,7 @@ Each bench at typical, as measured on this machine in the sign-off run above, wi
 | Path | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
+| `layout/` | KLayout script of each drawn cell |
 | `rtl/cal_fsm.sv` | Calibration state machine |
 | `benches/` | Sign-off benches (`full`, `carrier`, `width`, and the decks of the `calibrate` command) and block benches in `benches/blocks/` |
 | `illsrr/` | Measurements, the calibration command, deck assembly and the plot |
