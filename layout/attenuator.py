@@ -13,7 +13,7 @@ layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("attenuator")
 
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+POLY, CONT = (5, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 
@@ -62,7 +62,7 @@ def gate_contacts(x, fingers, y):
         box(CONT, x + 0.325 + PITCH * k, y - 0.08, x + 0.485 + PITCH * k, y + 0.08)
 
 
-# series switches, mirrored about the axis
+# place the series switches, mirrored about the axis
 XS = 8.0
 place("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}, XS, GAP)
 place("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}, XS, -GAP, mirror=True)
@@ -72,7 +72,7 @@ for k in range(9):
     else:
         strip_vias(strip(XS, k), GAP + 2.7, GAP + 4.9, mirror=True)
 
-# series gates, joined across the axis
+# join the series gates across the axis
 box(POLY, XS + 0.2, GAP - 0.6, XS + 4.18, GAP - 0.18, mirror=True)
 gate_contacts(XS, 8, GAP - 0.39)
 gate_contacts(XS, 8, -(GAP - 0.39))
@@ -95,7 +95,7 @@ def shunt(x, stacks):
     box(METAL[2], x, 0.25, right, 1.9)
     box(METAL[2], x, -1.9, right, -0.25)
 
-    # gate straps at both ends, closed by side bars
+    # strap the gates at both ends and close the straps with side bars
     box(POLY, x + 0.2, 2.18, right - 0.2, 2.6, mirror=True)
     for start in halves:
         gate_contacts(start, 2, 2.39)
@@ -109,38 +109,40 @@ def shunt(x, stacks):
     return right
 
 
-# input shunt and output shunt
+# place the shunts
+# The input shunt's vctrl_b vias sit off the axis to clear vctrl on Metal3.
 XIN, XOUT = 2.2, 15.2
 shunt(XIN, (-1.2, 1.2))
 right_out = shunt(XOUT, (0.0,))
 
-# lines
+# draw the lines
 WIDTH = 20.6
 box(METAL[2], 0, GAP + 2.7, XS + 4.38, GAP + 4.9, mirror=True)
 box(METAL[2], XIN, 1.0, XIN + 2.94, GAP + 2.7, mirror=True)
 box(METAL[2], XS, GAP + 0.1, WIDTH, GAP + 2.3, mirror=True)
 
-# line references to the substrate tie
+# tie each line to the substrate ring through its reference
 for x, y in ((6.4, 4.6), (13.3, 2.5)):
     place("rppd", {"w": "0.5u", "l": "4u"}, x, y)
     place("rppd", {"w": "0.5u", "l": "4u"}, x, -y, mirror=True)
     via(1, x + 0.25, y - 0.28, mirror=True)
     box(METAL[1], x + 0.02, y + 4.13, x + 0.48, 10.0, mirror=True)
 
-# control lines along the axis
+# run the control lines along the axis
 box(METAL[3], 0, -0.2, XS + 2.39, 0.2)
 box(METAL[4], 0, -0.2, right_out + 0.67, 0.2)
 
-# substrate ring
+# close the substrate ring
 HEIGHT = 10.8
 place("ptap1", {"w": "20.6u", "l": "1u"}, 0, HEIGHT - 1)
 place("ptap1", {"w": "20.6u", "l": "1u"}, 0, -HEIGHT)
 place("ptap1", {"w": "1u", "l": "19.6u"}, 0, -HEIGHT + 1)
 place("ptap1", {"w": "1u", "l": "19.6u"}, WIDTH - 1, -HEIGHT + 1)
+# The ptap1 cells stop their Metal1 short of their ends, so patch the corners.
 for x in (0, WIDTH - 1):
     box(METAL[1], x + 0.08, HEIGHT - 1.2, x + 0.92, HEIGHT - 0.08, mirror=True)
 
-# port labels
+# label the ports
 PORTS = [("inp", 2, 0.5, GAP + 3.8), ("inn", 2, 0.5, -GAP - 3.8),
          ("outp", 2, WIDTH - 0.5, GAP + 1.2), ("outn", 2, WIDTH - 0.5, -GAP - 1.2),
          ("vctrl", 3, 0.5, 0), ("vctrl_b", 4, 0.5, 0), ("vss", 1, WIDTH / 2, HEIGHT - 0.5)]
@@ -149,12 +151,12 @@ for name, level, x, y in PORTS:
     box((number, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
 
-# GDS
+# write the GDS
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 print(f"wrote {GDS}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
 
-# picture
+# save the picture
 view = pya.LayoutView()
 view.load_layout(GDS, False)
 view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
