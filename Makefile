@@ -1,13 +1,14 @@
 # Pulse source IP
 
 PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
 
-.PHONY: all venv rtl osdi test check bench block calibrate crossings main signoff clean
+.PHONY: all venv rtl osdi layout test check bench block calibrate crossings main signoff clean
 
-all: rtl osdi
+all: rtl osdi layout
 
 # Python environment with the packages the project imports
 venv: .venv/bin/python
@@ -27,6 +28,15 @@ osdi: build/osdi/step_limit.osdi
 build/osdi/step_limit.osdi: benches/step_limit.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
+
+# drawn cells, one prerequisite line each
+layout: build/layout/attenuator.gds
+
+# The kit's PCells load only with its klayout folder on the path and an empty home folder.
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout build/klayout_home
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout_home \
+	    klayout -zz -r $<
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
@@ -58,7 +68,7 @@ signoff: venv rtl osdi
 	    echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the tests and every signoff configuration
-check: venv rtl osdi
+check: venv rtl osdi layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
