@@ -40,3 +40,6 @@ In the sign-off run the largest step over the 16 pulses after DONE read 0.5 ps a
 
 ## Phase drift after calibration
 The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the sign-off run, against the specification's 10 deg. Most of it was the simulation, not the circuit: the first pulses after DONE came before the step limiter's window opened, so ngspice took steps of up to 0.5 ps there and the zero crossings that give the phase were misplaced. With the window opened at 70 ns (the fix of the failure above), the sign-off run at commit b39c32f gives 6.8, 5.9 and 2.7 deg at typical, slow_cold and fast_hot. What remains is a real drift of 3.2 deg, then 1.9, 0.9, 0.4 and 0.2 deg over the first six pulses after DONE, most likely the late bias node of the skew delay (a diode-connected 1u/0.5u NMOS fed through a poly resistor string of some tens of kilohms, on a 10u x 10u MIM capacitor) following the code change that group 7 makes before its last pulse. It leaves 3.2 deg of margin at typical. A faster bias node or more pulses at the final code before DONE would remove it; neither is built yet.
+
+## Step limiter that doubled the cost of a point
+The XSPICE triangle source held the step at 0.09 ps over the 16 pulses, but each of its temporary breakpoints clips the step and restarts the integrator's history, so a point there took about 1.75 times the CPU of a point at the same step set by TMAX. The full bench then took 60 to over 100 CPU minutes a corner, and a clean CI run did not finish on a slower machine. The window is now held by a Verilog-A device that calls $bound_step while its enable is high, so the truncation check bounds the step with no breakpoint. Its enable rises with DONE and falls 32.2 ns later, timed by a bench integrator, so the window covers exactly the 16 pulses after DONE and no fixed guard band. The integrator's capacitor first floated at DC and made the operating point singular, so it has a 1 Tohm leak, which changes the window by less than a femtosecond.
