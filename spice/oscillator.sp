@@ -17,8 +17,15 @@ xrb1 nbias b1 vss rppd w=0.5u l=7.5u  $ 4 kohm, well above the base reactance
 xrb2 nbias b2 vss rppd w=0.5u l=7.5u
 
 * cross-coupled pair
-xq1 ta b1 e1 vss npn13G2 Nx=4  $ lower VBE and 7 ohm of emitter resistance
-xq2 tb b2 e2 vss npn13G2 Nx=4
+* Four single-emitter HBTs a side give the lower VBE and 7 ohm of emitter resistance of an Nx 4 device, each its own instance for mismatch.
+xq1a ta b1 e1 vss npn13G2 Nx=1
+xq1b ta b1 e1 vss npn13G2 Nx=1
+xq1c ta b1 e1 vss npn13G2 Nx=1
+xq1d ta b1 e1 vss npn13G2 Nx=1
+xq2a tb b2 e2 vss npn13G2 Nx=1
+xq2b tb b2 e2 vss npn13G2 Nx=1
+xq2c tb b2 e2 vss npn13G2 Nx=1
+xq2d tb b2 e2 vss npn13G2 Nx=1
 xcc1 ta b2 cap_cmim w=8u l=8u  $ about 100 fF, k near 0.8 against the base
 xcc2 tb b1 cap_cmim w=8u l=8u
 
@@ -53,8 +60,23 @@ xrbb1 nbb bb1 vss rppd w=0.5u l=3.5u
 xrbb2 nbb bb2 vss rppd w=0.5u l=3.5u
 
 * buffer pair
-xqb1 col1 bb1 ebuf vss npn13G2 Nx=8  $ 5 mA stays below the high-injection knee
-xqb2 col2 bb2 ebuf vss npn13G2 Nx=8
+* Eight single-emitter HBTs a side keep 5 mA below the high-injection knee.
+xqb1a col1 bb1 ebuf vss npn13G2 Nx=1
+xqb1b col1 bb1 ebuf vss npn13G2 Nx=1
+xqb1c col1 bb1 ebuf vss npn13G2 Nx=1
+xqb1d col1 bb1 ebuf vss npn13G2 Nx=1
+xqb1e col1 bb1 ebuf vss npn13G2 Nx=1
+xqb1f col1 bb1 ebuf vss npn13G2 Nx=1
+xqb1g col1 bb1 ebuf vss npn13G2 Nx=1
+xqb1h col1 bb1 ebuf vss npn13G2 Nx=1
+xqb2a col2 bb2 ebuf vss npn13G2 Nx=1
+xqb2b col2 bb2 ebuf vss npn13G2 Nx=1
+xqb2c col2 bb2 ebuf vss npn13G2 Nx=1
+xqb2d col2 bb2 ebuf vss npn13G2 Nx=1
+xqb2e col2 bb2 ebuf vss npn13G2 Nx=1
+xqb2f col2 bb2 ebuf vss npn13G2 Nx=1
+xqb2g col2 bb2 ebuf vss npn13G2 Nx=1
+xqb2h col2 bb2 ebuf vss npn13G2 Nx=1
 xrl1 vdd col1 vss rppd w=8u l=2.3u  $ about 80 ohm
 xrl2 vdd col2 vss rppd w=8u l=2.3u
 
