@@ -1,0 +1,314 @@
+# Oscillator layout
+#
+# Run with: klayout -zz -r layout/oscillator.py, with KLAYOUT_PATH set to the kit's
+# libs.tech/klayout and KLAYOUT_HOME set to an empty folder, so that SG13_dev loads.
+# It writes build/layout/oscillator.gds and the picture doc/oscillator_layout.png.
+
+import os
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+GDS = os.path.join(ROOT, "build/layout/oscillator.gds")
+PICTURE = os.path.join(ROOT, "doc/oscillator_layout.png")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
+       "Metal5": (67, 2), "TopMetal1": (126, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+        "Metal5": (67, 25), "TopMetal1": (126, 25)}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("oscillator")
+cache = {}
+
+
+def layer(spec):
+    return layout.layer(*spec)
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer(LAYERS[name])).insert(
+        pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def hwire(name, x0, x1, y, width):
+    box(name, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(name, x, y0, y1, width):
+    box(name, x - width / 2, y0, x + width / 2, y1)
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cache:
+        cache[key] = layout.create_cell(name, "SG13_dev", params)
+    return cache[key]
+
+
+def place(cell, x, y, mirror=False):
+    trans = pya.DCplxTrans(1, 180 if mirror else 0, mirror, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+def via(x, y, bottom, upper, columns=1, rows=1):
+    """Via stack from one metal up to another, centred on (x, y)."""
+    low, high = METALS.index(bottom), METALS.index(upper)
+    for level in range(low, high):
+        place(pcell("via_stack", b_layer=METALS[level], t_layer=METALS[level + 1],
+                    vn_columns=columns, vn_rows=rows), x, y)
+    # pad the metals in between to their minimum area
+    half_x = max(0.2, 0.205 * columns + 0.05)
+    half_y = max(0.2, 0.205 * rows + 0.05)
+    for level in range(low + 1, min(high, 4) + 1):
+        if level < high:
+            box(METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def port(name, metal, x0, y0, x1, y1):
+    box(metal, x0, y0, x1, y1)
+    top.shapes(layer(PIN[metal])).insert(
+        pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    top.shapes(layer(TEXT[metal])).insert(pya.DText(name, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
+# kit's fixed single-emitter HBT
+def load_hbt():
+    library = pya.Layout()
+    library.read(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+    cell = layout.create_cell("npn13G2")
+    cell.copy_tree(library.cell("npn13G2"))
+    return cell
+
+
+HBT = load_hbt()
+HBT_PITCH_X = 6.7
+HBT_PITCH_Y = 7.11
+HBT_BASE_Y = -1.13
+HBT_COLLECTOR_Y = 1.14
+
+
+def hbt_row(x_inner, y, count, side):
+    """A row of HBTs away from the axis on one side; returns the outermost centre x."""
+    centres = [side * (abs(x_inner) + k * HBT_PITCH_X) for k in range(count)]
+    for x in centres:
+        place(HBT, x, y, mirror=side < 0)
+    return centres
+
+
+def hbt_straps(centres, y, inner_extra, outer_extra):
+    """Collector and base straps on Metal1 and the emitter strap on Metal2 along a row."""
+    side = 1 if centres[0] > 0 else -1
+    inner = centres[0] - side * (0.975 + inner_extra)
+    outer = centres[-1] + side * (0.975 + outer_extra)
+    hwire("Metal1", inner, outer, y + HBT_COLLECTOR_Y, 0.24)
+    hwire("Metal1", inner, outer, y + HBT_BASE_Y, 0.24)
+    box("Metal2", centres[0] - side * 0.745, y - 0.78, centres[-1] + side * 0.745, y + 0.77)
+    return inner, outer
+
+
+# MOS with its gates joined on a poly bar below the channel
+class Mos:
+    def __init__(self, kind, x, y, w, l, ng):
+        self.cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        place(self.cell, x, y)
+        self.x, self.y, self.height = x, y, w / ng
+        self.strips = sorted(
+            x + (shape.bbox().left + shape.bbox().right) / 2000
+            for shape in self.cell.shapes(layer(LAYERS["Metal1"])).each())
+        gates = sorted(shape.bbox() for shape in self.cell.shapes(layer(LAYERS["GatPoly"])).each())
+        self.gates = [(x + g.left / 1000, x + g.right / 1000) for g in gates]
+        self.gate_y = y - 0.38
+
+    def gate_bar(self, first=0, last=None):
+        gates = self.gates[first:last]
+        box("GatPoly", min(gates[0][0], sum(gates[0]) / 2 - 0.15), self.y - 0.58,
+            max(gates[-1][1], sum(gates[-1]) / 2 + 0.15), self.y - 0.18)
+        for x0, x1 in gates:
+            centre = (x0 + x1) / 2
+            box("Cont", centre - 0.08, self.y - 0.46, centre + 0.08, self.y - 0.30)
+        left = (gates[0][0] + gates[0][1]) / 2 - 0.13
+        right = (gates[-1][0] + gates[-1][1]) / 2 + 0.13
+        box("Metal1", left, self.y - 0.51, right, self.y - 0.25)
+        return left, right
+
+    def bus(self, strips, fraction, metal="Metal2", width=0.6, extend=(0, 0)):
+        """Metal bus across the given strips at a height fraction of the channel."""
+        y = self.y + fraction * self.height
+        xs = [self.strips[k] for k in strips]
+        for x in xs:
+            via(x, y, "Metal1", metal, 1, 2)
+        hwire(metal, min(xs) - 0.15 - extend[0], max(xs) + 0.15 + extend[1], y, width)
+        return y
+
+
+def cmim(x, y, size):
+    """MIM capacitor centred on (x, y); returns its half-width over Metal5."""
+    place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x - size / 2, y - size / 2)
+    return size / 2 + 0.6
+
+
+def top_plate(x, y, size, to_x, to_y):
+    """Strap a MIM top plate on TopMetal1 to a landing at (to_x, to_y) down to Metal5."""
+    inner = size / 2 - 1.0
+    if abs(to_x - x) > abs(to_y - y):
+        hwire("TopMetal1", x + (inner if to_x > x else -inner), to_x + (0.82 if to_x > x else -0.82),
+              to_y, 1.64)
+    else:
+        vwire("TopMetal1", to_x, y + (inner if to_y > y else -inner), to_y + (0.82 if to_y > y else -0.82),
+              1.64)
+    place(pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1), to_x, to_y)
+
+
+def resistor(kind, x, y, w, l):
+    """Poly resistor with its body upright from (x, y); returns the two terminal centres."""
+    place(pcell(kind, w=f"{w}u", l=f"{l}u"), x, y)
+    return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
+
+
+# core pair
+for side in (-1, 1):
+    centres = hbt_row(10.35, 0, 4, side)
+    hwire("Metal1", side * 5.7, side * 34.8, HBT_COLLECTOR_Y, 0.24)
+    hwire("Metal1", side * 9.375, side * 35.0, HBT_BASE_Y, 0.24)
+    box("Metal2", side * 8.2, -0.78, side * 31.2, 0.77)
+
+# tank lines
+TOP = 18.0
+for side, name in ((-1, "ta"), (1, "tb")):
+    via(side * 6.0, HBT_COLLECTOR_Y, "Metal1", "Metal3", 2, 1)
+    vwire("Metal3", side * 6.0, HBT_COLLECTOR_Y - 0.3, TOP - 1.0, 1.0)
+    port(name, "Metal3", side * 6.5, TOP - 1.0, side * 5.5, TOP)
+
+# tank capacitor, top plate on ta
+half = cmim(0, 9.5, 7)
+top_plate(0, 9.5, 7, -6.0, 9.5)
+via(-6.0, 9.5, "Metal3", "Metal5", 2, 2)
+hwire("Metal5", half - 0.1, 6.35, 9.5, 1.0)
+via(6.0, 9.5, "Metal3", "Metal5", 2, 2)
+
+# emitter switches on a shared tail
+switches = {}
+for side, clock in ((-1, "clka"), (1, "clkb")):
+    switch = Mos("nmos", -6.19 if side < 0 else 1.81, -12.0, 40, 0.13, 8)
+    switches[side] = switch
+    switch.gate_bar()
+    switch.bus(range(0, 9, 2), 0.2, width=0.6)
+    switch.bus(range(1, 9, 2), 0.8, width=0.6, extend=(3.1, 0) if side < 0 else (0, 3.1))
+    via(side * 4.0, switch.gate_y, "Metal1", "Metal4", 2, 1)
+    hwire("Metal4", side * 3.5, side * 41.0, switch.gate_y, 0.6)
+    port(clock, "Metal4", side * 41.0, switch.gate_y - 0.3, side * 42.0, switch.gate_y + 0.3)
+hwire("Metal2", -6.2, 6.2, -11.0, 0.6)
+
+# emitter lines down to the switches and the emitter capacitors
+for side in (-1, 1):
+    vwire("Metal2", side * 8.6, -10.4, 0.77, 0.8)
+    cmim(side * 15.0, -10.0, 9)
+    top_plate(side * 15.0, -10.0, 9, side * 8.6, -10.0)
+    via(side * 8.6, -10.0, "Metal2", "Metal5", 1, 1)
+
+# coupling capacitors, top plate on the collectors at the row end
+for side in (-1, 1):
+    cmim(side * 27.0, -10.0, 8)
+    box("TopMetal1", side * 28.0, -10.82, side * 34.82, -9.18)
+    box("TopMetal1", side * 34.82, -10.82, side * 33.18, HBT_COLLECTOR_Y + 0.82)
+    place(pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1),
+          side * 34.0, HBT_COLLECTOR_Y)
+    via(side * 34.0, HBT_COLLECTOR_Y, "Metal1", "Metal5", 2, 1)
+
+# base crossing: b1 on Metal3, b2 on Metal4
+B1_Y, B2_Y = -18.0, -19.5
+for side, line_y, metal in ((-1, B1_Y, "Metal3"), (1, B2_Y, "Metal4")):
+    hwire("Metal1", side * 35.0, side * 36.3, HBT_BASE_Y, 0.24)
+    via(side * 36.0, HBT_BASE_Y, "Metal1", "Metal3", 1, 2)
+    vwire("Metal3", side * 36.0, line_y - 0.3, HBT_BASE_Y, 0.6)
+    if metal == "Metal4":
+        via(side * 36.0, line_y, "Metal3", "Metal4", 2, 1)
+    hwire(metal, side * 36.3, -side * 27.3, line_y, 0.6)
+    vwire("Metal5", -side * 27.0, -14.6, line_y - 0.3, 1.0)
+    via(-side * 27.0, line_y, metal, "Metal5", 2, 1)
+
+# base resistors from nbias
+NBIAS_Y = -21.5
+for side in (-1, 1):
+    low, high = resistor("rppd", side * 38.0 - 0.25, -14.0, 0.5, 7.5)
+    hwire("Metal1", side * 38.23, side * 35.8, high[1], 0.3)
+    via(side * 36.0, high[1], "Metal1", "Metal3", 1, 2)
+    vwire("Metal1", side * 38.0, NBIAS_Y - 0.3, low[1] + 0.15, 0.3)
+    via(side * 38.0, NBIAS_Y, "Metal1", "Metal3", 1, 2)
+hwire("Metal3", -38.3, 38.3, NBIAS_Y, 0.6)
+
+# ground line on Metal5 under the emitter capacitors
+VSS_Y = -24.5
+hwire("Metal5", -22.0, 22.0, VSS_Y, 1.0)
+for side in (-1, 1):
+    vwire("Metal5", side * 15.0, VSS_Y, -14.0, 1.0)
+
+# tail capacitor on the axis, the tail line passing under it
+cmim(0, -37.0, 16)
+top_plate(0, -37.0, 16, 0, -27.0)
+via(0, -27.0, "Metal2", "Metal5", 1, 1)
+for x in (-7.0, 7.0):
+    vwire("Metal5", x, VSS_Y, -29.0, 1.0)
+MIRROR_Y = -52.0
+vwire("Metal2", 0, MIRROR_Y + 3.45, -11.0, 0.6)
+
+# tail mirror: dummy, tail, reference, buffer reference, tail, dummy
+UNIT_PITCH = 2.76
+ORDER = "DTTTTTTTRPTTTTTTTD"
+left = -(len(ORDER) - 1) * UNIT_PITCH / 2 - 1.53
+units = [Mos("nmos", left + k * UNIT_PITCH, MIRROR_Y, 10, 1, 2) for k in range(len(ORDER))]
+strips = [x for unit in units for x in unit.strips[:2]] + [units[-1].strips[2]]
+gates = [gate for unit in units for gate in unit.gates]
+mirror = units[0]
+mirror.strips, mirror.gates = strips, gates
+for first, last in ((0, 2), (2, len(gates) - 2), (len(gates) - 2, len(gates))):
+    mirror.gate_bar(first, last)
+for end, x in ((0, strips[0]), (1, strips[-1])):
+    edge = (sum(gates[1]) / 2 + 0.13) if end == 0 else (sum(gates[-2]) / 2 - 0.13)
+    box("Metal1", x - 0.08, MIRROR_Y - 0.51, edge, MIRROR_Y - 0.25)
+    box("Metal1", x - 0.08, MIRROR_Y - 0.51, x + 0.08, MIRROR_Y + 0.2)
+mirror.bus(range(0, len(strips), 2), 0.25)
+drains = {name: [] for name in "DTRP"}
+for k, name in enumerate(ORDER):
+    drains[name].append(2 * k + 1)
+for k in drains["D"]:
+    mirror.bus([k - 1, k, k + 1], 0.25)
+mirror.bus(drains["T"], 0.75, metal="Metal3")
+via(0, MIRROR_Y + 3.75, "Metal2", "Metal3", 1, 1)
+reference_x = strips[drains["R"][0]]
+buffer_reference_x = strips[drains["P"][0]]
+via(reference_x, MIRROR_Y + 2.5, "Metal1", "Metal4", 1, 2)
+via(reference_x, mirror.gate_y, "Metal1", "Metal4", 2, 1)
+vwire("Metal4", reference_x, mirror.gate_y, MIRROR_Y + 2.5, 0.6)
+hwire("Metal4", reference_x, -41.0, mirror.gate_y, 0.6)
+port("ibias", "Metal4", -42.0, mirror.gate_y - 0.3, -41.0, mirror.gate_y + 0.3)
+via(buffer_reference_x, MIRROR_Y + 2.5, "Metal1", "Metal4", 1, 2)
+vwire("Metal4", buffer_reference_x, MIRROR_Y + 2.5, MIRROR_Y + 5.5, 0.6)
+
+# substrate ties at the mirror's ends, and the ground straps up to the tail capacitor
+for x, edge in ((strips[0] - 2.5, strips[0]), (strips[-1] + 1.5, strips[-1])):
+    place(pcell("ptap1", w="1u", l="1u"), x, MIRROR_Y + 2.0)
+    hwire("Metal1", min(x + 0.5, edge), max(x + 0.5, edge), MIRROR_Y + 2.5, 0.4)
+for x in (-7.0, 7.0):
+    vwire("Metal5", x, MIRROR_Y + 1.25, -44.0, 1.0)
+    via(x, MIRROR_Y + 1.25, "Metal2", "Metal5", 2, 1)
+
+# buffer input capacitors under the collector straps
+for side in (-1, 1):
+    cmim(side * 34.0, -30.0, 4.5)
+    box("TopMetal1", side * 34.82, -30.0, side * 33.18, -10.0)
+
+port("vss", "Metal5", -7.5, -49.0, -6.5, -48.0)
+
+layout.write(GDS)
+print(f"wrote {GDS}")
