@@ -93,8 +93,8 @@ def load_hbt():
 HBT = load_hbt()
 HBT_PITCH_X = 6.7
 HBT_PITCH_Y = 7.11
-HBT_BASE_Y = -1.13
-HBT_COLLECTOR_Y = 1.14
+HBT_BASE_Y = -1.14
+HBT_COLLECTOR_Y = 1.13
 
 
 def hbt_row(x_inner, y, count, side):
@@ -122,9 +122,9 @@ class Mos:
         self.cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         place(self.cell, x, y)
         self.x, self.y, self.height = x, y, w / ng
-        self.strips = sorted(
-            x + (shape.bbox().left + shape.bbox().right) / 2000
-            for shape in self.cell.shapes(layer(LAYERS["Metal1"])).each())
+        self.strips = sorted({
+            round(x + (shape.bbox().left + shape.bbox().right) / 2000, 3)
+            for shape in self.cell.shapes(layer(LAYERS["Metal1"])).each()})
         gates = sorted(shape.bbox() for shape in self.cell.shapes(layer(LAYERS["GatPoly"])).each())
         self.gates = [(x + g.left / 1000, x + g.right / 1000) for g in gates]
         self.gate_y = y - 0.38
@@ -175,6 +175,11 @@ def resistor(kind, x, y, w, l):
     return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
 
 
+# cell edges
+EDGE_X = 67.0
+TOP = 18.0
+BOTTOM = -134.0
+
 # core pair
 for side in (-1, 1):
     centres = hbt_row(10.35, 0, 4, side)
@@ -183,7 +188,6 @@ for side in (-1, 1):
     box("Metal2", side * 8.2, -0.78, side * 31.2, 0.77)
 
 # tank lines
-TOP = 18.0
 for side, name in ((-1, "ta"), (1, "tb")):
     via(side * 6.0, HBT_COLLECTOR_Y, "Metal1", "Metal3", 2, 1)
     vwire("Metal3", side * 6.0, HBT_COLLECTOR_Y - 0.3, TOP - 1.0, 1.0)
@@ -205,8 +209,8 @@ for side, clock in ((-1, "clka"), (1, "clkb")):
     switch.bus(range(0, 9, 2), 0.2, width=0.6)
     switch.bus(range(1, 9, 2), 0.8, width=0.6, extend=(3.1, 0) if side < 0 else (0, 3.1))
     via(side * 4.0, switch.gate_y, "Metal1", "Metal4", 2, 1)
-    hwire("Metal4", side * 3.5, side * 41.0, switch.gate_y, 0.6)
-    port(clock, "Metal4", side * 41.0, switch.gate_y - 0.3, side * 42.0, switch.gate_y + 0.3)
+    hwire("Metal4", side * 3.5, side * (EDGE_X - 1.0), switch.gate_y, 0.6)
+    port(clock, "Metal4", side * (EDGE_X - 1.0), switch.gate_y - 0.3, side * EDGE_X, switch.gate_y + 0.3)
 hwire("Metal2", -6.2, 6.2, -11.0, 0.6)
 
 # emitter lines down to the switches and the emitter capacitors
@@ -245,7 +249,7 @@ for side in (-1, 1):
     via(side * 36.0, high[1], "Metal1", "Metal3", 1, 2)
     vwire("Metal1", side * 38.0, NBIAS_Y - 0.3, low[1] + 0.15, 0.3)
     via(side * 38.0, NBIAS_Y, "Metal1", "Metal3", 1, 2)
-hwire("Metal3", -38.3, 38.3, NBIAS_Y, 0.6)
+hwire("Metal3", -47.45, 38.3, NBIAS_Y, 0.6)
 
 # ground line on Metal5 under the emitter capacitors
 VSS_Y = -24.5
@@ -290,10 +294,11 @@ buffer_reference_x = strips[drains["P"][0]]
 via(reference_x, MIRROR_Y + 2.5, "Metal1", "Metal4", 1, 2)
 via(reference_x, mirror.gate_y, "Metal1", "Metal4", 2, 1)
 vwire("Metal4", reference_x, mirror.gate_y, MIRROR_Y + 2.5, 0.6)
-hwire("Metal4", reference_x, -41.0, mirror.gate_y, 0.6)
-port("ibias", "Metal4", -42.0, mirror.gate_y - 0.3, -41.0, mirror.gate_y + 0.3)
+hwire("Metal4", reference_x, 1.0 - EDGE_X, mirror.gate_y, 0.6)
+port("ibias", "Metal4", -EDGE_X, mirror.gate_y - 0.3, 1.0 - EDGE_X, mirror.gate_y + 0.3)
 via(buffer_reference_x, MIRROR_Y + 2.5, "Metal1", "Metal4", 1, 2)
-vwire("Metal4", buffer_reference_x, MIRROR_Y + 2.5, MIRROR_Y + 5.5, 0.6)
+PBIAS_Y = -46.2
+vwire("Metal4", buffer_reference_x, MIRROR_Y + 2.5, PBIAS_Y, 0.6)
 
 # substrate ties at the mirror's ends, and the ground straps up to the tail capacitor
 for x, edge in ((strips[0] - 2.5, strips[0]), (strips[-1] + 1.5, strips[-1])):
@@ -308,7 +313,215 @@ for side in (-1, 1):
     cmim(side * 34.0, -30.0, 4.5)
     box("TopMetal1", side * 34.82, -30.0, side * 33.18, -10.0)
 
-port("vss", "Metal5", -7.5, -49.0, -6.5, -48.0)
+# buffer pair, two rows a side on a shared emitter strap
+BUFFER_ROWS = (-60.0, -60.0 - HBT_PITCH_Y)
+COLLECTOR_X, BASE_X = 33.0, 35.5
+for y in BUFFER_ROWS:
+    box("Metal2", -31.2, y - 0.78, 31.2, y + 0.77)
+    for side in (-1, 1):
+        hbt_row(10.35, y, 4, side)
+        hwire("Metal1", side * 9.375, side * (COLLECTOR_X + 0.3), y + HBT_COLLECTOR_Y, 0.24)
+        hwire("Metal1", side * 9.375, side * (BASE_X + 0.3), y + HBT_BASE_Y, 0.24)
+        via(side * COLLECTOR_X, y + HBT_COLLECTOR_Y, "Metal1", "Metal3", 1, 1)
+        via(side * BASE_X, y + HBT_BASE_Y, "Metal1", "Metal3", 1, 1)
+
+# buffer bases up to the input capacitors
+for side in (-1, 1):
+    vwire("Metal3", side * BASE_X, BUFFER_ROWS[1] + HBT_BASE_Y - 0.3, -34.5, 0.6)
+    vwire("Metal5", side * BASE_X, -34.8, -32.0, 1.0)
+    via(side * BASE_X, -34.5, "Metal3", "Metal5", 1, 1)
+
+# collector loads and output capacitors
+OUTPUT_Y = -92.0
+LOAD_Y = -62.0
+for side in (-1, 1):
+    vwire("Metal3", side * COLLECTOR_X, -71.5, BUFFER_ROWS[0] + HBT_COLLECTOR_Y + 0.3, 0.6)
+    low, high = resistor("rppd", side * 44.0 - 4.0, LOAD_Y, 8, 2.3)
+    via(side * COLLECTOR_X, low[1], "Metal3", "Metal4", 1, 1)
+    hwire("Metal4", side * COLLECTOR_X, side * 44.0, low[1], 0.6)
+    via(side * 44.0, low[1], "Metal1", "Metal4", 2, 1)
+    via(side * 44.0, high[1], "Metal1", "Metal4", 2, 1)
+    cmim(side * 21.5, OUTPUT_Y, 26)
+    top_plate(side * 21.5, OUTPUT_Y, 26, side * COLLECTOR_X, -71.5)
+    via(side * COLLECTOR_X, -71.5, "Metal3", "Metal5", 1, 1)
+    vwire("Metal5", side * 26.0, BOTTOM + 1.0, OUTPUT_Y - 13.0, 2.0)
+    port("bufn" if side < 0 else "bufp", "Metal5", side * 25.0, BOTTOM, side * 27.0, BOTTOM + 1.0)
+
+# buffer tail switch and current source
+switch = Mos("nmos", -4.23, -78.0, 80, 0.13, 16)
+switch.gate_bar()
+switch.bus(range(1, 17, 2), 0.85)
+switch.bus(range(0, 17, 2), 0.15)
+vwire("Metal2", 0, -74.0, BUFFER_ROWS[0] + 0.5, 1.3)
+via(3.0, switch.gate_y, "Metal1", "Metal3", 2, 1)
+vwire("Metal3", 3.0, BOTTOM, switch.gate_y + 0.3, 0.6)
+port("clk_int", "Metal3", 2.7, BOTTOM, 3.3, BOTTOM + 1.0)
+SOURCE_ROWS = (-117.0, -126.0)
+sources = []
+for y in SOURCE_ROWS:
+    # An even finger count keeps sources at both ends, so the halves differ by two fingers.
+    for x, fingers in ((-1.5 - 24 * 0.78 - 0.3, 24), (1.5, 26)):
+        source = Mos("nmos", x, y, 5 * fingers, 0.4, fingers)
+        sources.append(source)
+        source.gate_bar()
+        source.bus(range(1, fingers, 2), 0.75, extend=(0, 2.4) if x < 0 else (2.4, 0))
+        source.bus(range(0, fingers + 1, 2), 0.25)
+        outer = source.strips[0] - 1.65 if x < 0 else source.strips[-1] + 0.65
+        place(pcell("ptap1", w="1u", l="1u"), outer, y + 2.0)
+        hwire("Metal1", outer + 0.5, source.strips[0 if x < 0 else -1], y + 2.5, 0.4)
+    place(pcell("ptap1", w="1u", l="1u"), -0.5, y + 2.0)
+    hwire("Metal1", sources[-2].strips[-1], sources[-1].strips[0], y + 2.5, 0.4)
+vwire("Metal2", 0, SOURCE_ROWS[1] + 3.75 - 0.3, -77.25, 0.6)
+
+# base bias: feed resistor, diode on its clamp, bleed and decoupling, one block a side
+BIAS_Y = -4.5
+NBB_Y = -43.5
+for side in (-1, 1):
+    centre = side * 52.0
+    node_x = side * 39.5 if side > 0 else -47.15
+    cmim(centre, NBIAS_Y, 20)
+    top_plate(centre, NBIAS_Y, 20, side * 39.5, NBIAS_Y)
+    via(side * 39.5, NBIAS_Y, "Metal3", "Metal5", 1, 1)
+    via(side * 62.0, -31.0, "Metal3", "Metal5", 1, 1)
+    hwire("Metal3", side * 62.0, side * 63.3, -31.0, 0.6)
+
+    # diode, collector and base shorted on the node
+    place(HBT, centre, BIAS_Y, mirror=side < 0)
+    hwire("Metal1", centre, side * 47.45, BIAS_Y + HBT_COLLECTOR_Y, 0.24)
+    hwire("Metal1", centre, side * 47.45, BIAS_Y + HBT_BASE_Y, 0.24)
+    vwire("Metal1", side * 47.3, BIAS_Y + HBT_BASE_Y - 0.12, BIAS_Y + HBT_COLLECTOR_Y + 0.12, 0.3)
+    via(side * 47.3, BIAS_Y, "Metal1", "Metal3", 1, 2)
+    vwire("Metal3", side * 47.3, NBIAS_Y if side < 0 else BIAS_Y, BIAS_Y, 0.6)
+    box("Metal2", centre - side * 0.745, BIAS_Y - 0.78, side * 59.5, BIAS_Y + 0.77)
+
+    # feed resistor from the supply
+    feed_length = 5.7 if side < 0 else 3.7
+    low, high = resistor("rppd", side * 45.0 - 0.25, BIAS_Y + 2.7 - feed_length, 0.5, feed_length)
+    vwire("Metal1", side * 45.0, low[1], BIAS_Y + HBT_COLLECTOR_Y + 0.12, 0.3)
+    hwire("Metal1", side * 45.0, side * 47.3, BIAS_Y + HBT_COLLECTOR_Y, 0.24)
+    via(side * 45.0, high[1] + 0.2, "Metal1", "Metal5", 1, 1)
+    place(pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1),
+          side * 45.0, high[1] + 0.2)
+    vwire("TopMetal1", side * 45.0, high[1] - 0.6, TOP - 2.0, 1.64)
+
+    # clamp diode under the emitter
+    clamp_width, clamp_fingers = (20, 4) if side < 0 else (10, 2)
+    clamp_x = -62.0 if side < 0 else 62.0 - (3.06 if clamp_fingers == 2 else 5.82)
+    clamp = Mos("nmos", clamp_x, BIAS_Y - 11.0, clamp_width, 1, clamp_fingers)
+    clamp.gate_bar()
+    drain_y = clamp.bus(range(1, len(clamp.strips), 2), 0.75)
+    source_y = clamp.bus(range(0, len(clamp.strips), 2), 0.25, extend=(1.5, 0) if side < 0 else (0, 1.5))
+    riser = side * 59.0
+    vwire("Metal2", riser, drain_y, BIAS_Y, 0.6)
+    via(clamp.strips[1], clamp.gate_y, "Metal1", "Metal3", 1, 1)
+    vwire("Metal3", clamp.strips[1], clamp.gate_y, drain_y, 0.6)
+    via(clamp.strips[1], drain_y, "Metal2", "Metal3", 1, 1)
+    hwire("Metal2", riser, clamp.strips[1], drain_y, 0.6)
+    via(side * 63.0, source_y, "Metal2", "Metal3", 1, 1)
+
+    # bleed to ground
+    low, high = resistor("rhigh", side * 42.0 - 0.25, BIAS_Y - 7.0, 0.5, 20)
+    via(side * 42.0, high[1], "Metal1", "Metal2", 1, 1)
+    hwire("Metal2", side * 42.0, side * 58.5, high[1], 0.6)
+    vwire("Metal2", side * 58.5, BIAS_Y, high[1], 0.6)
+    vwire("Metal1", side * 42.0, BIAS_Y - 12.5, low[1], 0.3)
+    hwire("Metal1", side * 42.0, clamp.strips[0 if side > 0 else -1], BIAS_Y - 12.5, 0.3)
+    vwire("Metal1", clamp.strips[0 if side > 0 else -1], BIAS_Y - 12.65, clamp.y + 0.2, 0.16)
+
+hwire("Metal3", 39.5, 47.3, BIAS_Y, 0.6)
+
+# buffer base resistors from nbb
+vwire("Metal3", 39.5, NBB_Y, BIAS_Y, 0.6)
+via(39.5, NBB_Y, "Metal3", "Metal4", 1, 1)
+hwire("Metal4", -38.8, 39.8, NBB_Y, 0.6)
+for side in (-1, 1):
+    low, high = resistor("rppd", side * 38.5 - 0.25, -42.0, 0.5, 3.5)
+    hwire("Metal1", side * 38.5, side * BASE_X, high[1], 0.3)
+    via(side * BASE_X, high[1], "Metal1", "Metal3", 1, 1)
+    vwire("Metal1", side * 38.5, NBB_Y, low[1], 0.3)
+    via(side * 38.5, NBB_Y, "Metal1", "Metal4", 1, 1)
+
+# buffer tail bias: PMOS mirror from pbias, diode on nbuf, decoupling
+PMOS_Y = -54.0
+reference = Mos("pmos", 42.0, PMOS_Y, 20, 1, 4)
+output = Mos("pmos", 49.0, PMOS_Y, 30, 1, 6)
+reference.gate_bar()
+output.gate_bar()
+hwire("Metal1", reference.strips[1], output.strips[1], reference.gate_y, 0.26)
+supply_y = reference.bus(range(0, 5, 2), 0.25, extend=(0, 1.5))
+output.bus(range(0, 7, 2), 0.25, extend=(0, 5.0))
+pbias_y = reference.bus(range(1, 5, 2), 0.75)
+nbuf_y = output.bus(range(1, 7, 2), 0.75, extend=(0, 2.5))
+box("NWell", 41.69, PMOS_Y - 0.31, 60.5, PMOS_Y + 5.31)
+place(pcell("ntap1", w="1u", l="1u"), 58.8, PMOS_Y + 2.0)
+vwire("Metal1", 59.3, supply_y, PMOS_Y + 2.5, 0.4)
+via(59.3, supply_y, "Metal1", "Metal2", 1, 1)
+via(43.4, reference.gate_y, "Metal1", "Metal3", 1, 1)
+vwire("Metal3", 43.4, reference.gate_y, PBIAS_Y, 0.6)
+via(43.4, pbias_y, "Metal2", "Metal3", 1, 1)
+via(43.4, PBIAS_Y, "Metal3", "Metal4", 1, 1)
+hwire("Metal4", buffer_reference_x, 43.7, PBIAS_Y, 0.6)
+
+NBUF_X = 58.0
+via(NBUF_X, nbuf_y, "Metal2", "Metal4", 1, 1)
+vwire("Metal4", NBUF_X, SOURCE_ROWS[1] - 0.7, nbuf_y, 0.6)
+diode = Mos("nmos", 55.0, -68.0, 10, 0.4, 2)
+diode.gate_bar()
+hwire("Metal1", diode.strips[1], NBUF_X, diode.gate_y, 0.26)
+via(NBUF_X, diode.gate_y, "Metal1", "Metal4", 1, 1)
+diode_drain = diode.bus([1], 0.75, extend=(0, 2.5))
+via(NBUF_X, diode_drain, "Metal2", "Metal4", 1, 1)
+diode_source = diode.bus([0, 2], 0.25, extend=(0, 8.0))
+place(pcell("ptap1", w="1u", l="1u"), 53.2, -66.0)
+hwire("Metal1", 53.7, diode.strips[0], -65.5, 0.4)
+cmim(52.0, OUTPUT_Y, 15)
+top_plate(52.0, OUTPUT_Y, 15, NBUF_X, -80.0)
+via(NBUF_X, -80.0, "Metal4", "Metal5", 1, 1)
+via(59.0, OUTPUT_Y - 7.0, "Metal3", "Metal5", 1, 1)
+hwire("Metal3", 59.0, 63.3, OUTPUT_Y - 7.0, 0.6)
+
+# nbuf to the current source gates
+for source in sources:
+    for x in (source.strips[3], source.strips[-4]):
+        via(x, source.gate_y, "Metal1", "Metal4", 1, 1)
+for y in SOURCE_ROWS:
+    hwire("Metal4", sources[0].strips[3] - 0.3, NBUF_X + 0.3, y - 0.38, 0.6)
+
+# ground: bottom rail, trunks on both sides, straps up to the tail mirror
+RAIL_Y = BOTTOM + 1.0
+hwire("Metal2", -63.3, 63.3, RAIL_Y, 2.0)
+for side in (-1, 1):
+    vwire("Metal3", side * 63.0, RAIL_Y, BIAS_Y - 11.0 + 1.55, 0.6)
+    via(side * 63.0, RAIL_Y, "Metal2", "Metal3", 2, 2)
+    hwire("Metal2", side * 24.0, side * 36.5, MIRROR_Y + 1.25, 0.6)
+    via(side * 36.5, MIRROR_Y + 1.25, "Metal2", "Metal5", 1, 1)
+    vwire("Metal5", side * 36.5, RAIL_Y, MIRROR_Y + 1.55, 1.0)
+    via(side * 36.5, RAIL_Y, "Metal2", "Metal5", 2, 2)
+via(63.0, diode_source, "Metal2", "Metal3", 1, 1)
+for source in sources:
+    x = (source.strips[0] + source.strips[-1]) / 2
+    y = source.y + 0.25 * source.height
+    if source.y == SOURCE_ROWS[1]:
+        vwire("Metal2", x, RAIL_Y, y, 0.6)
+    else:
+        via(x, y, "Metal2", "Metal3", 1, 1)
+        vwire("Metal3", x, RAIL_Y, y, 0.6)
+        via(x, RAIL_Y, "Metal2", "Metal3", 1, 1)
+port("vss", "Metal2", -10.0, BOTTOM, -8.0, BOTTOM + 0.5)
+
+# supply: rail along the top, trunks down both sides, tap for the tank's centre
+hwire("TopMetal1", -EDGE_X + 1.0, EDGE_X - 1.0, TOP - 2.0, 2.0)
+port("vdd", "TopMetal1", -1.0, TOP - 2.0, 1.0, TOP)
+for side in (-1, 1):
+    vwire("TopMetal1", side * 65.0, -60.5, TOP - 1.0, 1.64)
+    via(side * 44.0, -59.42, "Metal1", "Metal5", 2, 1)
+    place(pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1),
+          side * 44.0, -59.42)
+    hwire("TopMetal1", side * 44.0, side * 65.0, -59.42, 1.64)
+via(61.5, supply_y, "Metal2", "Metal5", 1, 1)
+place(pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1), 61.5, supply_y)
+hwire("TopMetal1", 61.5, 65.0, supply_y, 1.64)
+
 
 layout.write(GDS)
 print(f"wrote {GDS}")
