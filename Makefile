@@ -4,8 +4,9 @@ PYTHON ?= .venv/bin/python
 CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv rtl test check bench block calibrate main signoff clean
+.PHONY: all venv rtl layout test check bench block calibrate main signoff clean
 
 all: rtl
 
@@ -21,6 +22,14 @@ rtl: build/rtl/cal_fsm.vvp
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn cells, each from its own KLayout script with the kit's PCells
+LAYOUTS += build/layout/oscillator.gds
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout build/klayout_home
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout_home \
+	    klayout -zz -r $<
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
@@ -42,12 +51,12 @@ main: venv rtl
 	signoff sim $(CONFIG) full --corner typical
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.full/spec/full/typical doc/calibration.png
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the tests and every signoff configuration
-check: venv rtl
+check: venv rtl layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 

@@ -523,5 +523,16 @@ place(pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn
 hwire("TopMetal1", 61.5, 65.0, supply_y, 1.64)
 
 
+# write the GDS and a small picture of it
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 print(f"wrote {GDS}")
+
+view = pya.LayoutView()
+view.load_layout(GDS)
+view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
+view.set_config("text-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image_with_options(PICTURE, 480, 560, 0, 0, 0, pya.DBox(), True)
+print(f"wrote {PICTURE}")

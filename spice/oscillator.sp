@@ -95,13 +95,4 @@ xcnbuf nbuf vss cap_cmim w=15u l=15u
 xsbuf ebuf clk_int etail vss sg13_lv_nmos w=80u l=0.13u ng=16  $ 126 fF on clk_int
 xmbt etail nbuf vss vss sg13_lv_nmos w=500u l=0.4u ng=100  $ 50 times the 75 uA diode
 
-* estimated wire loads
-xwta ta vss cparasitic c=8f
-xwtb tb vss cparasitic c=8f
-xwe1 e1 vss cparasitic c=5f
-xwe2 e2 vss cparasitic c=5f
-xwtail tail vss cparasitic c=8f
-xwca clka vss cparasitic c=5f
-xwcb clkb vss cparasitic c=5f
-xwebuf ebuf vss cparasitic c=5f
 .ends

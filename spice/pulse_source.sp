@@ -9,7 +9,7 @@ xskew clk_int code0 code1 code2 clka clkb vdd vss skew_delay
 
 * oscillator, tank and output
 xosc clka clkb clk_int ibias ta tb bufp bufn vdd vss oscillator
-xtank ta tb vdd tank_inductor
+xtank ta tb vdd vss tank_inductor
 xatt bufp bufn outp outn vctrl vctrl_b vss attenuator
 xglitch clk_int trig width0 width1 gate_en vctrl vctrl_b vdd vss glitch_gen
 

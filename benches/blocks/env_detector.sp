@@ -41,7 +41,7 @@ cint clk_int 0 60f
 
 * oscillator, tank and output stage
 xosc clka clkb clk_int ibias ta tb bufp bufn vdd 0 oscillator
-xtank ta tb vdd tank_inductor
+xtank ta tb vdd 0 tank_inductor
 xatt bufp bufn outp outn vddd 0 0 attenuator
 rload outp outn 100
 

@@ -50,7 +50,7 @@ xdvb svb vctrl_b vddd 0 bench_driver
 
 * device under test
 xosc clka clkb clk_int ibias ta tb bufp bufn vdd 0 oscillator
-xtank ta tb vct tank_inductor
+xtank ta tb vct 0 tank_inductor
 xatt bufp bufn outp outn vctrl vctrl_b 0 attenuator
 
 * envelope detector taps
