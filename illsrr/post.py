@@ -1,4 +1,4 @@
-"""Figures of the full, carrier and width benches, from the raw file of each run."""
+"""Figures of the full, carrier, width and oscillator benches, from the raw file of each run."""
 
 import math
 import os
@@ -150,6 +150,13 @@ def carrier_figures(waves, vdd, hbt_pairs):
     }
 
 
+def oscillator_figures(waves, vdd):
+    t = vector(waves, "time")
+    pairs = pulse_edges(t, vector(waves, "clk"), vdd)
+    _, carrier = settled(t, tank(waves, "xdut."), long_gate(pairs))
+    return {"frequency_ghz": carrier * 1e-9}
+
+
 def width_figures(waves, vdd):
     t = vector(waves, "time")
     clk = vector(waves, "clk")
@@ -181,6 +188,8 @@ def main():
         figures = carrier_figures(waves, vdd, pairs)
     elif bench == "width":
         figures = width_figures(waves, vdd)
+    elif bench == "oscillator":
+        figures = oscillator_figures(waves, vdd)
     else:
         raise SystemExit(f"no figures for bench {bench}")
     for name, value in figures.items():

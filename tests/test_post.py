@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from illsrr import measure, post
+from illsrr.waveform import WaveformError
 
 VDD = 1.2
 STEP = 0.2e-12
@@ -124,3 +125,40 @@ def test_carrier_needs_the_hold():
     waves["gate_en"] = np.full_like(waves["time"], VDD)
     with pytest.raises(measure.MeasureError, match="GATE_EN"):
         post.carrier_figures(waves, VDD, [("xdut.c1", "xdut.e1")])
+
+
+def oscillator_waves(frequency, gate=4.5e-9):
+    """One short pulse and a long gate, the carrier at the tank."""
+    t = np.arange(0, 3e-9 + gate + 0.5e-9, 0.5e-12)
+    clk = clock(t, [1e-9, 3e-9], [1e-9, gate])
+    carrier = 0.4 * np.sin(2 * np.pi * frequency * t) * (clk > 0)
+    return {"time": t, "clk": clk, "xdut.ta": VDD + carrier / 2, "xdut.tb": VDD - carrier / 2}
+
+
+def test_oscillator_frequency_known_answers():
+    assert post.oscillator_figures(oscillator_waves(24e9), VDD)["frequency_ghz"] == pytest.approx(24.0, rel=1e-3)
+    assert post.oscillator_figures(oscillator_waves(12e9), VDD)["frequency_ghz"] == pytest.approx(12.0, rel=1e-3)
+    # the differential sign does not change the frequency
+    waves = oscillator_waves(22.5e9)
+    waves["xdut.ta"], waves["xdut.tb"] = waves["xdut.tb"], waves["xdut.ta"]
+    assert post.oscillator_figures(waves, VDD)["frequency_ghz"] == pytest.approx(22.5, rel=1e-3)
+
+
+def test_oscillator_needs_a_long_gate():
+    with pytest.raises(measure.MeasureError, match="long gates"):
+        post.oscillator_figures(oscillator_waves(24e9, gate=1e-9), VDD)
+
+
+def test_oscillator_needs_the_tank():
+    waves = oscillator_waves(24e9)
+    del waves["xdut.tb"]
+    with pytest.raises(WaveformError, match="xdut.tb"):
+        post.oscillator_figures(waves, VDD)
+
+
+def test_oscillator_needs_a_carrier():
+    waves = oscillator_waves(24e9)
+    waves["xdut.ta"] = np.full_like(waves["time"], VDD)
+    waves["xdut.tb"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(measure.MeasureError):
+        post.oscillator_figures(waves, VDD)

@@ -40,3 +40,12 @@ In the sign-off run the largest step over the 16 pulses after DONE read 0.5 ps a
 
 ## Phase drift after calibration
 The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the sign-off run, against the specification's 10 deg. Most of it was the simulation, not the circuit: the first pulses after DONE came before the step limiter's window opened, so ngspice took steps of up to 0.5 ps there and the zero crossings that give the phase were misplaced. With the window opened at 70 ns (the fix of the failure above), the sign-off run at commit b39c32f gives 6.8, 5.9 and 2.7 deg at typical, slow_cold and fast_hot. What remains is a real drift of 3.2 deg, then 1.9, 0.9, 0.4 and 0.2 deg over the first six pulses after DONE, most likely the late bias node of the skew delay (a diode-connected 1u/0.5u NMOS fed through a poly resistor string of some tens of kilohms, on a 10u x 10u MIM capacitor) following the code change that group 7 makes before its last pulse. It leaves 3.2 deg of margin at typical. A faster bias node or more pulses at the final code before DONE would remove it; neither is built yet.
+
+## Buffer current source drain on ground
+LVS of the first full oscillator layout found the buffer's tail node merged with VSS. The 100-finger current source was drawn as four halves of 25 fingers, and an odd finger count leaves a drain strip at one end, which the substrate tie between two halves joined to ground. The halves now have 24 and 26 fingers, so every half ends on source strips next to its ties.
+
+## Tail mirror ground joined only through the substrate
+LVS matched, but signoff refused a mirror finger whose ground reached the rest of VSS only through the substrate. The mirror's ground bus and the straps down to the bottom rail stopped 2 um apart, so the two grounds met only at the substrate ties. The bus now runs into the straps.
+
+## Buffer bias node on the supply
+The first extraction put nbb on VDD. The buffer's feed resistor is 2 um shorter than the core's, and the strap from its lower end to the diode crossed its supply end. The resistor is now placed from its supply end down, so that end sits above the strap on both sides.
