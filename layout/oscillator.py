@@ -98,22 +98,11 @@ HBT_COLLECTOR_Y = 1.13
 
 
 def hbt_row(x_inner, y, count, side):
-    """A row of HBTs away from the axis on one side; returns the outermost centre x."""
+    """A row of HBTs away from the axis on one side, mirrored on the left; returns their centres."""
     centres = [side * (abs(x_inner) + k * HBT_PITCH_X) for k in range(count)]
     for x in centres:
         place(HBT, x, y, mirror=side < 0)
     return centres
-
-
-def hbt_straps(centres, y, inner_extra, outer_extra):
-    """Collector and base straps on Metal1 and the emitter strap on Metal2 along a row."""
-    side = 1 if centres[0] > 0 else -1
-    inner = centres[0] - side * (0.975 + inner_extra)
-    outer = centres[-1] + side * (0.975 + outer_extra)
-    hwire("Metal1", inner, outer, y + HBT_COLLECTOR_Y, 0.24)
-    hwire("Metal1", inner, outer, y + HBT_BASE_Y, 0.24)
-    box("Metal2", centres[0] - side * 0.745, y - 0.78, centres[-1] + side * 0.745, y + 0.77)
-    return inner, outer
 
 
 # MOS with its gates joined on a poly bar below the channel
@@ -139,7 +128,6 @@ class Mos:
         left = (gates[0][0] + gates[0][1]) / 2 - 0.13
         right = (gates[-1][0] + gates[-1][1]) / 2 + 0.13
         box("Metal1", left, self.y - 0.51, right, self.y - 0.25)
-        return left, right
 
     def bus(self, strips, fraction, metal="Metal2", width=0.6, extend=(0, 0)):
         """Metal bus across the given strips at a height fraction of the channel."""
@@ -182,7 +170,7 @@ BOTTOM = -134.0
 
 # core pair
 for side in (-1, 1):
-    centres = hbt_row(10.35, 0, 4, side)
+    hbt_row(10.35, 0, 4, side)
     hwire("Metal1", side * 5.7, side * 34.8, HBT_COLLECTOR_Y, 0.24)
     hwire("Metal1", side * 9.375, side * 35.0, HBT_BASE_Y, 0.24)
     box("Metal2", side * 8.2, -0.78, side * 31.2, 0.77)
@@ -201,10 +189,8 @@ hwire("Metal5", half - 0.1, 6.35, 9.5, 1.0)
 via(6.0, 9.5, "Metal3", "Metal5", 2, 2)
 
 # emitter switches on a shared tail
-switches = {}
 for side, clock in ((-1, "clka"), (1, "clkb")):
     switch = Mos("nmos", -6.19 if side < 0 else 1.81, -12.0, 40, 0.13, 8)
-    switches[side] = switch
     switch.gate_bar()
     switch.bus(range(0, 9, 2), 0.2, width=0.6)
     switch.bus(range(1, 9, 2), 0.8, width=0.6, extend=(3.1, 0) if side < 0 else (0, 3.1))
