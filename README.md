@@ -27,7 +27,7 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 ## Results
 
-Every figure below is from one sign-off run of `make check` (`signoff run signoff/illsrr.toml`), run by `.ci/run` on a clean clone at commit b39c32f, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
+Every figure below is from one sign-off run of `make check` (`signoff run signoff/illsrr.toml`), run by `.ci/run` on a clean clone at commit b39c32f, on the schematic with estimated wire loads, before the oscillator was drawn. The rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -58,6 +58,29 @@ An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, be
 
 The plot is from the full bench run by `make main` at typical on the schematic, on the same circuit and deck as the sign-off run above.
 
+## Layout
+
+The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit's PCells and the kit's fixed npn13G2 cell (one emitter), so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight single-emitter instances in the schematic too. The core pair, its coupling capacitors, the emitter switches and capacitors, the buffer pair, its loads and its output capacitors are mirrored about the tank axis. The tail mirror row holds the tail fingers, the reference and the buffer's reference in its centre, with a dummy at each end. The tank inductor stays outside the cell: ta and tb leave on Metal3 at the top edge, with the supply tap for its centre on TopMetal1 between them. Its 20 um leads are modelled as 1.5 fF a side to VSS in `spice/tank_inductor.sp`.
+
+![Oscillator layout](doc/oscillator_layout.png)
+
+The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, which extracts the cell (capacitance only) and runs `benches/oscillator.sp`. That bench drives the extracted oscillator from CLK through 50 ohm by the clock tree and the skew delay at code 4, loads it with the attenuator into 100 ohm and the envelope detector, and measures the settled carrier over the last nanosecond of a 4.5 ns gate.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Carrier, extracted (limit 22.5 to 26.5 GHz) | 24.25 GHz | 23.28 GHz | 25.38 GHz |
+| Carrier, schematic without wire loads | 25.33 GHz | 24.26 GHz | 26.59 GHz |
+
+| Check | Result |
+|---|---|
+| DRC (kit's KLayout deck) | no errors |
+| LVS (Magic and netgen) | match |
+| Area | 134 um x 152 um, 20,368 um2 |
+| Extracted wiring on ta and tb | 13.0 fF and 13.3 fF, of which 7.7 fF and 8.3 fF to VSS |
+| Devices | 235 extracted against 231 in the schematic (MOS fingers and HBTs counted one by one), the difference being the mirror's 4 dummy fingers |
+
+The oscillator's schematic no longer carries estimated wire loads. Until the illsrr configuration simulates the extracted cell, its benches see the oscillator without any wiring, which raises the carrier as the schematic row of the table shows.
+
 ## Commands
 
 You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic, runs the whole circuit at the typical corner with the logic co-simulated, prints its figures and writes `doc/calibration.png`:
@@ -68,7 +91,7 @@ The second command runs the unit tests and `signoff run` on every configuration 
 
     make check
 
-While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff.
+While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`, and `make check` runs it first.
 
 ## Tools
 
@@ -106,7 +129,7 @@ These are known from the block benches and are not yet rows of the specification
 
 ## Run time
 
-Each bench at typical, as measured on this machine in the sign-off run above, with every bench sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 15 minutes, and the full bench about 62 minutes; alone, under `make main`, the full bench took 70 minutes. The whole of `.ci/run` took 62 minutes, inside the 120-minute limit of CI but over the plan's budget of 45 minutes on 8 cores. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
+Each bench at typical, as measured on this machine in the sign-off run above, with every bench sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 15 minutes, and the full bench about 62 minutes; alone, under `make main`, the full bench took 70 minutes. The oscillator bench takes about 2 CPU minutes a corner on the extracted cell and 1 minute on the schematic. The whole of `.ci/run` took 62 minutes, inside the 120-minute limit of CI but over the plan's budget of 45 minutes on 8 cores. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
 
 ## Files
 
@@ -114,8 +137,9 @@ Each bench at typical, as measured on this machine in the sign-off run above, wi
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
-| `benches/` | Sign-off benches (`full`, `carrier`, `width`, and the decks of the `calibrate` command) and block benches in `benches/blocks/` |
+| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, and the decks of the `calibrate` command) and block benches in `benches/blocks/` |
 | `illsrr/` | Measurements, the calibration command, deck assembly and the plot |
 | `tests/` | Tests of the measurements |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | Design review, design failures |
+| `layout/` | One KLayout script a drawn cell |
+| `doc/` | Design review, design failures, pictures |
