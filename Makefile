@@ -29,8 +29,10 @@ build/osdi/step_limit.osdi: benches/step_limit.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-# drawn cells, one prerequisite line each
-layout: build/layout/attenuator.gds
+# drawn cells, each from its own KLayout script with the kit's PCells
+LAYOUTS += build/layout/attenuator.gds
+LAYOUTS += build/layout/oscillator.gds
+layout: $(LAYOUTS)
 
 # The kit's PCells load only with its klayout folder on the path and an empty home folder.
 build/layout/%.gds: layout/%.py
@@ -63,7 +65,7 @@ main: venv rtl osdi
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
 	    doc/calibration.png schematic
 
-signoff: venv rtl osdi
+signoff: venv rtl osdi layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 

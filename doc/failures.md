@@ -43,3 +43,12 @@ The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the s
 
 ## Step limiter that doubled the cost of a point
 The XSPICE triangle source held the step at 0.09 ps over the 16 pulses, but each of its temporary breakpoints clips the step and restarts the integrator's history, so a point there took about 1.75 times the CPU of a point at the same step set by TMAX. The full bench then took 60 to over 100 CPU minutes a corner, and a clean CI run did not finish on a slower machine. The window is now held by a Verilog-A device that calls $bound_step while its enable is high, so the truncation check bounds the step with no breakpoint. Its enable rises with DONE and falls 32.2 ns later, timed by a bench integrator, so the window covers exactly the 16 pulses after DONE and no fixed guard band. The integrator's capacitor first floated at DC and made the operating point singular, so it has a 1 Tohm leak, which changes the window by less than a femtosecond.
+
+## Buffer current source drain on ground
+LVS of the first full oscillator layout found the buffer's tail node merged with VSS. The 100-finger current source was drawn as four halves of 25 fingers, and an odd finger count leaves a drain strip at one end, which the substrate tie between two halves joined to ground. The halves now have 24 and 26 fingers, so every half ends on source strips next to its ties.
+
+## Tail mirror ground joined only through the substrate
+LVS matched, but signoff refused a mirror finger whose ground reached the rest of VSS only through the substrate. The mirror's ground bus and the straps down to the bottom rail stopped 2 um apart, so the two grounds met only at the substrate ties. The bus now runs into the straps.
+
+## Buffer bias node on the supply
+The first extraction put nbb on VDD. The buffer's feed resistor is 2 um shorter than the core's, and the strap from its lower end to the diode crossed its supply end. The resistor is now placed from its supply end down, so that end sits above the strap on both sides.
