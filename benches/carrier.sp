@@ -32,12 +32,13 @@ rload outp outn 100
 cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
-.options method=gear
+* Trapezoidal integration at 1 ps reads the carrier as gear does at 0.5 ps, in half the points.
+.options method=trap
 .control
 set num_threads=1
 * Every node is kept, so that each HBT's collector-emitter voltage can be read after the run.
 save all
-tran 0.5p 17n
+tran 1p 17n
 write carrier.raw
 .endc
 .end

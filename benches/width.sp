@@ -30,11 +30,12 @@ rload outp outn 100
 cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
-.options method=gear
+* Trapezoidal integration at 1 ps reads the carrier as gear does at 0.5 ps, in half the points.
+.options method=trap
 .control
 set num_threads=1
 save clk outp outn
-tran 0.5p 9n
+tran 1p 9n
 write width.raw clk outp outn
 .endc
 .end
