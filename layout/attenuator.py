@@ -64,45 +64,42 @@ def gate_contacts(x, fingers, y):
 
 # place the series switches, mirrored about the axis
 XS = 8.0
-place("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}, XS, GAP)
-place("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}, XS, -GAP, mirror=True)
-for k in range(9):
+place("nmos", {"w": "40u", "l": "0.13u", "ng": "4"}, XS, GAP)
+place("nmos", {"w": "40u", "l": "0.13u", "ng": "4"}, XS, -GAP, mirror=True)
+for k in range(5):
     if k % 2:
-        strip_vias(strip(XS, k), GAP + 0.1, GAP + 2.3, mirror=True)
+        strip_vias(strip(XS, k), GAP + 0.1, GAP + 4.7, mirror=True)
     else:
-        strip_vias(strip(XS, k), GAP + 2.7, GAP + 4.9, mirror=True)
+        strip_vias(strip(XS, k), GAP + 5.3, GAP + 9.9, mirror=True)
 
 # join the series gates across the axis
-box(POLY, XS + 0.2, GAP - 0.6, XS + 4.18, GAP - 0.18, mirror=True)
-gate_contacts(XS, 8, GAP - 0.39)
-gate_contacts(XS, 8, -(GAP - 0.39))
-box(METAL[1], XS + 0.2, -0.54, XS + 4.18, 0.54)
-stack(XS + 2.19, 0, 3)
+box(POLY, XS + 0.2, GAP - 0.6, XS + 2.14, GAP - 0.18, mirror=True)
+gate_contacts(XS, 4, GAP - 0.39)
+gate_contacts(XS, 4, -(GAP - 0.39))
+box(METAL[1], XS + 0.2, -0.54, XS + 2.14, 0.54)
+stack(XS + 1.17, 0, 3)
 
 
-# The shunt is split into two halves whose strips are swapped, so that the pair is
-# point-symmetric about its centre and each line sees the same diffusion and wiring.
+# The shunt is split into two single fingers, each point-symmetric about its own centre,
+# so that each line sees the same diffusion and wiring.
 def shunt(x, stacks):
-    halves = (x, x + 1.62)
-    for half, start in enumerate(halves):
-        place("nmos", {"w": "8u", "l": "0.13u", "ng": "2"}, start, -2.0)
-        for k in range(3):
-            if (k + half) % 2 == 0:
-                strip_vias(strip(start, k), 0.25, 1.9)
-            else:
-                strip_vias(strip(start, k), -1.9, -0.25)
-    right = x + 2.94
-    box(METAL[2], x, 0.25, right, 1.9)
-    box(METAL[2], x, -1.9, right, -0.25)
+    halves = (x, x + 1.11)
+    for start in halves:
+        place("nmos", {"w": "8u", "l": "0.13u", "ng": "1"}, start, -4.0)
+        strip_vias(strip(start, 0), 0.25, 3.9)
+        strip_vias(strip(start, 1), -3.9, -0.25)
+    right = x + 1.92
+    box(METAL[2], x, 0.25, right, 3.9)
+    box(METAL[2], x, -3.9, right, -0.25)
 
     # strap the gates at both ends and close the straps with side bars
-    box(POLY, x + 0.2, 2.18, right - 0.2, 2.6, mirror=True)
+    box(POLY, x + 0.2, 4.18, right - 0.2, 4.6, mirror=True)
     for start in halves:
-        gate_contacts(start, 2, 2.39)
-        gate_contacts(start, 2, -2.39)
-    box(METAL[1], x - 0.6, 2.26, right + 0.6, 2.52, mirror=True)
+        gate_contacts(start, 1, 4.39)
+        gate_contacts(start, 1, -4.39)
+    box(METAL[1], x - 0.6, 4.26, right + 0.6, 4.52, mirror=True)
     for bar in (x - 0.47, right + 0.47):
-        box(METAL[1], bar - 0.13, -2.52, bar + 0.13, 2.52)
+        box(METAL[1], bar - 0.13, -4.52, bar + 0.13, 4.52)
         for y in stacks:
             stack(bar, y, 4)
         box(METAL[4], bar - 0.2, min(stacks) - 0.2, bar + 0.2, max(stacks) + 0.2)
@@ -117,34 +114,34 @@ right_out = shunt(XOUT, (0.0,))
 
 # draw the lines
 WIDTH = 20.6
-box(METAL[2], 0, GAP + 2.7, XS + 4.38, GAP + 4.9, mirror=True)
-box(METAL[2], XIN, 1.0, XIN + 2.94, GAP + 2.7, mirror=True)
-box(METAL[2], XS, GAP + 0.1, WIDTH, GAP + 2.3, mirror=True)
+HEIGHT = 12.8
+box(METAL[2], 0, GAP + 5.3, XS + 2.38, GAP + 9.9, mirror=True)
+box(METAL[2], XIN, 1.0, XIN + 1.92, GAP + 5.3, mirror=True)
+box(METAL[2], XS, GAP + 0.1, WIDTH, GAP + 4.7, mirror=True)
 
 # tie each line to the substrate ring through its reference
-for x, y in ((6.4, 4.6), (13.3, 2.5)):
+for x, y in ((6.4, 6.6), (13.3, 2.5)):
     place("rppd", {"w": "0.5u", "l": "4u"}, x, y)
     place("rppd", {"w": "0.5u", "l": "4u"}, x, -y, mirror=True)
     via(1, x + 0.25, y - 0.28, mirror=True)
-    box(METAL[1], x + 0.02, y + 4.13, x + 0.48, 10.0, mirror=True)
+    box(METAL[1], x + 0.02, y + 4.13, x + 0.48, HEIGHT - 0.8, mirror=True)
 
 # run the control lines along the axis
-box(METAL[3], 0, -0.2, XS + 2.39, 0.2)
+box(METAL[3], 0, -0.2, XS + 1.37, 0.2)
 box(METAL[4], 0, -0.2, right_out + 0.67, 0.2)
 
 # close the substrate ring
-HEIGHT = 10.8
 place("ptap1", {"w": "20.6u", "l": "1u"}, 0, HEIGHT - 1)
 place("ptap1", {"w": "20.6u", "l": "1u"}, 0, -HEIGHT)
-place("ptap1", {"w": "1u", "l": "19.6u"}, 0, -HEIGHT + 1)
-place("ptap1", {"w": "1u", "l": "19.6u"}, WIDTH - 1, -HEIGHT + 1)
+place("ptap1", {"w": "1u", "l": f"{2 * HEIGHT - 2:.1f}u"}, 0, -HEIGHT + 1)
+place("ptap1", {"w": "1u", "l": f"{2 * HEIGHT - 2:.1f}u"}, WIDTH - 1, -HEIGHT + 1)
 # The ptap1 cells stop their Metal1 short of their ends, so patch the corners.
 for x in (0, WIDTH - 1):
     box(METAL[1], x + 0.08, HEIGHT - 1.2, x + 0.92, HEIGHT - 0.08, mirror=True)
 
 # label the ports
-PORTS = [("inp", 2, 0.5, GAP + 3.8), ("inn", 2, 0.5, -GAP - 3.8),
-         ("outp", 2, WIDTH - 0.5, GAP + 1.2), ("outn", 2, WIDTH - 0.5, -GAP - 1.2),
+PORTS = [("inp", 2, 0.5, GAP + 7.6), ("inn", 2, 0.5, -GAP - 7.6),
+         ("outp", 2, WIDTH - 0.5, GAP + 2.4), ("outn", 2, WIDTH - 0.5, -GAP - 2.4),
          ("vctrl", 3, 0.5, 0), ("vctrl_b", 4, 0.5, 0), ("vss", 1, WIDTH / 2, HEIGHT - 0.5)]
 for name, level, x, y in PORTS:
     number = METAL[level][0]
