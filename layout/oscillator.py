@@ -250,21 +250,23 @@ via(0, -27.0, "Metal2", "Metal5", 1, 1)
 for x in (-7.0, 7.0):
     vwire("Metal5", x, VSS_Y, -29.0, 1.0)
 MIRROR_Y = -52.0
-vwire("Metal2", 0, MIRROR_Y + 3.45, -11.0, 0.6)
+vwire("Metal2", 0, MIRROR_Y + 7.2, -11.0, 0.6)
 
 # tail mirror: dummy, tail, reference, buffer reference, tail, dummy
+# Every unit is one 10 um finger on its own diffusion, so that the tail, both references
+# and the dummies see the same edges. Two single fingers cannot share a drain strip.
 UNIT_PITCH = 2.76
 ORDER = "DTTTTTTTRPTTTTTTTD"
-left = -(len(ORDER) - 1) * UNIT_PITCH / 2 - 1.53
-units = [Mos("nmos", left + k * UNIT_PITCH, MIRROR_Y, 10, 1, 2) for k in range(len(ORDER))]
-strips = [x for unit in units for x in unit.strips[:2]] + [units[-1].strips[2]]
+left = -((len(ORDER) - 1) * UNIT_PITCH + 1.68) / 2
+units = [Mos("nmos", left + k * UNIT_PITCH, MIRROR_Y, 10, 1, 1) for k in range(len(ORDER))]
+strips = [x for unit in units for x in unit.strips]
 gates = [gate for unit in units for gate in unit.gates]
 mirror = units[0]
 mirror.strips, mirror.gates = strips, gates
-for first, last in ((0, 2), (2, len(gates) - 2), (len(gates) - 2, len(gates))):
+for first, last in ((0, 1), (1, len(gates) - 1), (len(gates) - 1, len(gates))):
     mirror.gate_bar(first, last)
 for end, x in ((0, strips[0]), (1, strips[-1])):
-    edge = (sum(gates[1]) / 2 + 0.13) if end == 0 else (sum(gates[-2]) / 2 - 0.13)
+    edge = (sum(gates[0]) / 2 + 0.13) if end == 0 else (sum(gates[-1]) / 2 - 0.13)
     box("Metal1", x - 0.08, MIRROR_Y - 0.51, edge, MIRROR_Y - 0.25)
     box("Metal1", x - 0.08, MIRROR_Y - 0.51, x + 0.08, MIRROR_Y + 0.2)
 mirror.bus(range(0, len(strips), 2), 0.25)
@@ -272,27 +274,27 @@ drains = {name: [] for name in "DTRP"}
 for k, name in enumerate(ORDER):
     drains[name].append(2 * k + 1)
 for k in drains["D"]:
-    mirror.bus([k - 1, k, k + 1], 0.25)
+    mirror.bus([k - 1, k], 0.25)
 mirror.bus(drains["T"], 0.75, metal="Metal3")
-via(0, MIRROR_Y + 3.75, "Metal2", "Metal3", 1, 1)
+via(0, MIRROR_Y + 7.5, "Metal2", "Metal3", 1, 1)
 reference_x = strips[drains["R"][0]]
 buffer_reference_x = strips[drains["P"][0]]
-via(reference_x, MIRROR_Y + 2.5, "Metal1", "Metal4", 1, 2)
+via(reference_x, MIRROR_Y + 5.0, "Metal1", "Metal4", 1, 2)
 via(reference_x, mirror.gate_y, "Metal1", "Metal4", 2, 1)
-vwire("Metal4", reference_x, mirror.gate_y, MIRROR_Y + 2.5, 0.6)
+vwire("Metal4", reference_x, mirror.gate_y, MIRROR_Y + 5.0, 0.6)
 hwire("Metal4", reference_x, 1.0 - EDGE_X, mirror.gate_y, 0.6)
 port("ibias", "Metal4", -EDGE_X, mirror.gate_y - 0.3, 1.0 - EDGE_X, mirror.gate_y + 0.3)
-via(buffer_reference_x, MIRROR_Y + 2.5, "Metal1", "Metal4", 1, 2)
+via(buffer_reference_x, MIRROR_Y + 5.0, "Metal1", "Metal4", 1, 2)
 PBIAS_Y = -46.2
-vwire("Metal4", buffer_reference_x, MIRROR_Y + 2.5, PBIAS_Y, 0.6)
+vwire("Metal4", buffer_reference_x, MIRROR_Y + 5.0, PBIAS_Y, 0.6)
 
 # substrate ties at the mirror's ends, and the ground straps up to the tail capacitor
 for x, edge in ((strips[0] - 2.5, strips[0]), (strips[-1] + 1.5, strips[-1])):
     place(pcell("ptap1", w="1u", l="1u"), x, MIRROR_Y + 2.0)
     hwire("Metal1", min(x + 0.5, edge), max(x + 0.5, edge), MIRROR_Y + 2.5, 0.4)
 for x in (-7.0, 7.0):
-    vwire("Metal5", x, MIRROR_Y + 1.25, -44.0, 1.0)
-    via(x, MIRROR_Y + 1.25, "Metal2", "Metal5", 2, 1)
+    vwire("Metal5", x, MIRROR_Y + 2.5, -44.0, 1.0)
+    via(x, MIRROR_Y + 2.5, "Metal2", "Metal5", 2, 1)
 
 # buffer input capacitors under the collector straps
 for side in (-1, 1):
@@ -334,30 +336,31 @@ for side in (-1, 1):
     port("bufn" if side < 0 else "bufp", "Metal5", side * 25.0, BOTTOM, side * 27.0, BOTTOM + 1.0)
 
 # buffer tail switch and current source
-switch = Mos("nmos", -4.23, -78.0, 80, 0.13, 16)
+switch = Mos("nmos", -2.19, -83.0, 80, 0.13, 8)
 switch.gate_bar()
-switch.bus(range(1, 17, 2), 0.85)
-switch.bus(range(0, 17, 2), 0.15)
-vwire("Metal2", 0, -74.0, BUFFER_ROWS[0] + 0.5, 1.3)
+switch.bus(range(1, 9, 2), 0.85)
+source_y = switch.bus(range(0, 9, 2), 0.15)
+vwire("Metal2", 0, -74.8, BUFFER_ROWS[0] + 0.5, 1.3)
+box("Metal1", sum(switch.gates[-1]) / 2, switch.y - 0.51, 3.3, switch.y - 0.25)
 via(3.0, switch.gate_y, "Metal1", "Metal3", 2, 1)
 vwire("Metal3", 3.0, BOTTOM, switch.gate_y + 0.3, 0.6)
 port("clk_int", "Metal3", 2.7, BOTTOM, 3.3, BOTTOM + 1.0)
-SOURCE_ROWS = (-117.0, -126.0)
+SOURCE_Y = -126.0
 sources = []
-for y in SOURCE_ROWS:
-    # An even finger count keeps sources at both ends, so the halves differ by two fingers.
-    for x, fingers in ((-1.5 - 24 * 0.78 - 0.3, 24), (1.5, 26)):
-        source = Mos("nmos", x, y, 5 * fingers, 0.4, fingers)
-        sources.append(source)
-        source.gate_bar()
-        source.bus(range(1, fingers, 2), 0.75, extend=(0, 2.4) if x < 0 else (2.4, 0))
-        source.bus(range(0, fingers + 1, 2), 0.25)
-        outer = source.strips[0] - 1.65 if x < 0 else source.strips[-1] + 0.65
-        place(pcell("ptap1", w="1u", l="1u"), outer, y + 2.0)
-        hwire("Metal1", outer + 0.5, source.strips[0 if x < 0 else -1], y + 2.5, 0.4)
-    place(pcell("ptap1", w="1u", l="1u"), -0.5, y + 2.0)
-    hwire("Metal1", sources[-2].strips[-1], sources[-1].strips[0], y + 2.5, 0.4)
-vwire("Metal2", 0, SOURCE_ROWS[1] + 3.75 - 0.3, -77.25, 0.6)
+# An even finger count keeps sources at both ends, so the halves differ by two fingers.
+# Their 10 um fingers match the diode on nbuf, whose finger width sets the mirror ratio.
+for x, fingers in ((-1.5 - 24 * 0.78 - 0.3, 24), (1.5, 26)):
+    source = Mos("nmos", x, SOURCE_Y, 10 * fingers, 0.4, fingers)
+    sources.append(source)
+    source.gate_bar()
+    source.bus(range(1, fingers, 2), 0.75, extend=(0, 2.4) if x < 0 else (2.4, 0))
+    source.bus(range(0, fingers + 1, 2), 0.25)
+    outer = source.strips[0] - 1.65 if x < 0 else source.strips[-1] + 0.65
+    place(pcell("ptap1", w="1u", l="1u"), outer, SOURCE_Y + 2.0)
+    hwire("Metal1", outer + 0.5, source.strips[0 if x < 0 else -1], SOURCE_Y + 2.5, 0.4)
+place(pcell("ptap1", w="1u", l="1u"), -0.5, SOURCE_Y + 2.0)
+hwire("Metal1", sources[0].strips[-1], sources[1].strips[0], SOURCE_Y + 2.5, 0.4)
+vwire("Metal2", 0, SOURCE_Y + 7.2, source_y, 0.6)
 
 # base bias: feed resistor, diode on its clamp, bleed and decoupling, one block a side
 BIAS_Y = -4.5
@@ -429,18 +432,18 @@ for side in (-1, 1):
 
 # buffer tail bias: PMOS mirror from pbias, diode on nbuf, decoupling
 PMOS_Y = -54.0
-reference = Mos("pmos", 42.0, PMOS_Y, 20, 1, 4)
-output = Mos("pmos", 49.0, PMOS_Y, 30, 1, 6)
+reference = Mos("pmos", 42.0, PMOS_Y, 20, 1, 2)
+output = Mos("pmos", 46.0, PMOS_Y, 30, 1, 3)
 reference.gate_bar()
 output.gate_bar()
 hwire("Metal1", reference.strips[1], output.strips[1], reference.gate_y, 0.26)
-supply_y = reference.bus(range(0, 5, 2), 0.25, extend=(0, 1.5))
-output.bus(range(0, 7, 2), 0.25, extend=(0, 5.0))
-pbias_y = reference.bus(range(1, 5, 2), 0.75)
-nbuf_y = output.bus(range(1, 7, 2), 0.75, extend=(0, 2.5))
-box("NWell", 41.69, PMOS_Y - 0.31, 60.5, PMOS_Y + 5.31)
-place(pcell("ntap1", w="1u", l="1u"), 58.8, PMOS_Y + 2.0)
-vwire("Metal1", 59.3, supply_y, PMOS_Y + 2.5, 0.4)
+supply_y = reference.bus(range(0, 3, 2), 0.25, extend=(0, 1.5))
+output.bus(range(0, 4, 2), 0.25, extend=(0, 13.5))
+pbias_y = reference.bus(range(1, 3, 2), 0.75)
+nbuf_y = output.bus(range(1, 4, 2), 0.75, extend=(0, 7.9))
+box("NWell", 41.69, PMOS_Y - 0.31, 60.5, PMOS_Y + 10.31)
+place(pcell("ntap1", w="1u", l="1u"), 58.8, PMOS_Y + 4.0)
+vwire("Metal1", 59.3, supply_y, PMOS_Y + 4.5, 0.4)
 via(59.3, supply_y, "Metal1", "Metal2", 1, 1)
 via(43.4, reference.gate_y, "Metal1", "Metal3", 1, 1)
 vwire("Metal3", 43.4, reference.gate_y, PBIAS_Y, 0.6)
@@ -450,14 +453,14 @@ hwire("Metal4", buffer_reference_x, 43.7, PBIAS_Y, 0.6)
 
 NBUF_X = 58.0
 via(NBUF_X, nbuf_y, "Metal2", "Metal4", 1, 1)
-vwire("Metal4", NBUF_X, SOURCE_ROWS[1] - 0.7, nbuf_y, 0.6)
-diode = Mos("nmos", 55.0, -68.0, 10, 0.4, 2)
+vwire("Metal4", NBUF_X, SOURCE_Y - 0.7, nbuf_y, 0.6)
+diode = Mos("nmos", 55.0, -68.0, 10, 0.4, 1)
 diode.gate_bar()
-hwire("Metal1", diode.strips[1], NBUF_X, diode.gate_y, 0.26)
+hwire("Metal1", sum(diode.gates[0]) / 2, NBUF_X, diode.gate_y, 0.26)
 via(NBUF_X, diode.gate_y, "Metal1", "Metal4", 1, 1)
 diode_drain = diode.bus([1], 0.75, extend=(0, 2.5))
 via(NBUF_X, diode_drain, "Metal2", "Metal4", 1, 1)
-diode_source = diode.bus([0, 2], 0.25, extend=(0, 8.0))
+diode_source = diode.bus([0], 0.25, extend=(0, 8.0))
 place(pcell("ptap1", w="1u", l="1u"), 53.2, -66.0)
 hwire("Metal1", 53.7, diode.strips[0], -65.5, 0.4)
 cmim(52.0, OUTPUT_Y, 15)
@@ -470,8 +473,7 @@ hwire("Metal3", 59.0, 63.3, OUTPUT_Y - 7.0, 0.6)
 for source in sources:
     for x in (source.strips[3], source.strips[-4]):
         via(x, source.gate_y, "Metal1", "Metal4", 1, 1)
-for y in SOURCE_ROWS:
-    hwire("Metal4", sources[0].strips[3] - 0.3, NBUF_X + 0.3, y - 0.38, 0.6)
+hwire("Metal4", sources[0].strips[3] - 0.3, NBUF_X + 0.3, SOURCE_Y - 0.38, 0.6)
 
 # ground: bottom rail, trunks on both sides, straps up to the tail mirror
 RAIL_Y = BOTTOM + 1.0
@@ -479,20 +481,13 @@ hwire("Metal2", -63.3, 63.3, RAIL_Y, 2.0)
 for side in (-1, 1):
     vwire("Metal3", side * 63.0, RAIL_Y, BIAS_Y - 11.0 + 1.55, 0.6)
     via(side * 63.0, RAIL_Y, "Metal2", "Metal3", 2, 2)
-    hwire("Metal2", side * 24.0, side * 36.5, MIRROR_Y + 1.25, 0.6)
-    via(side * 36.5, MIRROR_Y + 1.25, "Metal2", "Metal5", 1, 1)
-    vwire("Metal5", side * 36.5, RAIL_Y, MIRROR_Y + 1.55, 1.0)
+    hwire("Metal2", side * 24.0, side * 36.5, MIRROR_Y + 2.5, 0.6)
+    via(side * 36.5, MIRROR_Y + 2.5, "Metal2", "Metal5", 1, 1)
+    vwire("Metal5", side * 36.5, RAIL_Y, MIRROR_Y + 2.8, 1.0)
     via(side * 36.5, RAIL_Y, "Metal2", "Metal5", 2, 2)
 via(63.0, diode_source, "Metal2", "Metal3", 1, 1)
 for source in sources:
-    x = (source.strips[0] + source.strips[-1]) / 2
-    y = source.y + 0.25 * source.height
-    if source.y == SOURCE_ROWS[1]:
-        vwire("Metal2", x, RAIL_Y, y, 0.6)
-    else:
-        via(x, y, "Metal2", "Metal3", 1, 1)
-        vwire("Metal3", x, RAIL_Y, y, 0.6)
-        via(x, RAIL_Y, "Metal2", "Metal3", 1, 1)
+    vwire("Metal2", (source.strips[0] + source.strips[-1]) / 2, RAIL_Y, source.y + 0.25 * source.height, 0.6)
 port("vss", "Metal2", -10.0, BOTTOM, -8.0, BOTTOM + 0.5)
 
 # supply: rail along the top, trunks down both sides, tap for the tank's centre

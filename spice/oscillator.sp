@@ -3,7 +3,7 @@
 .subckt oscillator clka clkb clk_int ibias ta tb bufp bufn vdd vss
 * reference
 * This is the only diode on IBIAS, the envelope detector mirrors from the same net.
-xmref ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
+xmref ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=1
 
 * core base bias
 * The diode stands on an NMOS diode, so the bases sit one VBE above about 0.3 V and the shared tail keeps that voltage at every corner. At slow_cold the stack does not fit under VDD and the bases rise to VDD, which is the most headroom there is.
@@ -43,7 +43,7 @@ xce2 e2 vss cap_cmim w=9u l=9u
 
 * tail source
 * The tail current never flows through a diode, only through the switch and this mirror output.
-xmtail tail ibias vss vss sg13_lv_nmos w=140u l=1u ng=28  $ 14 times IBIAS, 0.7 mA near 0.3 V
+xmtail tail ibias vss vss sg13_lv_nmos w=140u l=1u ng=14  $ 14 times IBIAS, 0.7 mA near 0.3 V
 xctail tail vss cap_cmim w=16u l=16u  $ holds the tail up while the switches open
 
 * buffer input coupling
@@ -85,14 +85,14 @@ xco1 col1 bufn cap_cmim w=26u l=26u  $ 1 pF, 7 ohm at 24 GHz
 xco2 col2 bufp cap_cmim w=26u l=26u
 
 * buffer tail bias
-xmpref pbias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
-xmpd pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xmpm nbuf pbias vdd vdd sg13_lv_pmos w=30u l=1u ng=6
-xmnd nbuf nbuf vss vss sg13_lv_nmos w=10u l=0.4u ng=2
+xmpref pbias ibias vss vss sg13_lv_nmos w=10u l=1u ng=1
+xmpd pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xmpm nbuf pbias vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmnd nbuf nbuf vss vss sg13_lv_nmos w=10u l=0.4u ng=1
 xcnbuf nbuf vss cap_cmim w=15u l=15u
 
 * buffer tail
-xsbuf ebuf clk_int etail vss sg13_lv_nmos w=80u l=0.13u ng=16  $ 126 fF on clk_int
-xmbt etail nbuf vss vss sg13_lv_nmos w=500u l=0.4u ng=100  $ 50 times the 75 uA diode
+xsbuf ebuf clk_int etail vss sg13_lv_nmos w=80u l=0.13u ng=8  $ 126 fF on clk_int
+xmbt etail nbuf vss vss sg13_lv_nmos w=500u l=0.4u ng=50  $ 50 times the 75 uA diode
 
 .ends
