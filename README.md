@@ -60,7 +60,7 @@ The plot is from the full bench run by `make main` at typical on the schematic, 
 
 ## Layout
 
-The attenuator is drawn by `layout/attenuator.py` from the kit's PCells, and `make layout` writes its GDS into `build/layout/`. The two lines are mirrored about the horizontal axis. Each shunt switch is drawn as two halves whose source and drain strips are exchanged, so it is point-symmetric between the lines and each line sees the same diffusion and wiring. A ptap ring is the only substrate tie (VSS). The input ports are on the left edge and the outputs on the right, with vctrl (Metal3) and vctrl_b (Metal4) entering along the axis.
+The attenuator is drawn by `layout/attenuator.py` from the kit's PCells, and `make layout` writes its GDS into `build/layout/`. The two lines are mirrored about the horizontal axis. Each series switch has four fingers of 10 um. Each shunt switch is drawn as two single fingers of 8 um, and a single finger is point-symmetric about its own centre, so each line sees the same diffusion and wiring. A ptap ring is the only substrate tie (VSS). The input ports are on the left edge and the outputs on the right, with vctrl (Metal3) and vctrl_b (Metal4) entering along the axis.
 
 ![Drawn attenuator](doc/attenuator_layout.png)
 
@@ -69,30 +69,30 @@ The attenuator is drawn by `layout/attenuator.py` from the kit's PCells, and `ma
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no errors |
-| LVS, Magic and netgen | match, 24 nmos fingers and 4 rppd in the extracted netlist |
-| Area | 447.5 um2 (20.7 um by 21.7 um) |
-| Wiring capacitance | 41.1 fF |
+| LVS, Magic and netgen | match, 12 nmos fingers and 4 rppd in the extracted netlist |
+| Area | 530.1 um2 (20.7 um by 25.7 um) |
+| Wiring capacitance | 46.6 fF |
 | Planted fault (one finger of each series switch unconnected) | caught by LVS |
 
-The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator from the oscillator's buffer on the schematic pulse source. The clock is held high for 3 ns with GATE_EN low, then gives one pulse at the longest window with GATE_EN high. The bench took 43 s of CPU at typical.
+The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator from the oscillator's buffer on the schematic pulse source. The clock is held high for 3 ns with GATE_EN low, then gives one pulse at the longest window with GATE_EN high. The bench took 42 s of CPU at typical.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| isolation_db, extracted (limit at least 25 dB) | 36.8 dB | 35.5 dB | 35.3 dB |
-| Output with the window open | 251 mV | 178 mV | 304 mV |
-| Output with the window closed | 3.6 mV | 3.0 mV | 5.2 mV |
+| isolation_db, extracted (limit at least 25 dB) | 37.5 dB | 36.7 dB | 35.9 dB |
+| Output with the window open | 258 mV | 185 mV | 312 mV |
+| Output with the window closed | 3.4 mV | 2.7 mV | 5.0 mV |
 
-On the schematic the same bench reads 64.4 dB at typical. The difference is the 5.6 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 64.9 dB at typical. The illsrr configuration still simulates the attenuator's schematic.
+On the schematic the same bench reads 61.8 dB at typical. The difference is the 5.4 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 65.6 dB at typical. The illsrr configuration still simulates the attenuator's schematic.
 
-The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit's PCells and the kit's fixed npn13G2 cell (one emitter), so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight single-emitter instances in the schematic too. The core pair, its coupling capacitors, the emitter switches and capacitors, the buffer pair, its loads and its output capacitors are mirrored about the tank axis. The tail mirror row holds the tail fingers, the reference and the buffer's reference in its centre, with a dummy at each end. The tank inductor stays outside the cell: ta and tb leave on Metal3 at the top edge, with the supply tap for its centre on TopMetal1 between them. Its 20 um leads are modelled as 1.5 fF a side to VSS in `spice/tank_inductor.sp`.
+The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit's PCells and the kit's fixed npn13G2 cell (one emitter), so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight single-emitter instances in the schematic too. The core pair, its coupling capacitors, the emitter switches and capacitors, the buffer pair, its loads and its output capacitors are mirrored about the tank axis. The tail mirror row holds the fourteen tail fingers, the reference and the buffer's reference in its centre, with a dummy at each end. Each of them is one 10 um finger on its own diffusion, because single fingers of two devices cannot share a drain strip. The buffer's current source is one row of 24 and 26 fingers of 10 um, the finger width of its diode on nbuf. The two sides of a mirror must keep the same finger width, because the kit's model gives a wider finger a lower threshold. The tank inductor stays outside the cell: ta and tb leave on Metal3 at the top edge, with the supply tap for its centre on TopMetal1 between them. Its 20 um leads are modelled as 1.5 fF a side to VSS in `spice/tank_inductor.sp`.
 
 ![Oscillator layout](doc/oscillator_layout.png)
 
-The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, which extracts the cell (capacitance only) and runs `benches/oscillator.sp`. That bench drives the extracted oscillator from CLK through 50 ohm by the clock tree and the skew delay at code 4, loads it with the attenuator into 100 ohm and the envelope detector, and measures the settled carrier over the last nanosecond of a 4.5 ns gate.
+The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, which extracts the cell (capacitance only) and runs `benches/oscillator.sp`. That bench drives the extracted oscillator from CLK through 50 ohm by the clock tree and the skew delay at code 4, loads it with the attenuator into 100 ohm and the envelope detector, and measures the settled carrier over the last nanosecond of a 4.5 ns gate. The bench took 75 s of CPU at typical.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Carrier, extracted (limit 22.5 to 26.5 GHz) | 24.25 GHz | 23.28 GHz | 25.38 GHz |
+| Carrier, extracted (limit 22.5 to 26.5 GHz) | 24.25 GHz | 23.29 GHz | 25.38 GHz |
 | Carrier, schematic without wire loads | 25.33 GHz | 24.26 GHz | 26.59 GHz |
 
 | Check | Result |
@@ -101,7 +101,8 @@ The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, wh
 | LVS (Magic and netgen) | match |
 | Area | 134 um x 152 um, 20,368 um2 |
 | Extracted wiring on ta and tb | 13.0 fF and 13.3 fF, of which 7.7 fF and 8.3 fF to VSS |
-| Devices | 235 extracted against 231 in the schematic (MOS fingers and HBTs counted one by one), the difference being the mirror's 4 dummy fingers |
+| Devices | 153 extracted against 151 in the schematic (MOS fingers and HBTs counted one by one), the difference being the mirror's 2 dummy fingers |
+| MOS fingers | 99 nmos and 5 pmos in the extracted netlist |
 
 The oscillator's schematic no longer carries estimated wire loads. Until the illsrr configuration simulates the extracted cell, its benches see the oscillator without any wiring, which raises the carrier as the schematic row of the table shows.
 

@@ -52,3 +52,9 @@ LVS matched, but signoff refused a mirror finger whose ground reached the rest o
 
 ## Buffer bias node on the supply
 The first extraction put nbb on VDD. The buffer's feed resistor is 2 um shorter than the core's, and the strap from its lower end to the diode crossed its supply end. The resistor is now placed from its supply end down, so that end sits above the strap on both sides.
+
+## Buffer current raised by wide source fingers
+The buffer's current source was first drawn as 10 fingers of 50 um against the one 10 um finger of its diode on nbuf, and the buffer's on current on the block bench rose from 4.45 mA to 6.74 mA at typical. The kit's model gives a wider finger a lower threshold, so a mirror copies by finger width and not only by total width. A DC check at 75 uA gave a ratio of 46.5 with 5 um fingers on both sides, 75.5 with 50 um fingers against the 10 um diode, and 47.0 with 10 um fingers on both sides. The current source now has 50 fingers of 10 um, and the on current reads 4.52 mA.
+
+## Core bias moved by the clamp fingers
+With the two bias clamps drawn as 2 and 1 fingers of 10 um instead of 4 and 2 fingers of 5 um, the block bench at typical read 5.5% less injected start-up (injected_mv) and 9% less env_200ps_ratio. The wider fingers lower each clamp's gate voltage, which lowers the core bases and the tail with them. The clamps keep their 5 um fingers, which costs three devices in the extracted netlist.
