@@ -339,7 +339,7 @@ for side in (-1, 1):
 switch = Mos("nmos", -2.19, -83.0, 80, 0.13, 8)
 switch.gate_bar()
 switch.bus(range(1, 9, 2), 0.85)
-source_y = switch.bus(range(0, 9, 2), 0.15)
+etail_y = switch.bus(range(0, 9, 2), 0.15)
 vwire("Metal2", 0, -74.8, BUFFER_ROWS[0] + 0.5, 1.3)
 box("Metal1", sum(switch.gates[-1]) / 2, switch.y - 0.51, 3.3, switch.y - 0.25)
 via(3.0, switch.gate_y, "Metal1", "Metal3", 2, 1)
@@ -360,7 +360,7 @@ for x, fingers in ((-1.5 - 24 * 0.78 - 0.3, 24), (1.5, 26)):
     hwire("Metal1", outer + 0.5, source.strips[0 if x < 0 else -1], SOURCE_Y + 2.5, 0.4)
 place(pcell("ptap1", w="1u", l="1u"), -0.5, SOURCE_Y + 2.0)
 hwire("Metal1", sources[0].strips[-1], sources[1].strips[0], SOURCE_Y + 2.5, 0.4)
-vwire("Metal2", 0, SOURCE_Y + 7.2, source_y, 0.6)
+vwire("Metal2", 0, SOURCE_Y + 7.2, etail_y, 0.6)
 
 # base bias: feed resistor, diode on its clamp, bleed and decoupling, one block a side
 BIAS_Y = -4.5
