@@ -82,7 +82,7 @@ The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator f
 | Output with the window open | 258 mV | 185 mV | 312 mV |
 | Output with the window closed | 3.4 mV | 2.7 mV | 5.0 mV |
 
-On the schematic the same bench reads 61.8 dB at typical. The difference is the 5.4 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 65.6 dB at typical. The illsrr configuration still simulates the attenuator's schematic.
+On the schematic the same bench reads 61.8 dB at typical. The difference is the 5.4 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 65.6 dB at typical. The illsrr configuration simulates the extracted attenuator in every bench.
 
 The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit's PCells and the kit's fixed npn13G2 cell (one emitter), so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight single-emitter instances in the schematic too. The core pair, its coupling capacitors, the emitter switches and capacitors, the buffer pair, its loads and its output capacitors are mirrored about the tank axis. The tail mirror row holds the fourteen tail fingers, the reference and the buffer's reference in its centre, with a dummy at each end. Each of them is one 10 um finger on its own diffusion, because single fingers of two devices cannot share a drain strip. The buffer's current source is one row of 24 and 26 fingers of 10 um, the finger width of its diode on nbuf. The two sides of a mirror must keep the same finger width, because the kit's model gives a wider finger a lower threshold. The tank inductor stays outside the cell: ta and tb leave on Metal3 at the top edge, with the supply tap for its centre on TopMetal1 between them. Its 20 um leads are modelled as 1.5 fF a side to VSS in `spice/tank_inductor.sp`.
 
