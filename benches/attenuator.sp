@@ -65,5 +65,8 @@ let output_closed_mv = closed_pp*1e3
 echo "isolation_db = $&isolation_db"
 echo "output_open_mv = $&output_open_mv"
 echo "output_closed_mv = $&output_closed_mv"
+* record the run's CPU time and points
+rusage time
+rusage accept
 .endc
 .end

@@ -39,5 +39,8 @@ set num_threads=1
 save clk xdut.ta xdut.tb
 tran 1p $&stop_time
 write code.raw clk xdut.ta xdut.tb
+* record the run's CPU time and points
+rusage time
+rusage accept
 .endc
 .end

@@ -52,5 +52,8 @@ save clk done code0 code1 code2 xdut.xcore.live xdut.xcore.best xdut.xcore.ta xd
 tran 1p 80n
 write calibrate.raw clk done code0 code1 code2 xdut.xcore.live xdut.xcore.best
 + xdut.xcore.ta xdut.xcore.tb outp outn logic_track logic_swap logic_decision
+* record the run's CPU time and points
+rusage time
+rusage accept
 .endc
 .end

@@ -40,5 +40,8 @@ set num_threads=1
 save all
 tran 1p 17n
 write carrier.raw
+* record the run's CPU time and points
+rusage time
+rusage accept
 .endc
 .end

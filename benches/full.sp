@@ -61,5 +61,8 @@ set num_threads=1
 save clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
 tran 1p 112n
 write full.raw clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
+* record the run's CPU time and points
+rusage time
+rusage accept
 .endc
 .end

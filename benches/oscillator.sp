@@ -45,5 +45,8 @@ set num_threads=1
 save v(clk) v(xdut.ta) v(xdut.tb)
 tran 0.5p 8n
 write oscillator.raw
+* record the run's CPU time and points
+rusage time
+rusage accept
 .endc
 .end

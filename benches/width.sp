@@ -37,5 +37,8 @@ set num_threads=1
 save clk outp outn
 tran 1p 9n
 write width.raw clk outp outn
+* record the run's CPU time and points
+rusage time
+rusage accept
 .endc
 .end
