@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
 
 * clock through 50 ohm
-vclock clk_source 0 pulse(0 {vdd} 0.98n 40p 40p 0.96n 2n 40)
+vclock clk_source 0 pulse(0 {vdd} 0.98n 40p 40p 0.96n 2n 39)
 rclock clk_source clk 50
 
 * static pins through 1 kohm, read by the logic
@@ -43,13 +43,13 @@ alogic [d_clk d_rst_n d_cal_en d_code_in2 d_code_in1 d_code_in0 d_decision]
 abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
-* Trapezoidal integration at 1 ps gives the same decisions and code as gear at 0.5 ps, in half the points.
+* Trapezoidal integration at 2 ps gives the same decisions, code and DONE instant as gear at 0.5 ps and as trapezoidal at 1 ps, in a quarter of the points.
 .options method=trap
 .control
 set num_threads=1
 save clk done code0 code1 code2 xdut.xcore.live xdut.xcore.best xdut.xcore.ta xdut.xcore.tb
 + outp outn logic_track logic_swap logic_decision
-tran 1p 80n
+tran 2p 78n
 write calibrate.raw clk done code0 code1 code2 xdut.xcore.live xdut.xcore.best
 + xdut.xcore.ta xdut.xcore.tb outp outn logic_track logic_swap logic_decision
 * record the run's CPU time and points

@@ -45,21 +45,20 @@ alogic [d_clk d_rst_n d_cal_en d_code_in2 d_code_in1 d_code_in0 d_decision]
 abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
-* time-step limit over the 16 calibrated pulses
-* The limiter bounds the step through the truncation check, so the step is held at 0.099 ps with no breakpoint and no order reset. Its window opens when DONE rises and stays open for 32.2 ns, which covers the 16 pulses after DONE and the ringing of the last one at every corner.
+* time-step limit
+* The limiter bounds the step through the truncation check, with no breakpoint and no order reset. Its bound is the voltage of node step in picoseconds: 0.099 ps from DONE for 32.2 ns, which covers the 16 pulses after DONE and the ringing of the last one at every corner, then 1 ps for the long gate. Before DONE the step is the transient's 2 ps, where the trapezoidal rule gives the same comparator decisions, code and DONE instant as at 1 ps.
 bwindow_age 0 window_age i = v(done) > {vdd/2} ? 1u : 0
 cwindow_age window_age 0 1p
 rwindow_age window_age 0 1e12
-bwindow window 0 v = v(done) > {vdd/2} && v(window_age) < 32.2m ? 1 : 0
-nlimit window step_limiter
-.model step_limiter step_limit step=0.099p
+bstep step 0 v = v(done) > {vdd/2} ? (v(window_age) < 32.2m ? 0.099 : 1) : 0
+nlimit step step_limiter
+.model step_limiter step_limit
 
-* Trapezoidal integration at 1 ps outside the window reads the carrier as gear does at 0.5 ps, in half the points.
 .options method=trap
 .control
 set num_threads=1
 save clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
-tran 1p 112n
+tran 2p 112n
 write full.raw clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)
 * record the run's CPU time and points
 rusage time

@@ -2,14 +2,13 @@
 
 `include "disciplines.vams"
 
-module step_limit(enable);
-    inout enable;
-    electrical enable;
-    parameter real step = 0.099e-12 from (0:inf);
+module step_limit(step);
+    inout step;
+    electrical step;
 
-    // bound every step while enable is high
+    // bound every step to V(step) picoseconds while V(step) is positive
     analog begin
-        if (V(enable) > 0.5)
-            $bound_step(step);
+        if (V(step) > 0)
+            $bound_step(V(step) * 1e-12);
     end
 endmodule
