@@ -85,3 +85,21 @@ The first detector did not follow the envelope (see the design failures), so the
      - minor
      - Not changed. Every compared and every recorded pulse follows one at the same code, so the residue is the same for each.
      - ``full.phase_spread_deg`` (row phase).
+
+Review of the first cut
+-----------------------
+
+The first cut, with the next step of work (the repairs below, the range crossings, and the drawn and extracted oscillator and attenuator), was reviewed in the same way, by reading and hand calculation. The first five rows are repairs of the first cut, each shown by the bench or run in its last column. The last five are the findings of that review on the drawn-core step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A clean clone run as CI runs it ended SIGNOFF FAIL on a slower machine of the same kind, because the full bench had not finished after its 100 minutes at any corner. The full bench took 62 CPU minutes at typical on this machine (3746 s), and the calibration command 15 (894 s).
+     - serious
+     - The step over the 16 pulses is bounded by a Verilog-A $bound_step device instead of the triangle source, whose breakpoints cost 1.75 times as much a point and integrated the window by backward Euler. Its window opens when DONE rises and closes after the 16 pulses. The trapezoidal rule runs everywhere, at 2 ps through the calibration, 0.099 ps in the window and 1 ps in the long gate. The seven codes that are not the reference get one pulse each. The 0.1 ps limit is unchanged.
+     - ``full.phase_max_step_ps`` (row phase_step), the CPU of each bench and of the whole run in the README, and the comparison runs in the design failures under 'Step limiter that damped the carrier and doubled the cost of a point'.

@@ -41,9 +41,8 @@ In the sign-off run the largest step over the 16 pulses after DONE read 0.5 ps a
 ## Phase drift after calibration
 The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the sign-off run, against the specification's 10 deg. Most of it was the simulation, not the circuit: the first pulses after DONE came before the step limiter's window opened, so ngspice took steps of up to 0.5 ps there and the zero crossings that give the phase were misplaced. With the window opened at 70 ns (the fix of the failure above), the sign-off run at commit b39c32f gives 6.8, 5.9 and 2.7 deg at typical, slow_cold and fast_hot. What remains is a real drift of 3.2 deg, then 1.9, 0.9, 0.4 and 0.2 deg over the first six pulses after DONE, most likely the late bias node of the skew delay (a diode-connected 1u/0.5u NMOS fed through a poly resistor string of some tens of kilohms, on a 10u x 10u MIM capacitor) following the code change that group 7 makes before its last pulse. It leaves 3.2 deg of margin at typical. A faster bias node or more pulses at the final code before DONE would remove it; neither is built yet.
 
-## Step limiter that doubled the cost of a point
-The XSPICE triangle source held the step at 0.09 ps over the 16 pulses, but each of its temporary breakpoints clips the step and restarts the integrator's history, so a point there took about 1.75 times the CPU of a point at the same step set by TMAX. The full bench then took 60 to over 100 CPU minutes a corner, and a clean CI run did not finish on a slower machine. The window is now held by a Verilog-A device that calls $bound_step while its enable is high, so the truncation check bounds the step with no breakpoint. Its enable rises with DONE and falls 32.2 ns later, timed by a bench integrator, so the window covers exactly the 16 pulses after DONE and no fixed guard band. The integrator's capacitor first floated at DC and made the operating point singular, so it has a 1 Tohm leak, which changes the window by less than a femtosecond.
-
+## Step limiter that damped the carrier and doubled the cost of a point
+The XSPICE triangle source held the step at 0.09 ps over the 16 pulses, but each of its temporary breakpoints clips the step and drops the integration order to one, so a point there took about 1.75 times the CPU of a point at the same step set by TMAX, and the window was integrated by backward Euler. The full bench then took 62 CPU minutes at typical on this machine (3746 s, today's deck at commit 24b73bd, schematic), and a clean CI run did not finish on a slower machine. Backward Euler also damped the carrier: in that run every pulse after DONE ended at 355 mV of tank envelope, where the same circuit reaches 438 mV with the bound below, so the start-up read 0.467 ns instead of 0.424 ns and the phase steps after DONE read 3.25 and 1.92 deg instead of 2.45 and 1.81 deg. The long-gate steady state, simulated outside the window, was the same in both (367.5 and 367.9 mV). The window is now held by a Verilog-A device that calls $bound_step, so the truncation check bounds the step with no breakpoint and the trapezoidal rule runs on. Its bound rises with DONE and falls 32.2 ns later, timed by a bench integrator, so the window covers exactly the 16 pulses after DONE. The integrator's capacitor first floated at DC and made the operating point singular, so it has a 1 Tohm leak, which changes the window by less than a femtosecond.
 ## Buffer current source drain on ground
 LVS of the first full oscillator layout found the buffer's tail node merged with VSS. The 100-finger current source was drawn as four halves of 25 fingers, and an odd finger count leaves a drain strip at one end, which the substrate tie between two halves joined to ground. The halves now have 24 and 26 fingers, so every half ends on source strips next to its ties.
 
