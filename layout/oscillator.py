@@ -200,8 +200,9 @@ for side, clock in ((-1, "clka"), (1, "clkb")):
 hwire("Metal2", -6.2, 6.2, -11.0, 0.6)
 
 # emitter lines down to the switches and the emitter capacitors
+HOLD_Y = -15.0
 for side in (-1, 1):
-    vwire("Metal2", side * 8.6, -10.4, 0.77, 0.8)
+    vwire("Metal2", side * 8.6, HOLD_Y + 0.15, 0.77, 0.8)
     cmim(side * 15.0, -10.0, 9)
     top_plate(side * 15.0, -10.0, 9, side * 8.6, -10.0)
     via(side * 8.6, -10.0, "Metal2", "Metal5", 1, 1)
@@ -236,6 +237,23 @@ for side in (-1, 1):
     vwire("Metal1", side * 38.0, NBIAS_Y - 0.3, low[1] + 0.15, 0.3)
     via(side * 38.0, NBIAS_Y, "Metal1", "Metal3", 1, 2)
 hwire("Metal3", -47.45, 38.3, NBIAS_Y, 0.6)
+
+# emitter holds below the switches, drains on the emitter lines, sources on the tail, gates on ibias
+# The 0.15 um channel ends short of the poly bar that Mos draws, so each gate gets its own contact.
+HOLD_LENGTH = 7.0
+HOLD_GATE_Y = HOLD_Y - 0.75
+hold = pcell("nmos", w="0.15u", l=f"{HOLD_LENGTH}u", ng="1")
+for side in (-1, 1):
+    place(hold, side * 8.75, HOLD_Y, mirror=side > 0)
+    gate_x = side * (8.75 - 0.37 - HOLD_LENGTH / 2)
+    box("GatPoly", gate_x - 0.2, HOLD_Y - 0.6, gate_x + 0.2, HOLD_Y - 0.05)
+    box("Cont", gate_x - 0.08, HOLD_Y - 0.53, gate_x + 0.08, HOLD_Y - 0.37)
+    box("Metal1", gate_x - 0.13, HOLD_GATE_Y - 0.15, gate_x + 0.13, HOLD_Y - 0.3)
+    box("Metal1", side * 8.45, HOLD_Y - 0.02, side * 8.75, HOLD_Y + 0.32)
+    via(side * 8.6, HOLD_Y + 0.15, "Metal1", "Metal2", 1, 1)
+hwire("Metal1", -1.24, 1.24, HOLD_Y + 0.15, 0.26)
+via(0, HOLD_Y + 0.15, "Metal1", "Metal2", 1, 1)
+hwire("Metal1", -gate_x - 0.13, gate_x + 0.13, HOLD_GATE_Y, 0.3)
 
 # ground line on Metal5 under the emitter capacitors
 VSS_Y = -24.5
@@ -285,6 +303,13 @@ vwire("Metal4", reference_x, mirror.gate_y, MIRROR_Y + 5.0, 0.6)
 hwire("Metal4", reference_x, 1.0 - EDGE_X, mirror.gate_y, 0.6)
 port("ibias", "Metal4", -EDGE_X, mirror.gate_y - 0.3, 1.0 - EDGE_X, mirror.gate_y + 0.3)
 via(buffer_reference_x, MIRROR_Y + 5.0, "Metal1", "Metal4", 1, 2)
+
+# ibias up to the emitter hold gates beside the tail line, with a matching stub on the right
+RISER_X = 1.6
+hwire("Metal2", reference_x, -RISER_X, MIRROR_Y + 5.3, 0.6)
+for x, bottom in ((-RISER_X, MIRROR_Y + 5.3), (RISER_X, MIRROR_Y + 8.0)):
+    vwire("Metal2", x, bottom, HOLD_GATE_Y, 0.6)
+    via(x, HOLD_GATE_Y, "Metal1", "Metal2", 1, 1)
 PBIAS_Y = -46.2
 vwire("Metal4", buffer_reference_x, MIRROR_Y + 5.0, PBIAS_Y, 0.6)
 

@@ -36,6 +36,11 @@ xct ta tb cap_cmim w=7u l=7u
 xs1 e1 clka tail vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 32 ohm at slow_cold, 64 fF of gate when on
 xs2 e2 clkb tail vss sg13_lv_nmos w=40u l=0.13u ng=8
 
+* emitter hold
+* An open switch leaves its emitter floating, so after a pause in the clock the HBTs charge it to about 0.87 V at slow_cold. The next pulse then spends its skew discharging both emitters as a common-mode step, and starts late and weak. A narrow mirror output from each emitter to the tail, which sits at VSS between pulses, holds the emitter near 0.38 V against 0.31 V in a train. The level follows the log of the hold current, so a fraction of a microamp is enough.
+xhold1 e1 ibias tail vss sg13_lv_nmos w=0.15u l=7u ng=1  $ about 0.1 uA at slow_cold
+xhold2 e2 ibias tail vss sg13_lv_nmos w=0.15u l=7u ng=1
+
 * emitter capacitors
 * The falling gate of an opening switch couples into its floating emitter. Load each emitter, so the dip stays small and the collector-emitter voltage stays inside the limit at fast_hot.
 xce1 e1 vss cap_cmim w=9u l=9u
