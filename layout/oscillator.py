@@ -182,8 +182,9 @@ for side, name in ((-1, "ta"), (1, "tb")):
     port(name, "Metal3", side * 6.5, TOP - 1.0, side * 5.5, TOP)
 
 # tank capacitor, top plate on ta
-half = cmim(0, 9.5, 7)
-top_plate(0, 9.5, 7, -6.0, 9.5)
+TANK_CAP = 6.8
+half = cmim(0, 9.5, TANK_CAP)
+top_plate(0, 9.5, TANK_CAP, -6.0, 9.5)
 via(-6.0, 9.5, "Metal3", "Metal5", 2, 2)
 hwire("Metal5", half - 0.1, 6.35, 9.5, 1.0)
 via(6.0, 9.5, "Metal3", "Metal5", 2, 2)
@@ -323,7 +324,7 @@ for x in (-7.0, 7.0):
 
 # buffer input capacitors under the collector straps
 for side in (-1, 1):
-    cmim(side * 34.0, -30.0, 4.5)
+    cmim(side * 34.0, -30.0, 6.4)
     box("TopMetal1", side * 34.82, -30.0, side * 33.18, -10.0)
 
 # buffer pair, two rows a side on a shared emitter strap

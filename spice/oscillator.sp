@@ -30,7 +30,7 @@ xcc1 ta b2 cap_cmim w=8u l=8u  $ about 100 fF, k near 0.8 against the base
 xcc2 tb b1 cap_cmim w=8u l=8u
 
 * tank capacitor
-xct ta tb cap_cmim w=7u l=7u
+xct ta tb cap_cmim w=6.8u l=6.8u  $ trimmed by the larger buffer input capacitors' load, to hold the carrier
 
 * emitter switches
 xs1 e1 clka tail vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 32 ohm at slow_cold, 64 fF of gate when on
@@ -52,8 +52,9 @@ xmtail tail ibias vss vss sg13_lv_nmos w=140u l=1u ng=14  $ 14 times IBIAS, 0.7 
 xctail tail vss cap_cmim w=16u l=16u  $ holds the tail up while the switches open
 
 * buffer input coupling
-xcin1 ta bb1 cap_cmim w=4.5u l=4.5u
-xcin2 tb bb2 cap_cmim w=4.5u l=4.5u
+* The buffer bases carry about 60 fF of HBT input and 11 fF of wiring each, so the coupling capacitor sets the division from the tank.
+xcin1 ta bb1 cap_cmim w=6.4u l=6.4u  $ about 62 fF, half the tank swing at the bases
+xcin2 tb bb2 cap_cmim w=6.4u l=6.4u
 
 * buffer base bias
 xrfbuf vdd nbb vss rppd w=0.5u l=3.7u  $ 2 kohm
