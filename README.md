@@ -84,7 +84,7 @@ The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator f
 
 On the schematic the same bench reads 61.8 dB at typical. The difference is the 5.4 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 65.6 dB at typical. The illsrr configuration simulates the extracted attenuator in every bench.
 
-The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit's PCells and the kit's fixed npn13G2 cell (one emitter), so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight single-emitter instances in the schematic too. The core pair, its coupling capacitors, the emitter switches and capacitors, the buffer pair, its loads and its output capacitors are mirrored about the tank axis. The tail mirror row holds the fourteen tail fingers, the reference and the buffer's reference in its centre, with a dummy at each end. Each of them is one 10 um finger on its own diffusion, because single fingers of two devices cannot share a drain strip. The buffer's current source is one row of 24 and 26 fingers of 10 um, the finger width of its diode on nbuf. The two sides of a mirror must keep the same finger width, because the kit's model gives a wider finger a lower threshold. The tank inductor stays outside the cell: ta and tb leave on Metal3 at the top edge, with the supply tap for its centre on TopMetal1 between them. Its 20 um leads are modelled as 1.5 fF a side to VSS in `spice/tank_inductor.sp`.
+The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit's PCells and the kit's fixed npn13G2 cell (one emitter), so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight single-emitter instances in the schematic too. The core pair, its coupling capacitors, the emitter switches, holds and capacitors, the buffer's input capacitors, the buffer pair, its loads and its output capacitors are mirrored about the tank axis. Each emitter hold is one 0.15 um by 7 um finger below its switch, from the emitter to the tail, and its gate reaches IBIAS on a Metal2 line beside the tail line, matched by a stub on the right. The tail mirror row holds the fourteen tail fingers, the reference and the buffer's reference in its centre, with a dummy at each end. Each of them is one 10 um finger on its own diffusion, because single fingers of two devices cannot share a drain strip. The buffer's current source is one row of 24 and 26 fingers of 10 um, the finger width of its diode on nbuf. The two sides of a mirror must keep the same finger width, because the kit's model gives a wider finger a lower threshold. The tank inductor stays outside the cell: ta and tb leave on Metal3 at the top edge, with the supply tap for its centre on TopMetal1 between them. Its 20 um leads are modelled as 1.5 fF a side to VSS in `spice/tank_inductor.sp`.
 
 ![Oscillator layout](doc/oscillator_layout.png)
 
@@ -100,11 +100,12 @@ The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, wh
 | DRC (kit's KLayout deck) | no errors |
 | LVS (Magic and netgen) | match |
 | Area | 134 um x 152 um, 20,368 um2 |
-| Extracted wiring on ta and tb | 13.0 fF and 13.3 fF, of which 7.7 fF and 8.3 fF to VSS |
-| Devices | 153 extracted against 151 in the schematic (MOS fingers and HBTs counted one by one), the difference being the mirror's 2 dummy fingers |
-| MOS fingers | 99 nmos and 5 pmos in the extracted netlist |
+| Extracted wiring on ta and tb | 13.5 fF and 13.8 fF, of which 8.0 fF and 8.5 fF to VSS |
+| Extracted wiring on the buffer bases bb1 and bb2 | 11.9 fF each, of which 7.8 fF and 7.6 fF to VSS |
+| Devices | 155 extracted against 153 in the schematic (MOS fingers and HBTs counted one by one), the difference being the mirror's 2 dummy fingers |
+| MOS fingers | 101 nmos and 5 pmos in the extracted netlist |
 
-The oscillator's schematic no longer carries estimated wire loads. Until the illsrr configuration simulates the extracted cell, its benches see the oscillator without any wiring, which raises the carrier as the schematic row of the table shows.
+The oscillator's schematic no longer carries estimated wire loads, so the schematic alone runs high, as its row of the table shows. The illsrr configuration simulates the extracted cell in every bench.
 
 ## Commands
 
