@@ -347,10 +347,10 @@ for side in (-1, 1):
 
 # collector loads and output capacitors
 OUTPUT_Y = -92.0
-LOAD_Y = -63.5
+LOAD_Y = -63.1
 for side in (-1, 1):
     vwire("Metal3", side * COLLECTOR_X, -71.5, BUFFER_ROWS[0] + HBT_COLLECTOR_Y + 0.3, 0.6)
-    low, high = resistor("rppd", side * 44.0 - 4.0, LOAD_Y, 8, 3.8)
+    low, high = resistor("rppd", side * 44.0 - 4.0, LOAD_Y, 8, 3.4)
     via(side * COLLECTOR_X, low[1], "Metal3", "Metal4", 1, 1)
     hwire("Metal4", side * COLLECTOR_X, side * 44.0, low[1], 0.6)
     via(side * 44.0, low[1], "Metal1", "Metal4", 2, 1)

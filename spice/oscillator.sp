@@ -83,8 +83,8 @@ xqb2e col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2f col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2g col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2h col2 bb2 ebuf vss npn13G2 Nx=1
-xrl1 vdd col1 vss rppd w=8u l=3.8u  $ about 125 ohm beside the 50 ohm a side of the load, base-collector within 0.4 V at slow_cold
-xrl2 vdd col2 vss rppd w=8u l=3.8u
+xrl1 vdd col1 vss rppd w=8u l=3.4u  $ about 115 ohm, the most that keeps base-collector within 0.4 V at slow_cold
+xrl2 vdd col2 vss rppd w=8u l=3.4u
 
 * buffer output coupling
 xco1 col1 bufn cap_cmim w=26u l=26u  $ 1 pF, 7 ohm at 24 GHz
