@@ -30,14 +30,14 @@ xcc1 ta b2 cap_cmim w=8u l=8u  $ about 100 fF, k near 0.8 against the base
 xcc2 tb b1 cap_cmim w=8u l=8u
 
 * tank capacitor
-xct ta tb cap_cmim w=6.8u l=6.8u  $ trimmed by the larger buffer input capacitors' load, to hold the carrier
+xct ta tb cap_cmim w=6.8u l=6.8u  $ trimmed to hold the carrier against the larger buffer input capacitors
 
 * emitter switches
 xs1 e1 clka tail vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 32 ohm at slow_cold, 64 fF of gate when on
 xs2 e2 clkb tail vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * emitter hold
-* An open switch leaves its emitter floating, so after a pause in the clock the HBTs charge it to about 0.87 V at slow_cold. The next pulse then spends its skew discharging both emitters as a common-mode step, and starts late and weak. A narrow mirror output from each emitter to the tail, which sits at VSS between pulses, holds the emitter near 0.38 V against 0.31 V in a train. The level follows the log of the hold current, so a fraction of a microamp is enough.
+* An open switch leaves its emitter floating, so after a pause in the clock the HBTs charge it to about 0.87 V at slow_cold. The next pulse then spends its skew discharging both emitters as a common-mode step, and starts late and weak. A narrow mirror output from each emitter to the tail, which sits at VSS between pulses, holds the emitter there near 0.38 V, against 0.31 V in a train. The level follows the log of the hold current, so a fraction of a microamp is enough.
 xhold1 e1 ibias tail vss sg13_lv_nmos w=0.15u l=7u ng=1  $ about 0.1 uA at slow_cold
 xhold2 e2 ibias tail vss sg13_lv_nmos w=0.15u l=7u ng=1
 

@@ -88,12 +88,12 @@ The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit
 
 ![Oscillator layout](doc/oscillator_layout.png)
 
-The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, which extracts the cell (capacitance only) and runs `benches/oscillator.sp`. That bench drives the extracted oscillator from CLK through 50 ohm by the clock tree and the skew delay at code 4, loads it with the attenuator into 100 ohm and the envelope detector, and measures the settled carrier over the last nanosecond of a 4.5 ns gate. The bench took 75 s of CPU at typical.
+The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, which extracts the cell (capacitance only) and runs `benches/oscillator.sp`. That bench drives the extracted oscillator from CLK through 50 ohm by the clock tree and the skew delay at code 4, loads it with the attenuator into 100 ohm and the envelope detector, and measures the settled carrier over the last nanosecond of a 4.5 ns gate. The bench took 106 s of CPU at typical, with the three corners run side by side.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Carrier, extracted (limit 22.5 to 26.5 GHz) | 24.25 GHz | 23.29 GHz | 25.38 GHz |
-| Carrier, schematic without wire loads | 25.33 GHz | 24.26 GHz | 26.59 GHz |
+| Carrier, extracted (limit 22.5 to 26.5 GHz) | 24.21 GHz | 23.27 GHz | 25.30 GHz |
+| Carrier, schematic without wire loads | 25.33 GHz | 24.28 GHz | 26.55 GHz |
 
 | Check | Result |
 |---|---|
@@ -106,6 +106,18 @@ The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, wh
 | MOS fingers | 101 nmos and 5 pmos in the extracted netlist |
 
 The oscillator's schematic no longer carries estimated wire loads, so the schematic alone runs high, as its row of the table shows. The illsrr configuration simulates the extracted cell in every bench.
+
+The carrier bench (`make bench BENCH=carrier CORNER=slow_cold`) runs both drawn cells extracted, and its output row takes the smallest of its three short pulses. The first pulse follows the operating point, so it stands for the first pulse after a pause in the clock.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Output of the first, second and third pulse (limit at least 150 mV) | 307, 289 and 269 mV | 208, 202 and 189 mV | 345, 333 and 313 mV |
+| Carrier | 24.22 GHz | 23.28 GHz | 25.32 GHz |
+| Leakage (limit at least 25 dB) | 40.4 dB | 39.3 dB | 38.5 dB |
+| Largest collector-emitter voltage (limit at most 1.5 V) | 1.16 V | 1.05 V | 1.28 V |
+| Largest base-collector forward bias of the buffer | 0.49 V | 0.39 V | 0.45 V |
+
+The bench took 137 s of CPU at typical.
 
 ## Commands
 

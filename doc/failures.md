@@ -60,7 +60,7 @@ The buffer's current source was first drawn as 10 fingers of 50 um against the o
 With the two bias clamps drawn as 2 and 1 fingers of 10 um instead of 4 and 2 fingers of 5 um, the block bench at typical read 5.5% less injected start-up (injected_mv) and 9% less env_200ps_ratio. The wider fingers lower each clamp's gate voltage, which lowers the core bases and the tail with them. The clamps keep their 5 um fingers, which costs three devices in the extracted netlist.
 
 ## Buffer input divided down by its own load
-With the oscillator and the attenuator simulated extracted, the carrier bench read 167 and 156 mV on its second and third pulses at slow_cold, against 204 and 190 mV on the schematic with estimated wire loads, which left 4% over the specification's 150 mV. The tank swung about 610 mV peak-to-peak differential, but the buffer bases only about 195 mV. Each base carries about 60 fF of HBT input and 11 fF of extracted wiring behind a 31 fF coupling capacitor, so the divider passed a third of the tank swing. The coupling capacitors are now 6.4 um square (62 fF), which passes half of it, and the tank capacitor is trimmed from 7 um to 6.8 um square to hold the carrier. The stronger drive brings the buffer pair close to switching its whole tail current, so its loads are raised from about 80 to about 125 ohm as well. The three pulses now give 212, 205 and 192 mV at slow_cold, extracted. Shorter base wiring was not drawn, because the HBT input is most of the base load and removing a third of the wiring would add only about 3%.
+With the oscillator and the attenuator simulated extracted, the carrier bench read 167 and 156 mV on its second and third pulses at slow_cold, against 204 and 190 mV on the schematic with estimated wire loads, which left 4% over the specification's 150 mV. The tank swung about 610 mV peak-to-peak differential, but the buffer bases only about 195 mV. Each base carries about 60 fF of HBT input and 11 fF of extracted wiring behind a 31 fF coupling capacitor, so the divider passed a third of the tank swing. The coupling capacitors are now 6.4 um square (62 fF), which passes half of it, and the tank capacitor is trimmed from 7 um to 6.8 um square to hold the carrier. The stronger drive brings the buffer pair close to switching its whole tail current, so its loads are raised from about 80 to about 115 ohm as well, the most that keeps its base-collector forward bias within 0.4 V at slow_cold. The three pulses now give 208, 202 and 189 mV at slow_cold, extracted. Shorter base wiring was not drawn, because the HBT input is most of the base load and removing a third of the wiring would add only about 3%.
 
 ## First pulse after a pause in the clock
-The first pulse of the carrier bench, 1 ns after the operating point, gave 90 mV at slow_cold, extracted. While the switches are open the core emitters float, and the HBTs charge them and their 120 fF capacitors to about 0.87 V, against 0.31 V when a pulse ran 1 ns before. The first closing of the switches then discharged both emitters as a common-mode step, in which the skew's differential kick was lost. In use this is the first pulse after any pause in the clock. A narrow NMOS (0.15 um by 7 um) from each emitter to the tail, with its gate on IBIAS, now holds each emitter near 0.38 V at slow_cold for about 0.1 uA, and the first pulse gives 212 mV there, the largest of the three. A 110 kohm rhigh resistor from each emitter to VSS, or the same NMOS with its gate on nbias, held the emitters at 0.31 V but drew 2 to 5 uA a device.
+The first pulse of the carrier bench, 1 ns after the operating point, gave 90 mV at slow_cold, extracted. While the switches are open the core emitters float, and the HBTs charge them and their 120 fF capacitors to about 0.87 V, against 0.31 V when a pulse ran 1 ns before. The first closing of the switches then discharged both emitters as a common-mode step, in which the skew's differential kick was lost. In use this is the first pulse after any pause in the clock. A narrow NMOS (0.15 um by 7 um) from each emitter to the tail, with its gate on IBIAS, now holds each emitter near 0.38 V at slow_cold for about 0.1 uA, and the first pulse gives 208 mV there, the largest of the three, with a start-up of 0.49 ns against 0.97 ns before. A 110 kohm rhigh resistor from each emitter to VSS, or the same NMOS with its gate on nbias, held the emitters at 0.31 V but drew 2 to 5 uA a device.
