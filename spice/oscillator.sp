@@ -30,11 +30,16 @@ xcc1 ta b2 cap_cmim w=8u l=8u  $ about 100 fF, k near 0.8 against the base
 xcc2 tb b1 cap_cmim w=8u l=8u
 
 * tank capacitor
-xct ta tb cap_cmim w=7u l=7u
+xct ta tb cap_cmim w=6.8u l=6.8u  $ trimmed to hold the carrier against the larger buffer input capacitors
 
 * emitter switches
 xs1 e1 clka tail vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 32 ohm at slow_cold, 64 fF of gate when on
 xs2 e2 clkb tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* emitter hold
+* An open switch leaves its emitter floating, so after a pause in the clock the HBTs charge it to about 0.87 V at slow_cold. The next pulse then spends its skew discharging both emitters as a common-mode step, and starts late and weak. A narrow mirror output from each emitter to the tail, which sits at VSS between pulses, holds the emitter there near 0.38 V, against 0.31 V in a train. The level follows the log of the hold current, so a fraction of a microamp is enough.
+xhold1 e1 ibias tail vss sg13_lv_nmos w=0.15u l=7u ng=1  $ about 0.1 uA at slow_cold
+xhold2 e2 ibias tail vss sg13_lv_nmos w=0.15u l=7u ng=1
 
 * emitter capacitors
 * The falling gate of an opening switch couples into its floating emitter. Load each emitter, so the dip stays small and the collector-emitter voltage stays inside the limit at fast_hot.
@@ -47,8 +52,9 @@ xmtail tail ibias vss vss sg13_lv_nmos w=140u l=1u ng=14  $ 14 times IBIAS, 0.7 
 xctail tail vss cap_cmim w=16u l=16u  $ holds the tail up while the switches open
 
 * buffer input coupling
-xcin1 ta bb1 cap_cmim w=4.5u l=4.5u
-xcin2 tb bb2 cap_cmim w=4.5u l=4.5u
+* The buffer bases carry about 60 fF of HBT input and 11 fF of wiring each, so the coupling capacitor sets the division from the tank.
+xcin1 ta bb1 cap_cmim w=6.4u l=6.4u  $ about 62 fF, half the tank swing at the bases
+xcin2 tb bb2 cap_cmim w=6.4u l=6.4u
 
 * buffer base bias
 xrfbuf vdd nbb vss rppd w=0.5u l=3.7u  $ 2 kohm
@@ -77,8 +83,8 @@ xqb2e col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2f col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2g col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2h col2 bb2 ebuf vss npn13G2 Nx=1
-xrl1 vdd col1 vss rppd w=8u l=2.3u  $ about 80 ohm
-xrl2 vdd col2 vss rppd w=8u l=2.3u
+xrl1 vdd col1 vss rppd w=8u l=3.4u  $ about 115 ohm, the most that keeps base-collector within 0.4 V at slow_cold
+xrl2 vdd col2 vss rppd w=8u l=3.4u
 
 * buffer output coupling
 xco1 col1 bufn cap_cmim w=26u l=26u  $ 1 pF, 7 ohm at 24 GHz
