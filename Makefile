@@ -65,9 +65,15 @@ main: venv rtl osdi
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
 	    doc/calibration.png schematic
 
+# every configuration side by side, each log printed whole when all have ended
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: venv rtl osdi layout
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; rm -f build/logs/*.status; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "started signoff run $$config"; \
+	    (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status
 
 # the tests and every signoff configuration
 check: venv rtl osdi layout
