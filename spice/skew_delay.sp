@@ -1,49 +1,34 @@
 * Skew delay
 
 .subckt skew_delay clk_int code0 code1 code2 clka clkb vdd vss
-* code complements
-xpc0 code0_b code0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnc0 code0_b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpc1 code1_b code1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnc1 code1_b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpc2 code2_b code2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnc2 code2_b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-
 * early bias
-* This reference is the late one with every segment bypassed, so both paths match at code 0.
-xta1n vdd vdd bias_a1 vss sg13_lv_nmos w=2u l=0.13u
-xta1p vdd vss bias_a1 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xra1 vdd bias_a1 vss rppd w=0.5e-6 l=20e-6
-xta2n bias_a1 vdd bias_a2 vss sg13_lv_nmos w=2u l=0.13u
-xta2p bias_a1 vss bias_a2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xra2 bias_a1 bias_a2 vss rppd w=0.5e-6 l=40e-6
-xta4n bias_a2 vdd bias_a3 vss sg13_lv_nmos w=2u l=0.13u
-xta4p bias_a2 vss bias_a3 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xra4 bias_a2 bias_a3 vss rppd w=0.5e-6 l=80e-6
-xra0 bias_a3 bias_a vss rppd w=0.5e-6 l=40e-6
-xda bias_a bias_a vss vss sg13_lv_nmos w=1u l=0.5u
-xcda bias_a vss cap_cmim w=10u l=10u  $ holds the bias against gate kickback
+* This reference is the late one at code 0, with its switched legs held off, so both paths match at code 0.
+xra vdd bias_a vss rppd w=4e-6 l=31e-6  $ 2 kohm, 300 uA, the current that makes bias_b fast
+xda bias_a bias_a vss vss sg13_lv_nmos w=9.2u l=0.5u ng=2
+xda1 leg_a1 bias_a vss vss sg13_lv_nmos w=3.7u l=0.5u
+xda2 leg_a2 bias_a vss vss sg13_lv_nmos w=7.4u l=0.5u ng=2
+xda4 leg_a4 bias_a vss vss sg13_lv_nmos w=14.8u l=0.5u ng=4
+xsa1 bias_a vss leg_a1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsa2 bias_a vss leg_a2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xsa4 bias_a vss leg_a4 vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * late bias
-* A set code bit opens the gates across its poly segment, so the reference and the starving current fall as 1/(2 + code).
-* The switched segments sit next to vdd and the fixed two units next to the diode, so every closed gate has most of the supply across its PMOS.
-xtb1n vdd code0_b bias_b1 vss sg13_lv_nmos w=2u l=0.13u
-xtb1p vdd code0 bias_b1 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xrb1 vdd bias_b1 vss rppd w=0.5e-6 l=20e-6
-xtb2n bias_b1 code1_b bias_b2 vss sg13_lv_nmos w=2u l=0.13u
-xtb2p bias_b1 code1 bias_b2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xrb2 bias_b1 bias_b2 vss rppd w=0.5e-6 l=40e-6
-xtb4n bias_b2 code2_b bias_b3 vss sg13_lv_nmos w=2u l=0.13u
-xtb4p bias_b2 code2 bias_b3 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xrb4 bias_b2 bias_b3 vss rppd w=0.5e-6 l=80e-6
-xrb0 bias_b3 bias_b vss rppd w=0.5e-6 l=40e-6
-xdb bias_b bias_b vss vss sg13_lv_nmos w=1u l=0.5u
-xcdb bias_b vss cap_cmim w=10u l=10u
+* A set code bit switches its leg into the diode, so the diode has 2.5 + code units of 3.7 um and the starving current falls as 1/(2.5 + code).
+* bias_b is the only node that moves with the code, and nothing but the diode's 1/gm drives it, so it settles with a time constant of about 0.15 ns inside the clock-low time after the logic's edge. Keep capacitance off this node. A poly string with bypass switches and a 150 fF capacitor settled in about 3 ns and moved the carrier phase over the first pulses after calibration.
+xrb vdd bias_b vss rppd w=4e-6 l=31e-6
+xdb bias_b bias_b vss vss sg13_lv_nmos w=9.2u l=0.5u ng=2  $ 2.5 units, puts code 7 near 40 ps
+xdb1 leg_b1 bias_b vss vss sg13_lv_nmos w=3.7u l=0.5u
+xdb2 leg_b2 bias_b vss vss sg13_lv_nmos w=7.4u l=0.5u ng=2
+xdb4 leg_b4 bias_b vss vss sg13_lv_nmos w=14.8u l=0.5u ng=4
+* The switches sit in the drains, so an open leg adds no source degeneration and a closed one keeps its exact width.
+xsb1 bias_b code0 leg_b1 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ wide enough to keep the leg saturated at slow_cold
+xsb2 bias_b code1 leg_b2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+xsb4 bias_b code2 leg_b4 vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * early starved inverter
 xpsa slow_a clk_int vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 xnsa slow_a clk_int starve_a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmsa starve_a bias_a vss vss sg13_lv_nmos w=27u l=0.5u ng=6  $ 27 times the reference, sets 6 ps a step
+xmsa starve_a bias_a vss vss sg13_lv_nmos w=27u l=0.5u ng=6  $ about three times the code-0 diode
 
 * late starved inverter
 xpsb slow_b clk_int vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
