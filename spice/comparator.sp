@@ -3,12 +3,21 @@
 .subckt comparator live best strobe swap decision vdd vss
 * input swap
 * The detector's level falls as the envelope grows, so with swap low best goes to the positive input and decision is high when live won. live and best sit within 0.5 V of VDD, where PMOS switches pass them.
+xs1 best swap_d inp vdd sg13_lv_pmos w=2u l=0.13u  $ small, because its channel charge is shared onto the holds
+xs2 live swap_d inn vdd sg13_lv_pmos w=2u l=0.13u
+xs3 live swap_db inp vdd sg13_lv_pmos w=2u l=0.13u
+xs4 best swap_db inn vdd sg13_lv_pmos w=2u l=0.13u
+
+* swap delay
+* The logic changes swap about 50 ps after the strobe falls, while the input pair still holds the channel charge it drew from the holds at firing. Exchanged then, part of that charge returns to the other hold. The swap switches follow about 0.3 ns later, after most of it has returned, and still settle before the next strobe at slow_cold.
 xpsw swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnsw swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs1 best swap inp vdd sg13_lv_pmos w=2u l=0.13u  $ small, because its channel charge is shared onto the holds
-xs2 live swap inn vdd sg13_lv_pmos w=2u l=0.13u
-xs3 live swap_b inp vdd sg13_lv_pmos w=2u l=0.13u
-xs4 best swap_b inn vdd sg13_lv_pmos w=2u l=0.13u
+xrsw swap_b swap_rc vss rppd w=0.5e-6 l=19e-6  $ 10 kohm on 37 fF, about 0.3 ns
+xcsw swap_rc vss cap_cmim w=5u l=5u
+xpsd swap_d swap_rc vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnsd swap_d swap_rc vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpsdb swap_db swap_d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnsdb swap_db swap_d vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * firing clock
 * Two inverters fire the latch about 25 ps after the strobe, when the holds have settled.

@@ -1,5 +1,5 @@
-* Comparator decisions around a held common mode
-.param delta=5m cm=0.85
+* Comparator decisions against the logic clock
+.param delta_mv=12 cm=0.95 swap_delay=0.5
 
 * bench driver
 .subckt bench_driver in out vdd vss
@@ -13,52 +13,100 @@ xn2 out mid vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 vblk vdd 0 {vdd}
 vcmp vdd_cmp 0 {vdd}
 
+* clock through the source impedance and the clock tree
+vclk clk_src 0 pulse(0 {vdd} 0.5n 40p 40p 0.96n 2n)
+rclk clk_src clk 50
+xtree clk clk_int trig strobe fsm_clk vdd 0 clock_tree
+xskew clk_int 0 0 0 clka clkb vdd 0 skew_delay
+cclka clka 0 80f
+cclkb clkb 0 80f
+cint clk_int 0 100f  $ detector, glitch generator and buffer tail switch
+cstrobe strobe 0 20f  $ the detector's hold switch gates
+
 * held inputs, 54 fF behind the holds' tracking resistance
-* live steps above best by delta at 4 ns and below it at 8 ns.
-vl lsrc 0 pwl(0 {cm} 4n {cm} 4.01n {cm+delta} 8n {cm+delta} 8.01n {cm-delta})
+* live sits delta_mv above best. 12 mV is the pair's offset at three sigma, the smallest input that must resolve when a code wins both ways.
+vl lsrc 0 {cm+delta_mv*1e-3}
 vb bsrc 0 {cm}
 rl lsrc live 5k
 rb bsrc best 5k
 cl live 0 54f
 cb best 0 54f
 
-* strobe every 2 ns, swap toggling every 4 ns at the falling edge
-vs ss 0 pulse(0 {vdd} 0.5n 20p 20p 1.4n 2n)
-vw sw 0 pulse(0 {vdd} 1.95n 20p 20p 1.98n 4n)
-xds ss strobe vdd 0 bench_driver
-xdw sw swap vdd 0 bench_driver
+* swap toggles after every pulse, 20 ps after the logic clock falls, so every decision changes
+* swap_delay is that instant after the CLK fall, in ns.
+vsw swap_src 0 pulse(0 {vdd} {1.51n+swap_delay*1e-9} 20p 20p {1.98n} 4n)
+xbsw swap swap_src vdd 0 sg13g2_buf_1
 
-* device under test and its standard-cell load
+* device under test, read through the logic's input buffers
 xcmp live best strobe swap decision vdd_cmp 0 comparator
-xload decision_b decision vdd 0 sg13g2_inv_1
+xbdec logic_decision decision vdd 0 sg13g2_buf_1
+xbclk logic_clk fsm_clk vdd 0 sg13g2_buf_1
 
 .options method=gear
 .control
 set num_threads=1
-save strobe decision i(vcmp)
-tran 1p 12n
-* decisions 0.8 ns after strobes 3 to 6
-* Expected 0, 1, 1, 0: live above best (a weaker envelope) loses with swap low and reads 1 with swap high, and the reverse below.
-let k = 3
-while k <= 6
-  meas tran ts when v(strobe)=0.6 rise=$&k
-  let tr = ts + 0.8n
-  meas tran dv find v(decision) at=$&tr
-  echo "decision_$&k = $&dv"
-  let k = k + 1
-end
+save clk strobe decision swap logic_decision logic_clk i(vcmp)
 
-* latch delay where the decision changes
-meas tran ts4 when v(strobe)=0.6 rise=4
-meas tran td4 when v(decision)=0.6 rise=1 td=$&ts4
-let delay_rise_ps = (td4 - ts4)*1e12
-echo "decision_delay_rise_ps = $&delay_rise_ps"
-meas tran ts6 when v(strobe)=0.6 rise=6
-meas tran td6 when v(decision)=0.6 fall=1 td=$&ts6
-let delay_fall_ps = (td6 - ts6)*1e12
-echo "decision_delay_fall_ps = $&delay_fall_ps"
-meas tran current avg i(vcmp) from=2n to=10n
-let supply_ua = -current*1e6
-echo "supply_ua = $&supply_ua"
+* logic clock edge of this corner
+tran 2p 2.6n
+let half = v(vdd)[0]/2
+meas tran t_fall when v(clk)=half fall=1
+meas tran t_fsm when v(fsm_clk)=half fall=1
+let swap_ns = (t_fsm - t_fall)*1e9 + 0.02
+set swap_ns = "$&swap_ns"
+
+foreach input 12 5
+  alterparam delta_mv=$input
+  alterparam swap_delay=$swap_ns
+  reset
+  tran 2p 12.6n
+  let half = v(vdd)[0]/2
+
+  * strobes 2 to 5: read the decision where the logic reads it, and time it against that edge
+  * Expected 1, 0, 1, 0: live above best loses straight and reads 1 swapped.
+  let worst_margin = 1
+  let slowest = 0
+  let k = 2
+  while k <= 5
+    meas tran t_strobe when v(strobe)=half rise=$&k
+    meas tran t_read when v(logic_clk)=half fall=$&k
+    meas tran value find v(logic_decision) at=$&t_read
+    let level = value gt half
+    let expected = (k eq 2) or (k eq 4)
+    echo "decision_mv{$input}_$&k = $&level"
+    let t_decide = 0
+    if expected
+      meas tran t_decide when v(logic_decision)=half rise=1 td=$&t_strobe
+    else
+      meas tran t_decide when v(logic_decision)=half fall=1 td=$&t_strobe
+    end
+    let resolve = t_decide - t_strobe
+    let margin = t_read - t_decide
+
+    * a missing edge or a wrong decision has no margin
+    if (t_decide lt t_strobe) or (level ne expected)
+      let resolve = 1e-9
+      let margin = -1e-9
+    end
+    if resolve gt slowest
+      let slowest = resolve
+    end
+    if margin lt worst_margin
+      let worst_margin = margin
+    end
+    let k = k + 1
+  end
+  let available_ps = (t_read - t_strobe)*1e12
+  let resolve_ps = slowest*1e12
+  let margin_ps = worst_margin*1e12
+  echo "available_ps = $&available_ps"
+  echo "resolve_mv{$input}_ps = $&resolve_ps"
+  echo "margin_mv{$input}_ps = $&margin_ps"
+  if $input = 12
+    meas tran current avg i(vcmp) from=2.5n to=10.5n
+    let supply_ua = -current*1e6
+    echo "supply_ua = $&supply_ua"
+  end
+end
 .endc
 .end

@@ -22,15 +22,19 @@ vdrv vddd 0 {vdd}
 iref vdd ibias {ibias}
 
 * clock-tree signals
-* Pulses 0 to 2 run at an 18 ps skew with track high over pulse 2, pulses 3 and 4 at 6 ps, the rest at 18 ps.
+* Pulses 0 to 5 run at a 6 ps skew, a start-up about 10% later than at 18 ps, and best samples pulse 4. Pulses 6 to 11 run at 18 ps and best samples pulse 10, as for a code that wins. Pulses 12 to 41 return to 6 ps, as a losing code would while best holds, and pulses 42 and 43 to 18 ps.
 vsa sa 0 pulse(0 {vdd} {edge+100p-drive} 20p 20p {0.93n} {period})
 vsb18 sb18 0 pulse(0 {vdd} {edge+100p+18p-drive} 20p 20p {0.93n-18p} {period})
 vsb6 sb6 0 pulse(0 {vdd} {edge+100p+6p-drive} 20p 20p {0.93n-6p} {period})
-bsb sb 0 v = (time > 6.1n && time < 10.1n) ? v(sb6) : v(sb18)
+bsb sb 0 v = (time < {edge+6*period-0.1n} || (time > {edge+12*period-0.1n} && time < {edge+42*period-0.1n})) ? v(sb6) : v(sb18)
 vsi si 0 pulse(0 {vdd} {edge+50p-drive} 20p 20p {0.98n} {period})
 vss ss 0 pulse(0 {vdd} {edge+strobe_at-drive} 20p 20p {1.3n-strobe_at} {period})
-vst st 0 pwl(0 0 {edge+period+1.2n} 0 {edge+period+1.22n} {vdd} {edge+2*period+1.2n} {vdd} {edge+2*period+1.22n} 0)
-vsw sw 0 pwl(0 0 {edge+4*period+1.2n} 0 {edge+4*period+1.22n} {vdd} {edge+5*period+1.2n} {vdd} {edge+5*period+1.22n} 0)
+
+* logic outputs, each changed about 50 ps after the strobe falls
+* swap is high over the third pulse of every four from pulse 12 on, as calibration sets it.
+vst st 0 pwl(0 0 {edge+3*period+1.35n} 0 {edge+3*period+1.37n} {vdd} {edge+4*period+1.35n} {vdd} {edge+4*period+1.37n} 0
++ {edge+9*period+1.35n} 0 {edge+9*period+1.37n} {vdd} {edge+10*period+1.35n} {vdd} {edge+10*period+1.37n} 0)
+vsw sw 0 pulse(0 {vdd} {edge+13*period+1.35n} 20p 20p {period-20p} {4*period} 7)
 xda sa clka vddd 0 bench_driver
 xdb sb clkb vddd 0 bench_driver
 xdi si clk_int vddd 0 bench_clock_driver
@@ -54,37 +58,46 @@ xload decision_b decision vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save live best strobe decision
-tran 0.5p 66.2n
+tran 0.5p 88.2n
 
-* read the holds 150 ps after each strobe
-meas tran t1 when v(strobe)=0.6 rise=2
-meas tran t2 when v(strobe)=0.6 rise=3
-meas tran t4 when v(strobe)=0.6 rise=5
-meas tran t6 when v(strobe)=0.6 rise=7
-meas tran tl when v(strobe)=0.6 rise=33
-let r1 = t1 + 150p
-let r2 = t2 + 150p
-let r4 = t4 + 150p
-let r6 = t6 + 150p
-let rl = tl - 20p
-meas tran live_best_skew find v(live) at=$&r6
-meas tran live_late_skew find v(live) at=$&r4
-meas tran live_pulse1 find v(live) at=$&r1
-meas tran best_pulse2 find v(best) at=$&r2
-meas tran best_end find v(best) at=$&rl
+* read the holds 10 ps before the clock edge, with the comparator in reset and live still holding
+* live is read after pulses 11 and 16, which no swap follows.
+let edge_ns = 0.2
+let period_ns = 2
+let r11 = (edge_ns + 12*period_ns)*1e-9 - 10p
+let r13 = (edge_ns + 14*period_ns)*1e-9 - 10p
+let r16 = (edge_ns + 17*period_ns)*1e-9 - 10p
+let r14 = (edge_ns + 15*period_ns)*1e-9 - 10p
+let r41 = (edge_ns + 42*period_ns)*1e-9 - 10p
+let r43 = (edge_ns + 44*period_ns)*1e-9 - 10p
+meas tran live_best_skew find v(live) at=$&r11
+meas tran best_start find v(best) at=$&r11
+meas tran live_late_skew find v(live) at=$&r16
+meas tran best_end find v(best) at=$&r41
+meas tran live_best_skew_end find v(live) at=$&r43
 let live_split_mv = (live_late_skew - live_best_skew)*1e3
-let live_minus_best_mv = (live_pulse1 - best_pulse2)*1e3
-let best_droop_mv = (best_pulse2 - best_end)*1e3
-let hold_ns = (rl - r2)*1e9
+let live_minus_best_mv = (live_best_skew - best_start)*1e3
+let best_move_mv = (best_end - best_start)*1e3
+let live_minus_best_end_mv = (live_best_skew_end - best_end)*1e3
+let hold_pulses = 30
 echo "live_split_mv = $&live_split_mv"
 echo "live_minus_best_mv = $&live_minus_best_mv"
-echo "best_droop_mv = $&best_droop_mv"
-echo "best_hold_ns = $&hold_ns"
+echo "best_move_30_mv = $&best_move_mv"
+echo "live_minus_best_end_mv = $&live_minus_best_end_mv"
+echo "best_hold_pulses = $&hold_pulses"
 
-* decision of pulse 4 (late skew against best, swap low) and pulse 5 (swap high)
-let d4 = t4 + 0.9n
-meas tran decision_late_straight find v(decision) at=$&d4
+* each against the pair's offset at three sigma
+let split_over_offset = live_split_mv/12
+let gap_over_offset = abs(live_minus_best_mv)/12
+let move_over_offset = abs(best_move_mv)/12
+echo "split_over_offset = $&split_over_offset"
+echo "gap_over_offset = $&gap_over_offset"
+echo "move_over_offset = $&move_over_offset"
+
+* decisions of pulses 13 (straight) and 14 (swapped): the late start-up must lose both
+meas tran decision_late_straight find v(decision) at=$&r13
+meas tran decision_late_swapped find v(decision) at=$&r14
 echo "decision_late_straight = $&decision_late_straight"
-
+echo "decision_late_swapped = $&decision_late_swapped"
 .endc
 .end

@@ -142,7 +142,7 @@ while g <= 8
   end
   let error_ps = skew[first] - final[target]
   echo "first_pulse_error_step$&g = $&error_ps"
-  if abs(error_ps) > abs(worst)
+  if abs(error_ps) gt abs(worst)
     let worst = error_ps
   end
   let g = g + 1
