@@ -72,7 +72,7 @@ The first detector did not follow the envelope (see the design failures), so the
    * - Exchanging the comparator inputs shares charge between a hold and the input node it is switched to. With 20 to 25 fF of input against a 24 fF hold, best moves 30 to 50% of the way to the current live value at each swap, so with a 12 mV offset a code needs up to four times the dead band to win and the search can stall at code 1.
      - serious
      - The holds were raised to 54 fF, which reduces the share to about a fifth. The swap changes only on the logic's falling edge, while the latch is in reset. A buffer between the holds and the comparator was not added. The remaining share is not budgeted.
-     - ``calibrate.startup_ratio`` at every corner and the four mismatch samples. A hold bench that toggles swap as the logic does and prints how far best moves is not written yet.
+     - ``calibrate.startup_ratio`` at every corner and the four mismatch samples. The ``comparator_hold`` and ``env_detector`` block benches toggle swap as the logic does and print how far best moves over a hold of 30 pulses.
    * - With the strobe falling at the clock's fall, it was high for about 0.3 ns at slow_cold, while the latch needs about 0.6 ns to resolve 3 to 5 mV. A late decision is stale, which reads as a loss, so the search stalls at the first small gap.
      - serious
      - The strobe now stays high until the logic clock falls, and the logic clock's falling edge is delayed by about 0.45 ns at typical and 0.69 ns at slow_cold. The latch keeps firing until the logic has read it.

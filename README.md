@@ -50,7 +50,7 @@ Every figure below is from one sign-off run of `make check` (`signoff run signof
 
 The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench: code 0 never starts from rest, codes 1 to 7 take 0.459, 0.418, 0.402, 0.399, 0.404, 0.411 and 0.419 ns.
 
-DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The carrier phase is not yet still when DONE rises: at typical it moves by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and holds within 0.02 deg after that, and the start-up shortens from 0.467 to 0.447 ns over the same pulses (`make main`, typical, schematic, the same circuit as the run above). That is most likely the skew delay's late bias node settling after the code change before group 7's last pulse; it has not been traced further, and it is most of the phase figure.
+DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). In that run the carrier phase was not yet still when DONE rose: at typical it moved by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and held within 0.02 deg after that, and the start-up shortened from 0.467 to 0.447 ns over the same pulses (`make main`, typical, schematic). The cause was the skew delay's late bias node, which settled with a time constant of about 2 ns after a code change. The skew delay, the comparator's swap and the detector's hold switches have changed since that run (see Design failures, from 'Skew bias that settled over several pulses' on), and the full bench and the sign-off run have not been repeated on the new circuit, so the table still shows the old circuit.
 
 An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, because DONE rose before the step limiter's window opened and the first pulses after DONE were simulated with steps of up to 0.5 ps; the design failures list has the account under 'Phase drift after calibration'.
 
@@ -95,13 +95,33 @@ After RST_N rises and two flip-flops have synchronised it, each code from 0 to 7
 
 The logic acts on the falling edge of its clock, which is delayed by about 0.45 ns after the CLK falling edge at typical, so that the comparator has resolved and the new code settles while the oscillator is off. The envelope detector samples the tank through two npn13G2 transconductors whose collector current grows with the carrier amplitude, so a better code gives a lower held level. The comparator reads the held samples about 0.52 ns after the CLK edge at typical.
 
+## Block benches
+
+These figures are from `make block BLOCK=name CORNER=corner` on the schematic of the current circuit. The skew delay bench steps the code through 0 to 7, four pulses each, and then jumps to code 1, with each change timed 20 ps after the logic clock falls. An error is the skew of the first pulse at a code less the skew of that code held alone. The comparator bench reads the decision through the logic's buffer and gives the margin to the logic clock's falling edge for an input of 12 mV, the pair's offset at three sigma, which is the smallest difference that a code must resolve to win both ways. The hold and detector benches read the holds at a fixed phase with the comparator in reset, and their hold is 30 pulses, the longest for which calibration keeps best.
+
+| Bench | Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| skew_delay | skew at codes 1 and 7 | 4.3, 39.3 ps | 6.6, 63.8 ps | 2.7, 23.2 ps |
+| skew_delay | largest error of a first pulse, codes 0 to 7 | 0.12 ps | 1.03 ps | 0.04 ps |
+| skew_delay | error of the first pulse after the jump from 7 to 1 | 0.71 ps | 6.2 ps | 0.25 ps |
+| skew_delay | error of the second pulse, any change | below 0.01 ps | below 0.01 ps | below 0.01 ps |
+| comparator | margin to the logic clock, 12 mV input | 574 ps | 209 ps | 684 ps |
+| comparator | margin to the logic clock, 5 mV input | 551 ps | 124 ps | 669 ps |
+| comparator_hold | best move over 30 firings, swap held | 1.2 mV | 1.7 mV | 1.4 mV |
+| comparator_hold | best move over 30 pulses with calibration's swaps, both holds floating 50 mV apart | 27 mV | 11 mV | 29 mV |
+| env_detector | live split between a nominal and a 10% later start-up | 41 mV | 36 mV | 55 mV |
+| env_detector | best move over 30 pulses against the later start-up | 46 mV | 60 mV | 47 mV |
+| env_detector | live less best at the same skew | 6 mV | 49 mV | -8 mV |
+
+The detector's split is above the plan's 30 mV budget at every corner in this bench, but its best move and, at slow_cold, its live-to-best gap are several times the comparator's offset (see Open design issues).
+
 ## Open design issues
 
 These are known from the block benches and are not yet rows of the specification that fail.
 
-- The held samples drift while the comparator fires. With both holds floating on the comparator alone and the strobe as wide as at typical, they fall by 0.68 mV for every firing (`make block BLOCK=comparator_hold`, typical, schematic), which is most likely gate current through the thin oxide of the input pair while it is fully on. Over a hold of 30 pulses that is about 20 mV on best, which favours the code already held. In the envelope detector block bench (`make block BLOCK=env_detector`, typical, schematic) best moved by 149 mV over 60 ns and live from one pulse sat 36 mV above best from the next at the same skew, and these two figures have not been traced yet. The calibration runs still chose a code within 3% of the best at every corner and on four mismatch samples.
-- The comparator needs about 0.8 ns to resolve 5 mV at slow_cold (`make block BLOCK=comparator CORNER=slow_cold`, schematic), against about 0.9 ns between the strobe and the logic's falling edge there. A decision that is not resolved in time reads as a loss.
-- The detector separates a nominal and a 10% later start-up by about 24 mV at typical (envelope detector block bench), below the plan's 30 mV budget, and the comparator's offset at three sigma is estimated at 12 mV.
+- Each change of swap moves best about 15% of the way to live at typical and fast_hot (`make block BLOCK=comparator_hold`, schematic), because best is connected to an input node of about 9 fF that held live. In the envelope detector block bench best moves by 46 mV at typical, 60 mV at slow_cold and 47 mV at fast_hot over a hold of 30 pulses against a live sample of a 10% later start-up, which is four to five times the comparator's offset at three sigma (12 mV, the design review's estimate). The move favours later codes, because a losing code's level is higher than best. A larger hold reduces the share (9% with 108 fF) but slows tracking, and a buffer between the holds and the comparator would remove it.
+- A hold keeps part of its previous sample. At the same skew a live sample and the best sample of the next pulse differ by 6 mV at typical, 49 mV at slow_cold and 8 mV at fast_hot in the envelope detector block bench, where best last held a start-up 10% later and before that the operating point. At slow_cold the hold switches and their gates leave about 40% of the step.
+- The calibration runs chose a code within 3% of the best at every corner before the changes above (see Calibration figures).
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
 ## Run time

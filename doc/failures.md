@@ -40,3 +40,15 @@ In the sign-off run the largest step over the 16 pulses after DONE read 0.5 ps a
 
 ## Phase drift after calibration
 The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the sign-off run, against the specification's 10 deg. Most of it was the simulation, not the circuit: the first pulses after DONE came before the step limiter's window opened, so ngspice took steps of up to 0.5 ps there and the zero crossings that give the phase were misplaced. With the window opened at 70 ns (the fix of the failure above), the sign-off run at commit b39c32f gives 6.8, 5.9 and 2.7 deg at typical, slow_cold and fast_hot. What remains is a real drift of 3.2 deg, then 1.9, 0.9, 0.4 and 0.2 deg over the first six pulses after DONE, most likely the late bias node of the skew delay (a diode-connected 1u/0.5u NMOS fed through a poly resistor string of some tens of kilohms, on a 10u x 10u MIM capacitor) following the code change that group 7 makes before its last pulse. It leaves 3.2 deg of margin at typical. A faster bias node or more pulses at the final code before DONE would remove it; neither is built yet.
+
+## Skew bias that settled over several pulses
+After calibration the carrier phase moved by 3.2, 1.9, 0.9, 0.4 and 0.2 deg over the first pulses after DONE at typical. The skew delay block bench now steps the code as the logic does and prints the skew of every pulse. At typical the first pulse after the step from code 0 to code 1 kept 0.3 ps of the new 5.0 ps, and the following pulses approached it with a time constant of about 2 ns. The code set the late reference current through a string of poly segments with bypass switches, whose junctions loaded the string, into a diode with a 150 fF capacitor. The code now switches diode legs of 3.7 um next to a fixed 9.2 um diode on a 300 uA poly reference with no capacitor, so bias_b is the only node that moves and its time constant is about 0.15 ns at typical. The second pulse at every code is at its final skew at every corner. After each step from code 0 to 7 the first pulse is within 0.12 ps of its final skew at typical, 0.04 ps at fast_hot and 1.0 ps at slow_cold, where the logic's clock falls 0.69 ns after CLK and leaves the least time. After the jump from code 7 to code 1 it is 0.7, 6.2 and 0.25 ps off, and that pulse is the last of calibration, which is never compared.
+
+## Hold drift that was a first firing
+The comparator_hold block bench reported that the floating holds fell by 0.68 mV at each firing, which was taken for gate current through the input pair. The holds move in one step of 11 mV at the first firing and not after it. While the latch fires, the input pair is in deep triode and draws about 10 fC of channel charge from each hold, which sits about 180 mV low until the reset returns the charge. The operating point leaves the tail node at 0.94 V, but between firings it only recovers to 0.70 V, so the first firing leaves the holds lower. The bench read its last value while the charge was still returning. Read at the same phase from the second firing on, best moves by at most 1.7 mV over 30 firings at every corner. The bench is changed, and no circuit change was needed.
+
+## Best sample pulled toward live by the swap
+In the envelope detector block bench best moved by 149 mV over 60 ns. About half of that was the read instant, because the first value was read 150 ps after the strobe, during the firing, and the last one in reset. The rest was real. Each change of swap moved best about a fifth of the way to live (21% a change in the comparator_hold bench at typical), because best is connected to an input node that held live. The logic changes swap about 50 ps after the strobe falls, while the input pair still holds the channel charge that it drew from the holds, so part of that charge also went to the other hold. The comparator now delays its swap switches by about 0.3 ns, which brings the share to 15% at typical and fast_hot. What remains is the charge of the input node itself, about 9 fF against the 54 fF hold, and it is not mended. It is listed under Open design issues with its figures at every corner.
+
+## Hold that kept a third of its previous sample
+In the envelope detector block bench a live sample sat 36 mV above the best sample of the next pulse at the same skew. The bench starts from the operating point, so best tracked from 0.68 V, and the oscillator's bias takes about eight pulses to settle. The bench now lets best sample a start-up 10% later at pulse 4 and the nominal one at pulse 10, and compares it with the live sample of pulse 11. The gap was then 28 mV at typical and 103 mV at slow_cold. Through the 2 um hold switch and the 2 kohm level load, a hold kept about a third of the difference between its previous sample and the new level at typical, and more at slow_cold. The hold switches are now 6 um wide, which brings the gap to 6 mV at typical and raises the split between a nominal and a 10% later start-up from 36 mV to 41 mV. At slow_cold the gap is still 49 mV, because best's first sample in the bench tracks from the 0.68 V of the operating point, and this is not mended.
