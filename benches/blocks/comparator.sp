@@ -21,7 +21,7 @@ xskew clk_int 0 0 0 clka clkb vdd 0 skew_delay
 cclka clka 0 80f
 cclkb clkb 0 80f
 cint clk_int 0 100f  $ detector, glitch generator and buffer tail switch
-cstrobe strobe 0 20f  $ the detector's hold switch gates
+cstrobe strobe 0 20f  $ the detector's strobe inverter and wiring
 
 * held inputs, 54 fF behind the holds' tracking resistance
 * live sits delta_mv above best. 12 mV is the pair's offset at three sigma, the smallest input that must resolve when a code wins both ways.

@@ -21,7 +21,8 @@ vb1 code1_fix 0 {vdd*bit1*(1-steps)}
 vb2 code2_fix 0 {vdd*bit2*(1-steps)}
 
 * calibration sequence
-* With steps=1 the code takes 0 to 7, four pulses each, then jumps to 1 before the last pulse of code 7. Each change comes 20 ps after the logic clock falls (t_change, in ns, is that delay after the CLK fall plus 40 ps), as from the logic's bridges, and 1 is the longest jump back that calibration can make.
+* With steps=1 the code takes 0 to 7, four pulses each, then jumps to 1 before the last pulse of code 7. 1 is the longest jump back that calibration can make.
+* Each change comes about 30 ps after the logic clock falls, as through the logic's bridges. t_change, in ns, is set from the logic clock's delay in the first run.
 vs0 code0_in code0_fix pwl(0 0
 + {t_change*1e-9+9.5n} 0 {t_change*1e-9+9.52n} {level} {t_change*1e-9+17.5n} {level} {t_change*1e-9+17.52n} 0
 + {t_change*1e-9+25.5n} 0 {t_change*1e-9+25.52n} {level} {t_change*1e-9+33.5n} {level} {t_change*1e-9+33.52n} 0

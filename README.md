@@ -97,7 +97,7 @@ The logic acts on the falling edge of its clock, which is delayed by about 0.45 
 
 ## Block benches
 
-These figures are from `make block BLOCK=name CORNER=corner` on the schematic of the current circuit. The skew delay bench steps the code through 0 to 7, four pulses each, and then jumps to code 1, with each change timed 20 ps after the logic clock falls. An error is the skew of the first pulse at a code less the skew of that code held alone. The comparator bench reads the decision through the logic's buffer and gives the margin to the logic clock's falling edge for an input of 12 mV, the pair's offset at three sigma, which is the smallest difference that a code must resolve to win both ways. The hold and detector benches read the holds at a fixed phase with the comparator in reset, and their hold is 30 pulses, the longest for which calibration keeps best.
+These figures are from `make block BLOCK=name CORNER=corner` on the schematic of the current circuit. The skew delay bench steps the code through 0 to 7, four pulses each, and then jumps to code 1, with each change timed about 30 ps after the logic clock falls. An error is the skew of the first pulse at a code less the skew of that code held alone. The comparator bench reads the decision through the logic's buffer and gives the margin to the logic clock's falling edge for an input of 12 mV, the pair's offset at three sigma, which is the smallest difference that a code must resolve to win both ways. The hold and detector benches read the holds at a fixed phase with the comparator in reset, and their hold is 30 pulses, the longest for which calibration keeps best.
 
 | Bench | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
