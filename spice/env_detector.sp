@@ -41,9 +41,8 @@ xnb2 best_m1 clk_int best_m2 vss sg13_lv_nmos w=1.5u l=0.13u
 xnb3 best_m2 track vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * track-and-holds
-* A hold keeps part of its previous sample, so best, which tracks from the last winner's level, would sit above a live sample of the same start-up. With the 2 kohm load the 2 um switches left about a third of the step, these leave about a tenth.
-xswl level gate_live live vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ about 0.7 kohm on
-xswb level gate_best best vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xswl level gate_live live vdd sg13_lv_pmos w=2u l=0.13u  $ about 2 kohm on, tracks the 54 fF within the window
+xswb level gate_best best vdd sg13_lv_pmos w=2u l=0.13u
 xchl live vss cap_cmim w=6u l=6u  $ 54 fF, four times the comparator input, against kickback and the swap's charge sharing
 xchb best vss cap_cmim w=6u l=6u
 .ends

@@ -51,4 +51,6 @@ The comparator_hold block bench reported that the floating holds fell by 0.68 mV
 In the envelope detector block bench best moved by 149 mV over 60 ns. About half of that was the read instant, because the first value was read 150 ps after the strobe, during the firing, and the last one in reset. The rest was real. Each change of swap moved best about a fifth of the way to live (21% a change in the comparator_hold bench at typical), because best is connected to an input node that held live. The logic changes swap about 50 ps after the strobe falls, while the input pair still holds the channel charge that it drew from the holds, so part of that charge also went to the other hold. The comparator now delays its swap switches by about 0.3 ns, which brings the share to 15% at typical and fast_hot. What remains is the charge of the input node itself, about 9 fF against the 54 fF hold, and it is not mended. It is listed under Open design issues with its figures at every corner.
 
 ## Hold that kept a third of its previous sample
-In the envelope detector block bench a live sample sat 36 mV above the best sample of the next pulse at the same skew. The bench starts from the operating point, so best tracked from 0.68 V, and the oscillator's bias takes about eight pulses to settle. The bench now lets best sample a start-up 10% later at pulse 4 and the nominal one at pulse 10, and compares it with the live sample of pulse 11. The gap was then 28 mV at typical and 103 mV at slow_cold. Through the 2 um hold switch and the 2 kohm level load, a hold kept about a third of the difference between its previous sample and the new level at typical, and more at slow_cold. The hold switches are now 6 um wide, which brings the gap to 6 mV at typical and raises the split between a nominal and a 10% later start-up from 36 mV to 41 mV. At slow_cold the gap is still 49 mV, because best's first sample in the bench tracks from the 0.68 V of the operating point, and this is not mended.
+In the envelope detector block bench a live sample sat 36 mV above the best sample of the next pulse at the same skew. The bench starts from the operating point, so best tracked from 0.68 V, and the oscillator's bias takes about eight pulses to settle. The bench now lets best sample a start-up 10% later at pulse 4 and the nominal one at pulse 10, and compares it with the live sample of pulse 11. The gap was then 28 mV at typical and 103 mV at slow_cold. Through the 2 um hold switch and the 2 kohm level load, a hold keeps about a third of the difference between its previous sample and the new level at typical, and more at slow_cold.
+
+Hold switches of 6 um brought the gap to 6 mV at typical, but calibration at typical then chose code 7 (ratio 1.051) instead of code 4. The NAND gates open the wider switches later, so live still followed the falling level node for tens of picoseconds after the comparator fired, and during the decision live read about 40 mV lower than best although it settled 8 mV higher. That favours live in both the straight and the swapped comparison, which the dead band cannot reject. The switches are back at 2 um, and the hold's memory is not mended. A wider switch needs gates that open it as fast as the 2 um one, and the comparator must fire after it has opened.
