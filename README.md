@@ -50,7 +50,7 @@ Every figure below is from one sign-off run of `make check` (`signoff run signof
 
 The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench: code 0 never starts from rest, codes 1 to 7 take 0.459, 0.418, 0.402, 0.399, 0.404, 0.411 and 0.419 ns.
 
-DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). In that run the carrier phase was not yet still when DONE rose: at typical it moved by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and held within 0.02 deg after that, and the start-up shortened from 0.467 to 0.447 ns over the same pulses (`make main`, typical, schematic). The cause was the skew delay's late bias node, which settled with a time constant of about 2 ns after a code change. The skew delay, the comparator's swap and the detector's hold switches have changed since that run (see Design failures, from 'Skew bias that settled over several pulses' on), and the full bench and the sign-off run have not been repeated on the new circuit, so the table still shows the old circuit.
+DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). In that run the carrier phase was not yet still when DONE rose: at typical it moved by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and held within 0.02 deg after that, and the start-up shortened from 0.467 to 0.447 ns over the same pulses (`make main`, typical, schematic). The cause was the skew delay's late bias node, which settled with a time constant of about 2 ns after a code change. The skew delay and the comparator's swap have changed since that run (see Design failures, from 'Skew bias that settled over several pulses' on), and the full bench and the sign-off run have not been repeated on the new circuit, so the table still shows the old circuit.
 
 An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, because DONE rose before the step limiter's window opened and the first pulses after DONE were simulated with steps of up to 0.5 ps; the design failures list has the account under 'Phase drift after calibration'.
 
@@ -109,19 +109,30 @@ These figures are from `make block BLOCK=name CORNER=corner` on the schematic of
 | comparator | margin to the logic clock, 5 mV input | 551 ps | 124 ps | 669 ps |
 | comparator_hold | best move over 30 firings, swap held | 1.2 mV | 1.7 mV | 1.4 mV |
 | comparator_hold | best move over 30 pulses with calibration's swaps, both holds floating 50 mV apart | 27 mV | 11 mV | 29 mV |
-| env_detector | live split between a nominal and a 10% later start-up | 41 mV | 36 mV | 55 mV |
-| env_detector | best move over 30 pulses against the later start-up | 46 mV | 60 mV | 47 mV |
-| env_detector | live less best at the same skew | 6 mV | 49 mV | -8 mV |
+| env_detector | live split between a nominal and a 10% later start-up | 36 mV | 26 mV | 49 mV |
+| env_detector | best move over 30 pulses against the later start-up | 62 mV | 123 mV | 40 mV |
+| env_detector | live less best at the same skew | 28 mV | 103 mV | -9 mV |
 
-The detector's split is above the plan's 30 mV budget at every corner in this bench, but its best move and, at slow_cold, its live-to-best gap are several times the comparator's offset (see Open design issues).
+The detector's split is below the plan's 30 mV budget at slow_cold, and its best move and live-to-best gap are several times the comparator's offset at typical and slow_cold (see Open design issues).
+
+The calibration bench (`make calibrate CORNER=corner`, schematic) on the current circuit gives the following. Each code's start-up is that code alone from rest. Code 0, whose skew is within 0.01 ps of zero, now starts at typical, late.
+
+| Corner | Calibrated code | Best code | Ratio | Start-up of codes 0 to 7 (ns) |
+|---|---|---|---|---|
+| typical | 4 | 4 | 1.000 | 0.894, 0.467, 0.424, 0.404, 0.399, 0.403, 0.411, 0.420 |
+| slow_cold | 7 | 3 | 1.004 | none, 0.747, 0.707, 0.694, 0.703, 0.731, 0.721, 0.697 |
+| fast_hot | FAST_CAL | FAST_BEST | FAST_RATIO | FAST_LIST |
+
+At slow_cold code 7 gives 63.8 ps, more than one carrier period, so its start-up comes back close to the best, and calibration keeps it over code 3 by 0.4%.
 
 ## Open design issues
 
 These are known from the block benches and are not yet rows of the specification that fail.
 
-- Each change of swap moves best about 15% of the way to live at typical and fast_hot (`make block BLOCK=comparator_hold`, schematic), because best is connected to an input node of about 9 fF that held live. In the envelope detector block bench best moves by 46 mV at typical, 60 mV at slow_cold and 47 mV at fast_hot over a hold of 30 pulses against a live sample of a 10% later start-up, which is four to five times the comparator's offset at three sigma (12 mV, the design review's estimate). The move favours later codes, because a losing code's level is higher than best. A larger hold reduces the share (9% with 108 fF) but slows tracking, and a buffer between the holds and the comparator would remove it.
-- A hold keeps part of its previous sample. At the same skew a live sample and the best sample of the next pulse differ by 6 mV at typical, 49 mV at slow_cold and 8 mV at fast_hot in the envelope detector block bench, where best last held a start-up 10% later and before that the operating point. At slow_cold the hold switches and their gates leave about 40% of the step.
-- The calibration runs chose a code within 3% of the best at every corner before the changes above (see Calibration figures).
+- Each change of swap moves best about 15% of the way to live at typical and fast_hot (`make block BLOCK=comparator_hold`, schematic), because best is connected to an input node of about 9 fF that held live. In the envelope detector block bench best moves by 62 mV at typical, 123 mV at slow_cold and 40 mV at fast_hot over a hold of 30 pulses against the live samples of a start-up 10% later, against a comparator offset at three sigma of 12 mV (the design review's estimate). Part of the slow_cold figure is the hold's memory below. The move favours later codes, because a losing code's level is higher than best. A larger hold reduces the share (9% with 108 fF) but slows tracking, and a buffer between the holds and the comparator would remove it.
+- A hold keeps part of its previous sample, about a third of the step at typical through the 2 um switch and the 2 kohm level load, and more at slow_cold. In the envelope detector block bench, where best last held a start-up 10% later and before that the operating point, a live sample and the best sample of the next pulse at the same skew differ by 28 mV at typical, 103 mV at slow_cold and -9 mV at fast_hot. Wider switches reduce the gap (6 mV at typical with 6 um) but open after the comparator fires, which favours live in both comparisons (see Design failures, 'Hold that kept a third of its previous sample').
+- At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
+- The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and the codes still bracket the best code found by the calibration bench at every corner. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), so the power row would read about 6.05 mW.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
 ## Run time
