@@ -115,15 +115,15 @@ These figures are from `make block BLOCK=name CORNER=corner` on the schematic of
 
 The detector's split is below the plan's 30 mV budget at slow_cold, and its best move and live-to-best gap are several times the comparator's offset at typical and slow_cold (see Open design issues).
 
-The calibration bench (`make calibrate CORNER=corner`, schematic) on the current circuit gives the following. Each code's start-up is that code alone from rest. Code 0, whose skew is within 0.01 ps of zero, now starts at typical, late.
+The calibration bench (`make calibrate CORNER=corner`, schematic) on the current circuit gives the following. Each code's start-up is that code alone from rest. Code 0, whose skew is within 0.01 ps of zero, now starts late at typical and fast_hot.
 
 | Corner | Calibrated code | Best code | Ratio | Start-up of codes 0 to 7 (ns) |
 |---|---|---|---|---|
 | typical | 4 | 4 | 1.000 | 0.894, 0.467, 0.424, 0.404, 0.399, 0.403, 0.411, 0.420 |
 | slow_cold | 7 | 3 | 1.004 | none, 0.747, 0.707, 0.694, 0.703, 0.731, 0.721, 0.697 |
-| fast_hot | FAST_CAL | FAST_BEST | FAST_RATIO | FAST_LIST |
+| fast_hot | 7 | 6 | 1.009 | 0.712, 0.391, 0.353, 0.333, 0.322, 0.316, 0.315, 0.318 |
 
-At slow_cold code 7 gives 63.8 ps, more than one carrier period, so its start-up comes back close to the best, and calibration keeps it over code 3 by 0.4%.
+At slow_cold code 7 gives 63.8 ps, more than one carrier period, so its start-up comes back close to the best, and calibration keeps it over code 3. At fast_hot the best code is 6 and code 7 is the only one above it. Both corners end on code 7, which is what the swap's pull on best favours (see Open design issues). Before these changes the calibrated codes were 4, 3 and 6.
 
 ## Open design issues
 
@@ -132,7 +132,7 @@ These are known from the block benches and are not yet rows of the specification
 - Each change of swap moves best about 15% of the way to live at typical and fast_hot (`make block BLOCK=comparator_hold`, schematic), because best is connected to an input node of about 9 fF that held live. In the envelope detector block bench best moves by 62 mV at typical, 123 mV at slow_cold and 40 mV at fast_hot over a hold of 30 pulses against the live samples of a start-up 10% later, against a comparator offset at three sigma of 12 mV (the design review's estimate). Part of the slow_cold figure is the hold's memory below. The move favours later codes, because a losing code's level is higher than best. A larger hold reduces the share (9% with 108 fF) but slows tracking, and a buffer between the holds and the comparator would remove it.
 - A hold keeps part of its previous sample, about a third of the step at typical through the 2 um switch and the 2 kohm level load, and more at slow_cold. In the envelope detector block bench, where best last held a start-up 10% later and before that the operating point, a live sample and the best sample of the next pulse at the same skew differ by 28 mV at typical, 103 mV at slow_cold and -9 mV at fast_hot. Wider switches reduce the gap (6 mV at typical with 6 um) but open after the comparator fires, which favours live in both comparisons (see Design failures, 'Hold that kept a third of its previous sample').
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
-- The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and the codes still bracket the best code found by the calibration bench at every corner. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), so the power row would read about 6.05 mW.
+- The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), so the power row would read about 6.05 mW.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
 ## Run time
