@@ -63,3 +63,17 @@ With the oscillator and the attenuator simulated extracted, the carrier bench re
 
 ## First pulse after a pause in the clock
 The first pulse of the carrier bench, 1 ns after the operating point, gave 90 mV at slow_cold, extracted. While the switches are open the core emitters float, and the HBTs charge them and their 120 fF capacitors to about 0.87 V, against 0.31 V when a pulse ran 1 ns before. The first closing of the switches then discharged both emitters as a common-mode step, in which the skew's differential kick was lost. In use this is the first pulse after any pause in the clock. A narrow NMOS (0.15 um by 7 um) from each emitter to the tail, with its gate on IBIAS, now holds each emitter near 0.38 V at slow_cold for about 0.1 uA, and the first pulse gives 208 mV there, the largest of the three, with a start-up of 0.49 ns against 0.97 ns before. A 110 kohm rhigh resistor from each emitter to VSS, or the same NMOS with its gate on nbias, held the emitters at 0.31 V but drew 2 to 5 uA a device.
+
+## Skew bias that settled over several pulses
+After calibration the carrier phase moved by 3.2, 1.9, 0.9, 0.4 and 0.2 deg over the first pulses after DONE at typical. The skew delay block bench now steps the code as the logic does and prints the skew of every pulse. At typical the first pulse after the step from code 0 to code 1 kept 0.3 ps of the new 5.0 ps, and the following pulses approached it with a time constant of about 2 ns. The code set the late reference current through a string of poly segments with bypass switches, whose junctions loaded the string, into a diode with a 150 fF capacitor. The code now switches diode legs of 3.7 um next to a fixed 9.2 um diode on a 300 uA poly reference with no capacitor, so bias_b is the only node that moves and its time constant is about 0.15 ns at typical. The second pulse at every code is at its final skew at every corner. After each step from code 0 to 7 the first pulse is within 0.12 ps of its final skew at typical, 0.04 ps at fast_hot and 1.0 ps at slow_cold, where the logic's clock falls 0.69 ns after CLK and leaves the least time. After the jump from code 7 to code 1 it is 0.7, 6.2 and 0.25 ps off, and that pulse is the last of calibration, which is never compared.
+
+## Hold drift that was a first firing
+The comparator_hold block bench reported that the floating holds fell by 0.68 mV at each firing, which was taken for gate current through the input pair. The holds move in one step of 11 mV at the first firing and not after it. While the latch fires, the input pair is in deep triode and draws about 10 fC of channel charge from each hold, which sits about 180 mV low until the reset returns the charge. The operating point leaves the tail node at 0.94 V, but between firings it only recovers to 0.70 V, so the first firing leaves the holds lower. The bench read its last value while the charge was still returning. Read at the same phase from the second firing on, best moves by at most 1.7 mV over 30 firings at every corner. The bench is changed, and no circuit change was needed.
+
+## Best sample pulled toward live by the swap
+In the envelope detector block bench best moved by 149 mV over 60 ns. About half of that was the read instant, because the first value was read 150 ps after the strobe, during the firing, and the last one in reset. The rest was real. Each change of swap moved best about a fifth of the way to live (21% a change in the comparator_hold bench at typical), because best is connected to an input node that held live. The logic changes swap about 50 ps after the strobe falls, while the input pair still holds the channel charge that it drew from the holds, so part of that charge also went to the other hold. The comparator now delays its swap switches by about 0.3 ns, which brings the share to 15% at typical and fast_hot. What remains is the charge of the input node itself, about 9 fF against the 54 fF hold, and it is not mended. It is listed under Open design issues with its figures at every corner.
+
+## Hold that kept a third of its previous sample
+In the envelope detector block bench a live sample sat 36 mV above the best sample of the next pulse at the same skew. The bench starts from the operating point, so best tracked from 0.68 V, and the oscillator's bias takes about eight pulses to settle. The bench now lets best sample a start-up 10% later at pulse 4 and the nominal one at pulse 10, and compares it with the live sample of pulse 11. The gap was then 28 mV at typical and 103 mV at slow_cold. Through the 2 um hold switch and the 2 kohm level load, a hold keeps about a third of the difference between its previous sample and the new level at typical, and more at slow_cold.
+
+Hold switches of 6 um brought the gap to 6 mV at typical, but calibration at typical then chose code 7 (ratio 1.051) instead of code 4. The NAND gates open the wider switches later, so live still followed the falling level node for tens of picoseconds after the comparator fired, and during the decision live read about 40 mV lower than best although it settled 8 mV higher. That favours live in both the straight and the swapped comparison, which the dead band cannot reject. The switches are back at 2 um, and the hold's memory is not mended. A wider switch needs gates that open it as fast as the 2 um one, and the comparator must fire after it has opened.
