@@ -56,7 +56,8 @@ calibrate: venv rtl
 	$(PYTHON) -m illsrr.calibrate $(CORNER)
 
 # every block bench and the carrier bench at the range crossings, outside signoff
-crossings: venv
+crossings: venv layout
+	signoff extract $(CONFIG) oscillator attenuator
 	$(PYTHON) -m illsrr.crossings
 
 # the whole circuit calibrating itself at typical, each code alone, and the plot

@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 from illsrr import ngspice
 
@@ -55,13 +56,35 @@ CHECKS = {
                    "strobe_rise_delay_ps": measured, "fsm_clk_fall_delay_ps": measured},
     "glitch_gen": {"window_ns_width0": measured, "window_ns_width3": measured,
                    "close_before_clock_fall_ps": within(0), "disabled_vctrl_max_v": within(high=0.12)},
-    "skew_delay": {"skew_code1": measured, "skew_code7": measured, "skew_rises": skew_rises},
-    "comparator": {"decision_3": within(high=0.12), "decision_4": within(1.08),
-                   "decision_5": within(1.08), "decision_6": within(high=0.12)},
-    "comparator_hold": {"best_droop_mv": measured},
+    "skew_delay": {"skew_code1": measured, "skew_code7": measured, "skew_rises": skew_rises,
+                   "first_pulse_error_ps": measured},
+    "comparator": {"margin_mv12_ps": within(0), "margin_mv5_ps": measured},
+    "comparator_hold": {"firing_best_move_30_mv": measured, "swap_share": measured},
     "env_detector": {"live_split_mv": within(0), "live_minus_best_mv": measured,
-                     "best_droop_mv": measured},
+                     "best_move_30_mv": measured},
 }
+
+
+def drawn_cells():
+    """Cells that the illsrr configuration simulates extracted."""
+    with open(ngspice.ROOT / "signoff/illsrr.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return [cell["name"] for cell in table.get("cell", []) if cell.get("layout")]
+
+
+def netlist():
+    """Every leaf block, the drawn ones as signoff extracted them."""
+    parts = []
+    drawn = drawn_cells()
+    for block in ngspice.BLOCKS:
+        if block in drawn:
+            path = ngspice.ROOT / "build/extracted" / f"{block}.spice"
+            if not path.exists():
+                raise SystemExit(f"no extracted netlist {path}: run signoff extract first")
+        else:
+            path = ngspice.ROOT / "spice" / f"{block}.sp"
+        parts.append(path.read_text())
+    return "\n".join(parts) + "\n"
 
 
 def figures_of(text):
@@ -106,13 +129,13 @@ def judge(bench, figures):
     return rows
 
 
-def run_one(bench, crossing):
+def run_one(bench, crossing, cells):
     settings = CROSSINGS[crossing]
     deck = ngspice.ROOT / ("benches/carrier.sp" if bench == "carrier" else f"benches/blocks/{bench}.sp")
     folder = ngspice.ROOT / "build/crossings" / bench / crossing
     text = ngspice.compose(deck.read_text(), ngspice.header_lines(settings))
     try:
-        log = ngspice.run(text, folder, ngspice.block_netlist())
+        log = ngspice.run(text, folder, cells)
         figures = carrier_figures(folder, settings["vdd"]) if bench == "carrier" else figures_of(log)
     except RuntimeError as error:
         return [("run", "", "completes", f"fail, {error}")]
@@ -129,11 +152,12 @@ def commit():
 
 def main():
     benches = sys.argv[1:] or list(CHECKS)
+    cells = netlist()
     table = []
     for bench in benches:
         for crossing in CROSSINGS:
             print(f"{bench} at {crossing}", flush=True)
-            for row in run_one(bench, crossing):
+            for row in run_one(bench, crossing, cells):
                 table.append((bench, crossing) + row)
                 print("  " + " | ".join(row), flush=True)
 
@@ -141,7 +165,7 @@ def main():
         "# Range crossings",
         "",
         f"This table was written by `make crossings` (`python -m illsrr.crossings`) at commit {commit()}, "
-        "on the schematic of every block. Each block bench from benches/blocks/ and the carrier bench "
+        f"with {' and '.join(drawn_cells())} extracted and every other block on its schematic. Each block bench from benches/blocks/ and the carrier bench "
         "ran once at each crossing below, one at a time. A bound is a row of the specification or what "
         "the block needs to work. A figure marked measured has no bound and is recorded.",
         "",
