@@ -46,7 +46,7 @@ abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
 * time-step limit
-* The limiter bounds the step through the truncation check, with no breakpoint and no order reset. Its bound is the voltage of node step in picoseconds: 0.099 ps from DONE for 33.5 ns. DONE can rise just after a CLK edge, as it does at slow_cold, so the window holds two periods more than the 16 pulses after DONE and the ringing of the last one, then 1 ps for the long gate. Before DONE the step is the transient's 2 ps, where the trapezoidal rule gives the same comparator decisions, code and DONE instant as at 1 ps.
+* The limiter bounds the step through the truncation check, with no breakpoint and no order reset. Its bound is the voltage of node step in picoseconds: 0.099 ps from DONE for 33.5 ns, then 1 ps for the long gate. DONE can rise just after a CLK edge, as it does at slow_cold, so the window allows a whole period before the first of the 16 pulses after DONE and the ringing after the last one. Before DONE the step is the transient's 2 ps, where the trapezoidal rule gives the same comparator decisions, code and DONE instant as at 1 ps.
 bwindow_age 0 window_age i = v(done) > {vdd/2} ? 1u : 0
 cwindow_age window_age 0 1p
 rwindow_age window_age 0 1e12

@@ -42,7 +42,7 @@ In the sign-off run the largest step over the 16 pulses after DONE read 0.5 ps a
 The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the sign-off run, against the specification's 10 deg. Most of it was the simulation, not the circuit: the first pulses after DONE came before the step limiter's window opened, so ngspice took steps of up to 0.5 ps there and the zero crossings that give the phase were misplaced. With the window opened at 70 ns (the fix of the failure above), the sign-off run at commit b39c32f gives 6.8, 5.9 and 2.7 deg at typical, slow_cold and fast_hot. What remains is a real drift of 3.2 deg, then 1.9, 0.9, 0.4 and 0.2 deg over the first six pulses after DONE, most likely the late bias node of the skew delay (a diode-connected 1u/0.5u NMOS fed through a poly resistor string of some tens of kilohms, on a 10u x 10u MIM capacitor) following the code change that group 7 makes before its last pulse. It leaves 3.2 deg of margin at typical. A faster bias node or more pulses at the final code before DONE would remove it; neither is built yet.
 
 ## Step limiter that damped the carrier and doubled the cost of a point
-The XSPICE triangle source held the step at 0.09 ps over the 16 pulses, but each of its temporary breakpoints clips the step and drops the integration order to one, so a point there took about 1.75 times the CPU of a point at the same step set by TMAX, and the window was integrated by backward Euler. The full bench then took 62 CPU minutes at typical on this machine (3746 s, today's deck at commit 24b73bd, schematic), and a clean CI run did not finish on a slower machine. Backward Euler also damped the carrier: in that run every pulse after DONE ended at 355 mV of tank envelope, where the same circuit reaches 438 mV with the bound below, so the start-up read 0.467 ns instead of 0.424 ns and the phase steps after DONE read 3.25 and 1.92 deg instead of 2.45 and 1.81 deg. The long-gate steady state, simulated outside the window, was the same in both (367.5 and 367.9 mV). The window is now held by a Verilog-A device that calls $bound_step, so the truncation check bounds the step with no breakpoint and the trapezoidal rule runs on. Its bound rises with DONE and falls 32.2 ns later, timed by a bench integrator, so the window covers exactly the 16 pulses after DONE. The integrator's capacitor first floated at DC and made the operating point singular, so it has a 1 Tohm leak, which changes the window by less than a femtosecond.
+The XSPICE triangle source held the step at 0.09 ps over the 16 pulses, but each of its temporary breakpoints clips the step and drops the integration order to one, so a point there took about 1.75 times the CPU of a point at the same step set by TMAX, and the window was integrated by backward Euler. The full bench then took 62 CPU minutes at typical on this machine (3746 s, today's deck at commit 24b73bd, schematic), and a clean CI run did not finish on a slower machine. Backward Euler also damped the carrier: in that run every pulse after DONE ended at 355 mV of tank envelope, where the same circuit reaches 438 mV with the bound below, so the start-up read 0.467 ns instead of 0.424 ns and the phase steps after DONE read 3.25 and 1.92 deg instead of 2.45 and 1.81 deg. The long-gate steady state, simulated outside the window, was the same in both (367.5 and 367.9 mV). The window is now held by a Verilog-A device that calls $bound_step, so the truncation check bounds the step with no breakpoint and the trapezoidal rule runs on. Its bound rises with DONE and falls 33.5 ns later, timed by a bench integrator, so the window covers the 16 pulses after DONE. The integrator's capacitor first floated at DC and made the operating point singular, so it has a 1 Tohm leak, which changes the window by less than a femtosecond.
 ## Buffer current source drain on ground
 LVS of the first full oscillator layout found the buffer's tail node merged with VSS. The 100-finger current source was drawn as four halves of 25 fingers, and an odd finger count leaves a drain strip at one end, which the substrate tie between two halves joined to ground. The halves now have 24 and 26 fingers, so every half ends on source strips next to its ties.
 
@@ -77,3 +77,6 @@ In the envelope detector block bench best moved by 149 mV over 60 ns. About half
 In the envelope detector block bench a live sample sat 36 mV above the best sample of the next pulse at the same skew. The bench starts from the operating point, so best tracked from 0.68 V, and the oscillator's bias takes about eight pulses to settle. The bench now lets best sample a start-up 10% later at pulse 4 and the nominal one at pulse 10, and compares it with the live sample of pulse 11. The gap was then 28 mV at typical and 103 mV at slow_cold. Through the 2 um hold switch and the 2 kohm level load, a hold keeps about a third of the difference between its previous sample and the new level at typical, and more at slow_cold.
 
 Hold switches of 6 um brought the gap to 6 mV at typical, but calibration at typical then chose code 7 (ratio 1.051) instead of code 4. The NAND gates open the wider switches later, so live still followed the falling level node for tens of picoseconds after the comparator fired, and during the decision live read about 40 mV lower than best although it settled 8 mV higher. That favours live in both the straight and the swapped comparison, which the dead band cannot reject. The switches are back at 2 um, and the hold's memory is not mended. A wider switch needs gates that open it as fast as the 2 um one, and the comparator must fire after it has opened.
+
+## Step window that closed before the last pulse at slow_cold
+With the window held for 32.2 ns after DONE, the sign-off run at slow_cold read a largest step of 1 ps and a phase spread of 3.74 deg, where the first 15 pulses after DONE lay within 0.01 deg of each other. DONE rose 9 ps after a CLK rising edge there, so that pulse did not count as after DONE, the first counted pulse began 2 ns after DONE, and the window closed inside the last one, whose phase was then taken at 1 ps steps. The window now lasts 33.5 ns, a whole period more than the 16 pulses and the ringing of the last need.
