@@ -64,7 +64,7 @@ crossings: venv layout
 main: venv rtl osdi
 	signoff sim $(CONFIG) calibrate --corner typical
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
-	    doc/calibration.png schematic
+	    doc/calibration.png "oscillator and attenuator extracted"
 
 # every configuration side by side, each log printed whole when all have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -27,36 +27,38 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 ## Results
 
-Every figure below is from one sign-off run of `make check` (`signoff run signoff/illsrr.toml`), run by `.ci/run` on a clean clone at commit b39c32f, on the schematic with estimated wire loads. Nothing was drawn or extracted at that commit, so the rows that the specification states on the extracted layout are met on the schematic only. Mismatch rows use the four fixed-seed samples at the typical corner.
+Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit 93bb59c, with the oscillator and the attenuator simulated as extracted (capacitance only) and every other block on its schematic. Those two cells are drawn, pass DRC and LVS, and are extracted by signoff in each bench. Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. Its run folders hold the extracted netlists of the two drawn cells.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 |
-| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.467 ns | 0.596 ns | 0.448 ns |
-| phase | carrier phase spread over the 16 pulses | at most 10 deg | 6.8 deg | 5.9 deg | 2.7 deg |
-| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.089 ps | 0.089 ps | 0.089 ps |
-| power | average at 500 MHz | at most 16 mW | 5.40 mW | 3.64 mW | 7.43 mW |
-| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.008 (code 6, best 5) |
-| calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.001 to 1.025 (code 3) | | |
-| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.403 to 0.412 ns | | |
-| frequency | carrier | 22.5 to 26.5 GHz | 25.07 GHz | 24.01 GHz | 26.32 GHz |
-| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 275 mV | 196 mV | 310 mV |
-| leakage | attenuator off, below the pulse peak | at least 25 dB | 69.1 dB | 67.4 dB | 68.1 dB |
-| hbt_vce | largest collector-emitter voltage | at most 1.5 V | 1.15 V | 1.05 V | 1.32 V |
-| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.278 ns | 0.403 ns | 0.205 ns |
-| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.653 ns, unmet | 0.547 ns, unmet | 0.485 ns, unmet |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.367 ns | 0.619 ns | 0.363 ns |
+| phase | carrier phase spread over the 16 pulses | at most 10 deg | 0.27 deg | see below | 1.46 deg |
+| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.099 ps | see below | 0.099 ps |
+| power | average at 500 MHz | at most 16 mW | 6.24 mW | | |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.070 (code 7, best 3) | 1.006 (code 7, best 6) |
+| calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.000 to 1.013 | | |
+| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.335 to 0.339 ns | | |
+| frequency | carrier | 22.5 to 26.5 GHz | 24.22 GHz | 23.28 GHz | 25.32 GHz |
+| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 269 mV | 189 mV | 311 mV |
+| leakage | attenuator off, below the pulse peak | at least 25 dB | 40.4 dB | 39.3 dB | 38.5 dB |
+| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.16 V | 1.05 V | 1.28 V |
+| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.278 ns | 0.399 ns | 0.217 ns |
+| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.652 ns, unmet | 0.550 ns, unmet | 0.499 ns, unmet |
 | model_agreement, bandwidth | start-up model | | not built | | |
 | logic_bench, logic_reset, setup_slack, hold_slack, routing | logic bench and flow | | not built | | |
 
-The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench: code 0 never starts from rest, codes 1 to 7 take 0.459, 0.418, 0.402, 0.399, 0.404, 0.411 and 0.419 ns.
+That run read phase_step 1 ps and a phase spread of 3.74 deg at slow_cold, and so ended SIGNOFF FAIL. DONE rose 9 ps after a CLK edge there, and the bench's window of small steps, then 32.2 ns after DONE, closed inside the last of the 16 pulses. The first 15 pulses lay within 0.01 deg of each other. The window now lasts 33.5 ns (design failures, 'Step window that closed before the last pulse at slow_cold'), and the full bench alone at slow_cold on the changed deck gives @@SLOW@@.
 
-DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). In that run the carrier phase was not yet still when DONE rose: at typical it moved by 3.2, 1.9, 0.9, 0.4 and 0.2 deg from one pulse to the next over the first six pulses after DONE and held within 0.02 deg after that, and the start-up shortened from 0.467 to 0.447 ns over the same pulses (`make main`, typical, schematic). The cause was the skew delay's late bias node, which settled with a time constant of about 2 ns after a code change. The skew delay and the comparator's swap have changed since that run (see Design failures, from 'Skew bias that settled over several pulses' on), and the full bench and the sign-off run have not been repeated on the new circuit, so the table still shows the old circuit.
+The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.26 deg at typical and 1.46 deg at fast_hot, both between the first and second pulse after DONE, and every later change is below 0.03 deg. Before the skew delay was repaired it was 3.2 deg at typical. The planted faults are caught: the tank inductance slip by the frequency row (17 to 19 GHz), and the unconnected attenuator finger by LVS.
 
-An earlier sign-off run (commit 278d3e5) read 20.9 deg and 0.5 ps at typical, because DONE rose before the step limiter's window opened and the first pulses after DONE were simulated with steps of up to 0.5 ps; the design failures list has the account under 'Phase drift after calibration'.
+The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.763, 0.403, 0.354, 0.337, 0.334, 0.341, 0.356 and 0.375 ns for codes 0 to 7. DONE rises 34.1, 34.25 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36).
+
+The calibration at slow_cold and fast_hot ends on code 7, with 3% of margin left at slow_cold. The swap's pull on the best sample favours later codes (see Open design issues), and it is the first thing to mend in this block.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
-The plot is from the full bench run by `make main` at typical on the schematic, on the same circuit and deck as the sign-off run above.
+The plot is drawn by `illsrr.plot` from the calibration bench at typical in the same run. `make main` draws it from its own run.
 
 ## Layout
 
@@ -121,21 +123,19 @@ The bench took 137 s of CPU at typical.
 
 ## Commands
 
-You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic, runs the whole circuit at the typical corner with the logic co-simulated, prints its figures and writes `doc/calibration.png`:
+You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic and the layouts, runs the calibration bench at the typical corner (the whole circuit calibrating itself with the logic co-simulated, a few pulses after DONE, and each skew code alone), prints its figures and writes `doc/calibration.png`. It takes about 18 CPU minutes:
 
     make main
 
-The second command runs the unit tests and `signoff run` on every configuration in `signoff/`:
+The second command runs the unit tests and `signoff run` on every configuration in `signoff/`, side by side:
 
     make check
 
-`make layout` builds the GDS of every drawn cell, and `make check` builds it first. While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff.
-
-While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`, and `make check` runs it first.
+While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
+The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, OpenVAF for the full bench's step limiter (`benches/step_limit.va`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
 
 ## Pins
 
@@ -190,28 +190,45 @@ At slow_cold code 7 gives 63.8 ps, more than one carrier period, so its start-up
 
 ## Open design issues
 
-These are known from the block benches and are not yet rows of the specification that fail.
+These are known from the block benches and the sign-off run, and are not rows of the specification that fail.
 
 - Each change of swap moves best about 15% of the way to live at typical and fast_hot (`make block BLOCK=comparator_hold`, schematic), because best is connected to an input node of about 9 fF that held live. In the envelope detector block bench best moves by 62 mV at typical, 123 mV at slow_cold and 40 mV at fast_hot over a hold of 30 pulses against the live samples of a start-up 10% later, against a comparator offset at three sigma of 12 mV (the design review's estimate). Part of the slow_cold figure is the hold's memory below. The move favours later codes, because a losing code's level is higher than best. A larger hold reduces the share (9% with 108 fF) but slows tracking, and a buffer between the holds and the comparator would remove it.
 - A hold keeps part of its previous sample, about a third of the step at typical through the 2 um switch and the 2 kohm level load, and more at slow_cold. In the envelope detector block bench, where best last held a start-up 10% later and before that the operating point, a live sample and the best sample of the next pulse at the same skew differ by 28 mV at typical, 103 mV at slow_cold and -9 mV at fast_hot. Wider switches reduce the gap (6 mV at typical with 6 um) but open after the comparator fires, which favours live in both comparisons (see Design failures, 'Hold that kept a third of its previous sample').
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
-- The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), so the power row would read about 6.05 mW.
+- The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row reads 6.24 mW in the sign-off run.
+- The calibration at slow_cold keeps code 7 over the best code 3 with a ratio of 1.070 against the limit of 1.10 (sign-off run above, extracted), which is the drift toward later codes that the first two items describe.
+- The first pulse after DONE still sits 0.26 deg (typical) and 1.46 deg (fast_hot) from the phase that every later pulse holds, within 0.03 deg. It is the second pulse at the final code, and the cause of its offset has not been traced.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
 ## Run time
 
-Each bench at typical, as measured on this machine in the sign-off run above, with every bench sharing eight cores: the carrier bench about 2 minutes, the width bench about 1 minute, the calibration command (the co-simulated calibration and the eight single-code runs, two at a time) about 15 minutes, and the full bench about 62 minutes; alone, under `make main`, the full bench took 70 minutes. The oscillator bench takes about 2 CPU minutes a corner on the extracted cell and 1 minute on the schematic. The whole of `.ci/run` took 62 minutes, inside the 120-minute limit of CI but over the plan's budget of 45 minutes on 8 cores. The full bench limits the step to 0.09 ps only over the 16 calibrated pulses. Its `minutes` is set to 100 and the calibration command's to 60, above the measured times.
+The sign-off benches integrate by the trapezoidal rule. The full bench takes the calibration at a 2 ps step, the 16 pulses after DONE at 0.099 ps and the long gate at 1 ps. A Verilog-A device compiled by OpenVAF bounds the step through $bound_step, from a bound that the deck sets as a node voltage, so the window costs no breakpoints. The calibration bench takes its co-simulated run at 2 ps, one pulse of each code at 1 ps, and the long gate only at the calibrated code. At 2 ps the calibration gives the same comparator decisions, code and DONE instant as at 1 ps (typical, extracted, all 39 decisions), and at 1 ps the same as gear at 0.5 ps.
+
+CPU time, user time of one process on this machine (8 cores):
+
+| Run | Circuit | CPU |
+|---|---|---|
+| Full bench at typical, the deck before these changes (commit 24b73bd) | schematic | 3746 s |
+| Full bench at typical, bound-step limiter, trapezoidal at 1 ps | schematic | 1537 s (41%) |
+| Full bench at typical, with the calibration at 2 ps | oscillator and attenuator extracted, before the skew repair | 2730 s (73%) |
+| Calibration bench at typical, the deck before these changes | schematic | 894 s |
+| Calibration bench at typical, one pulse a code, trapezoidal at 1 ps | schematic | 489 s (55%) |
+| Carrier bench at typical, gear at 0.5 ps against trapezoidal at 1 ps | extracted, before the fingers were reduced | 294 s against 154 s |
+
+The extracted cells cost more than the cut saves. Magic extracts every MOS finger as a device, and the kit's fixed npn13G2 cell makes each HBT of Nx 4 or 8 that many devices, so the circuit has 266 MOS and 29 HBT instances against 166 and 9 on the schematic. Device evaluation is about 87% of the CPU of a carrier run, and the carrier bench took 141 s extracted against 73 s with the same schematic HBTs.
+
+The whole `.ci/run` above used 13609 CPU seconds (227 minutes, user and system time) and took 51.7 minutes on this machine's 8 cores, with the full bench's three corners the longest runs (about 48 CPU minutes each). The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run with the drawn cells, their two configurations and both faults added is at about 75% of it, short of the 60% that was aimed at. On a machine with 2 cores, CI would need at least 114 minutes for the same work, close to CI's limit of 120 minutes, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
-| `layout/` | KLayout script of each drawn cell |
 | `rtl/cal_fsm.sv` | Calibration state machine |
-| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, and the decks of the `calibrate` command) and block benches in `benches/blocks/` |
-| `illsrr/` | Measurements, the calibration command, deck assembly and the plot |
-| `tests/` | Tests of the measurements |
+| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, and block benches in `benches/blocks/` |
+| `illsrr/` | Measurements, the calibration command, the crossings, deck assembly and the plot |
+| `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |
+| `doc/crossings.md` | The range crossings, written by `make crossings` |
 | `doc/` | Design review, design failures, pictures |
