@@ -150,6 +150,33 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def write_table(table, benches):
+    """The crossings document, with every bench that has not run yet listed as such."""
+    lines = [
+        "# Range crossings",
+        "",
+        f"This table was written by `make crossings` (`python -m illsrr.crossings`) at commit {commit()}, "
+        f"with {' and '.join(drawn_cells())} extracted and every other block on its schematic. Each block bench "
+        "from benches/blocks/ and the carrier bench ran once at each crossing below, one at a time. A bound "
+        "is a row of the specification or what the block needs to work. A figure marked measured has no "
+        "bound and is recorded.",
+        "",
+        "| Crossing | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, settings in CROSSINGS.items():
+        lines.append(f"| {name} | {settings['process']} | {settings['hbt']} | {settings['vdd']} V "
+                     f"| {settings['temp']} C | {settings['params']['ibias'] * 1e6:.0f} uA |")
+    lines += ["", "| Block | Crossing | Figure | Value | Bound | Result |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in table]
+    done = {(row[0], row[1]) for row in table}
+    lines += [f"| {bench} | {crossing} | | | | not run yet |" for bench in benches
+              for crossing in CROSSINGS if (bench, crossing) not in done]
+    target = ngspice.ROOT / "doc/crossings.md"
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
 def main():
     benches = sys.argv[1:] or list(CHECKS)
     cells = netlist()
@@ -160,25 +187,8 @@ def main():
             for row in run_one(bench, crossing, cells):
                 table.append((bench, crossing) + row)
                 print("  " + " | ".join(row), flush=True)
-
-    lines = [
-        "# Range crossings",
-        "",
-        f"This table was written by `make crossings` (`python -m illsrr.crossings`) at commit {commit()}, "
-        f"with {' and '.join(drawn_cells())} extracted and every other block on its schematic. Each block bench from benches/blocks/ and the carrier bench "
-        "ran once at each crossing below, one at a time. A bound is a row of the specification or what "
-        "the block needs to work. A figure marked measured has no bound and is recorded.",
-        "",
-        "| Crossing | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |",
-        "|---|---|---|---|---|---|",
-    ]
-    for name, settings in CROSSINGS.items():
-        lines.append(f"| {name} | {settings['process']} | {settings['hbt']} | {settings['vdd']} V "
-                     f"| {settings['temp']} C | {settings['params']['ibias'] * 1e6:.0f} uA |")
-    lines += ["", "| Block | Crossing | Figure | Value | Bound | Result |", "|---|---|---|---|---|---|"]
-    lines += ["| " + " | ".join(row) + " |" for row in table]
-    target = ngspice.ROOT / "doc/crossings.md"
-    target.write_text("\n".join(lines) + "\n")
+            # keep what has run, so that a run cut short still leaves its table
+            target = write_table(table, benches)
     failed = sum(1 for row in table if row[-1].startswith("fail"))
     print(f"wrote {target}: {len(table) - failed} passed, {failed} failed")
 
