@@ -48,7 +48,7 @@ Every figure below is from one run of `.ci/run` (`make check`) on a clean clone 
 | model_agreement, bandwidth | start-up model | | not built | | |
 | logic_bench, logic_reset, setup_slack, hold_slack, routing | logic bench and flow | | not built | | |
 
-That run read phase_step 1 ps and a phase spread of 3.74 deg at slow_cold, and so ended SIGNOFF FAIL. DONE rose 9 ps after a CLK edge there, and the bench's window of small steps, then 32.2 ns after DONE, closed inside the last of the 16 pulses. The first 15 pulses lay within 0.01 deg of each other. The window now lasts 33.5 ns (design failures, 'Step window that closed before the last pulse at slow_cold'), and the full bench alone at slow_cold on the changed deck gives @@SLOW@@.
+That run read phase_step 1 ps and a phase spread of 3.74 deg at slow_cold, and so ended SIGNOFF FAIL. DONE rose 9 ps after a CLK edge there, and the bench's window of small steps, then 32.2 ns after DONE, closed inside the last of the 16 pulses. The first 15 pulses lay within 0.01 deg of each other. The window now lasts 33.5 ns (design failures, 'Step window that closed before the last pulse at slow_cold'), and the full bench alone at slow_cold on the changed deck (`signoff sim`, commit dcce1c4, extracted) gives a phase spread of 0.015 deg, a largest step of 0.099 ps, a start-up of 0.615 ns and 16 good pulses, in 2525 CPU seconds. The whole CI was not run again after that change.
 
 The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.26 deg at typical and 1.46 deg at fast_hot, both between the first and second pulse after DONE, and every later change is below 0.03 deg. Before the skew delay was repaired it was 3.2 deg at typical. The planted faults are caught: the tank inductance slip by the frequency row (17 to 19 GHz), and the unconnected attenuator finger by LVS.
 
@@ -131,7 +131,7 @@ The second command runs the unit tests and `signoff run` on every configuration 
 
     make check
 
-While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`.
+While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`. Its last run passed every bound but one: at WIDTH 3 the glitch generator's window closes about 0.2 ns after the clock falls at slow_cold and with slow MOS against fast passives, where the plan wants it closed before. The envelope detector bench, at about 15 CPU minutes a crossing, had not run at the last two crossings when that run was stopped.
 
 ## Tools
 
