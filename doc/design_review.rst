@@ -89,7 +89,7 @@ The first detector did not follow the envelope (see the design failures), so the
 Review of the first cut
 -----------------------
 
-The first cut, with the next step of work (the repairs below, the range crossings, and the drawn and extracted oscillator and attenuator), was reviewed in the same way, by reading and hand calculation. The first five rows are repairs of the first cut, each shown by the bench or run in its last column. The last five are the findings of that review on the drawn-core step.
+The first cut, with the next step of work (its repairs, the range crossings, and the drawn and extracted oscillator and attenuator), was reviewed in the same way, by reading and hand calculation. The first four rows are repairs of the first cut. The next four are that review's findings on the drawn-core step: the netlist walk, the main job, faults in drawn cells and the oscillator as one leaf (its finding on the phase settling is the second row). The last row is a failure found once the core was extracted. Each is covered by the bench, test or run in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,35 @@ The first cut, with the next step of work (the repairs below, the range crossing
      - serious
      - The step over the 16 pulses is bounded by a Verilog-A $bound_step device instead of the triangle source, whose breakpoints cost 1.75 times as much a point and integrated the window by backward Euler. Its window opens when DONE rises and closes after the 16 pulses. The trapezoidal rule runs everywhere, at 2 ps through the calibration, 0.099 ps in the window and 1 ps in the long gate. The seven codes that are not the reference get one pulse each. The 0.1 ps limit is unchanged.
      - ``full.phase_max_step_ps`` (row phase_step), the CPU of each bench and of the whole run in the README, and the comparison runs in the design failures under 'Step limiter that damped the carrier and doubled the cost of a point'.
+   * - The carrier phase moved by 3.2, 1.9 and 0.9 deg over the first pulses after DONE at typical, which was most of the phase figure. The skew delay's late bias node settled with a time constant near 3 ns, from its 150 fF capacitor and from the junctions of the bypass switches on its poly resistor string, so the first pulse after a code change had 0.3 ps of a 5.0 ps step. More settling pulses would have put DONE past 36 periods.
+     - moderate
+     - Each code bit now switches a 3.7 um leg into a diode fed from a fixed 300 uA poly reference, with the switches in the leg drains and no capacitor on the node. The node settles with a time constant of about 0.15 ns inside the clock-low interval. The first pulse after a code change is within 0.12 ps of its final skew at typical, 1.0 ps at slow_cold and 0.04 ps at fast_hot (skew delay block bench, schematic).
+     - ``full.phase_max_change_deg``, the largest phase change between consecutive pulses after DONE, printed at every corner, and ``skew_delay`` block bench (``first_pulse_error_ps``) at every corner.
+   * - The holds were said to lose 0.68 mV at each firing through gate current of the input pair, which would need some 70 nA on 54 fF. The envelope detector bench showed best moving 149 mV over 60 ns and live 36 mV above best at the same skew.
+     - moderate
+     - Traced and partly mended. The 0.68 mV was one step of 11 mV at the first firing, the latch's tail node leaving its operating point, averaged over 20 firings. Of the 149 mV, half was the read instant and the rest was each swap change pulling best toward live through an input node that held live. The swap switches now follow swap about 0.3 ns late, so the input pair's charge returns to its own hold first, and the share per swap fell from 21% to 15% at typical. Best still moves 62, 123 and 40 mV over a hold of 30 pulses at typical, slow_cold and fast_hot, against the 12 mV offset at three sigma, and a hold keeps about a third of its previous sample. Both are listed as open design issues.
+     - ``comparator_hold`` and ``env_detector`` block benches at every corner, and ``calibrate.startup_ratio`` (rows calibration and calibration_mismatch).
+   * - The latch needs about 0.8 ns to resolve a small input at slow_cold, against about 0.9 ns before the logic reads it.
+     - moderate
+     - Shown, no change. With the strobe and the logic clock from the clock tree and the decision read through the logic's buffer, a 12 mV input (the offset at three sigma, the smallest that the dead band lets through) resolves with 209 ps to spare at slow_cold, 574 ps at typical and 684 ps at fast_hot. A wrong decision counts as no margin.
+     - ``comparator`` block bench (``margin_mv12_ps``) at every corner.
+   * - The carrier post's netlist walk skipped an instance whose cell it had no text for, so with the oscillator extracted or included by path, hbt_vce could pass on the detector's three HBTs alone.
+     - serious
+     - The walk fails on a cell that is neither a subcircuit it read nor a kit device, and the carrier post checks that the HBTs it walked are exactly the npn13G2 devices that ngspice simulated, read from the devices' inner nodes in the raw file. It prints their count (29 with the drawn oscillator).
+     - ``tests/test_netlist.py`` (an unread wrapper cell fails), ``tests/test_post.py`` (an HBT missing on either side fails), and ``carrier.hbt_count`` at every corner.
+   * - The README's main job could not run in 20 minutes, because the 16-pulse window alone costs more.
+     - serious
+     - ``make main`` runs the calibration command at typical, which co-simulates the calibration with a few pulses after DONE and runs each code alone, and plots it. The 16-pulse window is left to sign-off.
+     - The CPU of every bench and the wall time of ``.ci/run`` in the README.
+   * - A circuit fault in a drawn cell's schematic cannot move its row, because every bench simulates the extracted layout.
+     - moderate
+     - The planted circuit fault is in the tank inductor, which stays schematic: each winding half takes the tank's differential inductance, and the carrier falls to 17 to 19 GHz.
+     - The fault entry in ``signoff/illsrr.toml``, caught by the frequency row in ``signoff run``.
+   * - Splitting the oscillator into two drawn leaves would put the tail mirror's reference and output in different cells and leave the base resistors and the buffer's input capacitors undrawn.
+     - moderate
+     - The whole oscillator is one leaf drawn by ``layout/oscillator.py``, with the tail mirror and both references interdigitated in one row between dummies.
+     - ``signoff/oscillator.toml`` (LVS and the frequency row), and the illsrr benches, which simulate it extracted.
+   * - Once extracted, the output at slow_cold fell to 154 mV on the third pulse and 78 mV on the first, against the 150 mV row. The buffer bases carry about 60 fF of HBT input and 11 fF of wiring against 31 fF coupling capacitors, and before the first pulse the core emitters had charged to 0.87 V with the switches open.
+     - serious
+     - The coupling capacitors were enlarged to about 62 fF and the buffer loads raised from 80 to 115 ohm, and a 0.1 uA copy of the IBIAS mirror holds each core emitter near its in-train level while the switches are open. The three pulses give 208, 202 and 189 mV at slow_cold, extracted.
+     - ``carrier.output_mvpp`` (row output) at every corner.
