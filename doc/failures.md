@@ -39,7 +39,7 @@ At -40 C and 1.08 V the latch outputs fall to about 0.55 V, where both cross-cou
 In the sign-off run the largest step over the 16 pulses after DONE read 0.5 ps at every corner. At typical DONE rose at 72.7 ns, before the limiter's window opened at 74.8 ns, and at every corner the step was measured up to a period after the last rising edge, past the window's end. The window now opens at 70 ns and closes at 106.9 ns, and the step is measured from the first rising edge to 0.3 ns after the last falling edge. The same waveforms then give 0.089 ps at slow_cold and fast_hot.
 
 ## Phase drift after calibration
-The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the sign-off run, against the specification's 10 deg. Most of it was the simulation, not the circuit: the first pulses after DONE came before the step limiter's window opened, so ngspice took steps of up to 0.5 ps there and the zero crossings that give the phase were misplaced. With the window opened at 70 ns (the fix of the failure above), the sign-off run at commit b39c32f gives 6.8, 5.9 and 2.7 deg at typical, slow_cold and fast_hot. What remains is a real drift of 3.2 deg, then 1.9, 0.9, 0.4 and 0.2 deg over the first six pulses after DONE, most likely the late bias node of the skew delay (a diode-connected 1u/0.5u NMOS fed through a poly resistor string of some tens of kilohms, on a 10u x 10u MIM capacitor) following the code change that group 7 makes before its last pulse. It leaves 3.2 deg of margin at typical. A faster bias node or more pulses at the final code before DONE would remove it; neither is built yet.
+The phase spread over the 16 pulses after DONE read 20.9 deg at typical in the sign-off run, against the specification's 10 deg. Most of it was the simulation, not the circuit: the first pulses after DONE came before the step limiter's window opened, so ngspice took steps of up to 0.5 ps there and the zero crossings that give the phase were misplaced. With the window opened at 70 ns (the fix of the failure above), the sign-off run at commit b39c32f gives 6.8, 5.9 and 2.7 deg at typical, slow_cold and fast_hot. What remains is a real drift of 3.2 deg, then 1.9, 0.9, 0.4 and 0.2 deg over the first six pulses after DONE, most likely the late bias node of the skew delay (a diode-connected 1u/0.5u NMOS fed through a poly resistor string of some tens of kilohms, on a 10u x 10u MIM capacitor) following the code change that group 7 makes before its last pulse. It leaves 3.2 deg of margin at typical. A faster bias node removes it, as the entry 'Skew bias that settled over several pulses' below describes.
 
 ## Step limiter that damped the carrier and doubled the cost of a point
 The XSPICE triangle source held the step at 0.09 ps over the 16 pulses, but each of its temporary breakpoints clips the step and drops the integration order to one, so a point there took about 1.75 times the CPU of a point at the same step set by TMAX, and the window was integrated by backward Euler. The full bench then took 62 CPU minutes at typical on this machine (3746 s, today's deck at commit 24b73bd, schematic), and a clean CI run did not finish on a slower machine. Backward Euler also damped the carrier: in that run every pulse after DONE ended at 355 mV of tank envelope, where the same circuit reaches 438 mV with the bound below, so the start-up read 0.467 ns instead of 0.424 ns and the phase steps after DONE read 3.25 and 1.92 deg instead of 2.45 and 1.81 deg. The long-gate steady state, simulated outside the window, was the same in both (367.5 and 367.9 mV). The window is now held by a Verilog-A device that calls $bound_step, so the truncation check bounds the step with no breakpoint and the trapezoidal rule runs on. Its bound rises with DONE and falls 33.5 ns later, timed by a bench integrator, so the window covers the 16 pulses after DONE. The integrator's capacitor first floated at DC and made the operating point singular, so it has a 1 Tohm leak, which changes the window by less than a femtosecond.
