@@ -57,7 +57,6 @@ calibrate: venv rtl
 
 # every block bench and the carrier bench at the range crossings, outside signoff
 crossings: venv layout
-	signoff extract $(CONFIG) oscillator attenuator
 	$(PYTHON) -m illsrr.crossings
 
 # the whole circuit calibrating itself at typical, each code alone, and the plot

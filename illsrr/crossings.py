@@ -10,8 +10,7 @@ from illsrr import ngspice
 
 # slow and cold is the slow_cold corner of the sign-off run; IBIAS follows the MOS corner
 CROSSINGS = {
-    "slow_cold": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs",
-                  "hbt": "wcs", "params": {"ibias": 45e-6}},
+    "slow_cold": ngspice.corners()["slow_cold"],
     "fast_hot_low_supply": {"process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs",
                             "hbt": "bcs", "params": {"ibias": 55e-6}},
     "slow_mos_fast_passives": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs",
@@ -73,14 +72,15 @@ def drawn_cells():
 
 
 def netlist():
-    """Every leaf block, the drawn ones as signoff extracted them."""
+    """Every leaf block, the drawn ones freshly extracted by signoff."""
     parts = []
     drawn = drawn_cells()
+    subprocess.run(["signoff", "extract", "signoff/illsrr.toml", *drawn], cwd=ngspice.ROOT, check=True)
     for block in ngspice.BLOCKS:
         if block in drawn:
             path = ngspice.ROOT / "build/extracted" / f"{block}.spice"
             if not path.exists():
-                raise SystemExit(f"no extracted netlist {path}: run signoff extract first")
+                raise SystemExit(f"signoff extract wrote no {path}")
         else:
             path = ngspice.ROOT / "spice" / f"{block}.sp"
         parts.append(path.read_text())
