@@ -217,7 +217,7 @@ CPU time, user time of one process on this machine (8 cores):
 
 The extracted cells cost more than the cut saves. Magic extracts every MOS finger as a device, and the kit's fixed npn13G2 cell makes each HBT of Nx 4 or 8 that many devices, so the circuit has 266 MOS and 29 HBT instances against 166 and 9 on the schematic. Device evaluation is about 87% of the CPU of a carrier run, and the carrier bench took 141 s extracted against 73 s with the same schematic HBTs.
 
-The whole `.ci/run` above used 13609 CPU seconds (227 minutes, user and system time) and took 51.7 minutes on this machine's 8 cores, with the full bench's three corners the longest runs (about 48 CPU minutes each). The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run with the drawn cells, their two configurations and both faults added is at about 75% of it, short of the 60% that was aimed at. On a machine with 2 cores, CI would need at least 114 minutes for the same work, close to CI's limit of 120 minutes, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
+The whole `.ci/run` above used 13609 CPU seconds (227 minutes, user and system time) and took 51.7 minutes on this machine's 8 cores, with the full bench's three corners the longest runs (47 to 49 minutes of ngspice analysis time each). That run's per-bench figures are ngspice's analysis times with nine simulations sharing eight cores, so the per-bench CPU in the table above comes from single runs and not from the CI run. The full bench alone at slow_cold after the window fix took 2525 CPU seconds. The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run with the drawn cells, their two configurations and both faults added is at about 75% of it, short of the 60% that was aimed at. On a machine with 2 cores, CI would need at least 114 minutes for the same work, close to CI's limit of 120 minutes, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
 
