@@ -93,8 +93,8 @@ xco2 col2 bufp cap_cmim w=26u l=26u
 * buffer tail bias
 xmpref pbias ibias vss vss sg13_lv_nmos w=10u l=1u ng=1
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-xmpm nbuf pbias vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xmnd nbuf nbuf vss vss sg13_lv_nmos w=10u l=0.4u ng=1
+xmpm nbuf pbias vdd vdd sg13_lv_pmos w=30u l=1u ng=3 $ 1.5 times the 50 uA diode, 75 uA into xmnd
+xmnd nbuf nbuf vss vss sg13_lv_nmos w=10u l=0.4u ng=1 $ one 10 um finger, the finger of the source it sets
 xcnbuf nbuf vss cap_cmim w=15u l=15u
 
 * buffer tail

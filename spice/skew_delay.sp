@@ -5,7 +5,7 @@
 * This reference is the late one at code 0, with its switched legs held off, so both paths match at code 0.
 xra vdd bias_a vss rppd w=4e-6 l=31e-6  $ 2 kohm, 300 uA, the current that makes bias_b fast
 xda bias_a bias_a vss vss sg13_lv_nmos w=9.2u l=0.5u ng=2
-xda1 leg_a1 bias_a vss vss sg13_lv_nmos w=3.7u l=0.5u
+xda1 leg_a1 bias_a vss vss sg13_lv_nmos w=3.7u l=0.5u $ legs held off, so the early load matches the late one
 xda2 leg_a2 bias_a vss vss sg13_lv_nmos w=7.4u l=0.5u ng=2
 xda4 leg_a4 bias_a vss vss sg13_lv_nmos w=14.8u l=0.5u ng=4
 xsa1 bias_a vss leg_a1 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -17,7 +17,7 @@ xsa4 bias_a vss leg_a4 vss sg13_lv_nmos w=16u l=0.13u ng=8
 * bias_b is the only node that moves with the code, and nothing but the diode's 1/gm drives it, so it settles with a time constant of about 0.15 ns inside the clock-low time after the logic's edge. Keep capacitance off this node. A poly string with bypass switches and a 150 fF capacitor settled in about 3 ns and moved the carrier phase over the first pulses after calibration.
 xrb vdd bias_b vss rppd w=4e-6 l=31e-6
 xdb bias_b bias_b vss vss sg13_lv_nmos w=9.2u l=0.5u ng=2  $ 2.5 units, puts code 7 near 40 ps
-xdb1 leg_b1 bias_b vss vss sg13_lv_nmos w=3.7u l=0.5u
+xdb1 leg_b1 bias_b vss vss sg13_lv_nmos w=3.7u l=0.5u $ one unit, the LSB
 xdb2 leg_b2 bias_b vss vss sg13_lv_nmos w=7.4u l=0.5u ng=2
 xdb4 leg_b4 bias_b vss vss sg13_lv_nmos w=14.8u l=0.5u ng=4
 * The switches sit in the drains, so an open leg adds no source degeneration and a closed one keeps its exact width.
