@@ -6,7 +6,7 @@ CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
 
-.PHONY: all venv rtl osdi layout test check bench block calibrate crossings main signoff clean
+.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings main signoff clean
 
 all: rtl osdi layout
 
@@ -40,11 +40,18 @@ build/layout/%.gds: layout/%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout_home \
 	    klayout -zz -r $<
 
+# drawn cells as signoff extracts them, each group of parallel MOS fingers merged into one device
+MERGED := $(patsubst build/layout/%.gds,build/merged/%.spice,$(LAYOUTS))
+merged: $(MERGED)
+build/merged/%.spice: build/layout/%.gds illsrr/merge.py | venv
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m illsrr.merge build/extracted/$*.spice $@
+
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 # one signoff bench at one corner
-bench: venv rtl osdi
+bench: venv rtl osdi merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner, outside signoff
@@ -56,18 +63,18 @@ calibrate: venv rtl
 	$(PYTHON) -m illsrr.calibrate $(CORNER)
 
 # every block bench and the carrier bench at the range crossings, outside signoff
-crossings: venv layout
+crossings: venv merged
 	$(PYTHON) -m illsrr.crossings
 
 # the whole circuit calibrating itself at typical, each code alone, and the plot
-main: venv rtl osdi
+main: venv rtl osdi merged
 	signoff sim $(CONFIG) calibrate --corner typical
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
 	    doc/calibration.png "oscillator and attenuator extracted"
 
 # every configuration side by side, each log printed whole when all have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: venv rtl osdi layout
+signoff: venv rtl osdi layout merged
 	@mkdir -p build/logs; rm -f build/logs/*.status; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); echo "started signoff run $$config"; \
 	    (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
@@ -76,7 +83,7 @@ signoff: venv rtl osdi layout
 	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status
 
 # the tests and every signoff configuration
-check: venv rtl osdi layout
+check: venv rtl osdi layout merged
 	@status=0; $(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 

@@ -65,24 +65,21 @@ CHECKS = {
 
 
 def drawn_cells():
-    """Cells that the illsrr configuration simulates extracted."""
+    """Cells that the illsrr configuration simulates extracted, with their netlists."""
     with open(ngspice.ROOT / "signoff/illsrr.toml", "rb") as handle:
         table = tomllib.load(handle)
-    return [cell["name"] for cell in table.get("cell", []) if cell.get("layout")]
+    return {cell["name"]: cell["extracted"].replace("{cell}", cell["name"])
+            for cell in table.get("cell", []) if cell.get("layout")}
 
 
 def netlist():
-    """Every leaf block, the drawn ones freshly extracted by signoff."""
+    """Every leaf block, the drawn ones as the sign-off benches simulate them (make merged)."""
     parts = []
     drawn = drawn_cells()
-    subprocess.run(["signoff", "extract", "signoff/illsrr.toml", *drawn], cwd=ngspice.ROOT, check=True)
     for block in ngspice.BLOCKS:
-        if block in drawn:
-            path = ngspice.ROOT / "build/extracted" / f"{block}.spice"
-            if not path.exists():
-                raise SystemExit(f"signoff extract wrote no {path}")
-        else:
-            path = ngspice.ROOT / "spice" / f"{block}.sp"
+        path = ngspice.ROOT / (drawn[block] if block in drawn else f"spice/{block}.sp")
+        if not path.exists():
+            raise SystemExit(f"no {path}: run make merged first")
         parts.append(path.read_text())
     return "\n".join(parts) + "\n"
 
@@ -156,7 +153,7 @@ def write_table(table, benches):
         "# Range crossings",
         "",
         f"This table was written by `make crossings` (`python -m illsrr.crossings`) at commit {commit()}, "
-        f"with {' and '.join(drawn_cells())} extracted and every other block on its schematic. Each block bench "
+        f"with {' and '.join(drawn_cells())} extracted (parallel fingers merged) and every other block on its schematic. Each block bench "
         "from benches/blocks/ and the carrier bench ran once at each crossing below, one at a time. A bound "
         "is a row of the specification or what the block needs to work. A figure marked measured has no "
         "bound and is recorded.",
