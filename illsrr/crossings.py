@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -139,24 +140,80 @@ def run_one(bench, crossing, cells):
     return judge(bench, figures)
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ngspice.ROOT,
+def commit(folder=None):
+    """Short hash of the checkout that holds folder, marked when it had uncommitted changes."""
+    where = folder or ngspice.ROOT
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=where,
                             capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise RuntimeError(f"no git checkout at {where}")
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=ngspice.ROOT, capture_output=True, text=True).stdout.strip()
+                           cwd=where, capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def write_table(table, benches):
-    """The crossings document, with every bench that has not run yet listed as such."""
+DOCUMENT = ngspice.ROOT / "doc/crossings.md"
+CROSSING_HEADER = "| Block | Crossing | Figure | Value | Bound | Result | Commit |"
+MISMATCH_HEADER = "| Corner | Sample | Calibrated code | Best code | Ratio | Start-up (ns) | Result | Commit |"
+
+# bounds of the calibration's mismatch rows in the specification
+RATIO_MAX = 1.10
+STARTUP_MAX_NS = 0.8
+
+
+def cells_of(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def earlier_rows(text):
+    """Crossing and mismatch rows already in the document, each with its commit.
+
+    Rows of a table written before rows carried their commit take the commit of the
+    document's opening sentence. Rows marked 'not run yet' are dropped.
+    """
+    match = re.search(r"at commit (\w+)", text)
+    default = match.group(1) if match else None
+    crossing, mismatch, section = [], [], None
+    for line in text.splitlines():
+        if line.startswith("| Block | Crossing |"):
+            section = crossing
+            continue
+        if line.startswith("| Corner | Sample |"):
+            section = mismatch
+            continue
+        if not line.startswith("|"):
+            section = None
+            continue
+        if section is None or line.startswith("|---"):
+            continue
+        cells = cells_of(line)
+        if section is crossing and len(cells) == 6:
+            if default is None:
+                raise ValueError(f"row without a commit: {line}")
+            cells.append(default)
+        width = 7 if section is crossing else 8
+        if len(cells) != width:
+            raise ValueError(f"unread row: {line}")
+        if cells[5 if section is crossing else 6] == "not run yet":
+            continue
+        section.append(tuple(cells))
+    return crossing, mismatch
+
+
+def write_document(crossing_rows, mismatch_rows, pending=()):
+    """The crossings document: the crossings, then the mismatch runs."""
+    benches, names = list(CHECKS), list(CROSSINGS)
+    crossing_rows = sorted(crossing_rows, key=lambda row: (benches.index(row[0]), names.index(row[1])))
     lines = [
         "# Range crossings",
         "",
-        f"This table was written by `make crossings` (`python -m illsrr.crossings`) at commit {commit()}, "
-        f"with {' and '.join(drawn_cells())} extracted (parallel fingers merged) and every other block on its schematic. Each block bench "
-        "from benches/blocks/ and the carrier bench ran once at each crossing below, one at a time. A bound "
-        "is a row of the specification or what the block needs to work. A figure marked measured has no "
-        "bound and is recorded.",
+        "Each block bench from benches/blocks/ and the carrier bench runs once at each crossing below, "
+        "one at a time, through `make crossings` (`python -m illsrr.crossings`, or with block names "
+        "for a few blocks). The drawn cells are simulated as the sign-off benches simulate them, "
+        "extracted by signoff with their parallel fingers merged, and every other block on its "
+        "schematic. Rows from before commit 4ca04ea simulated the same extraction with every finger as "
+        "its own device, which gave the same carrier figures at typical to the last printed digit. A bound is a row of the specification or what the block needs to work. A figure "
+        "marked measured has no bound and is recorded. Each row names the commit at which it ran.",
         "",
         "| Crossing | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |",
         "|---|---|---|---|---|---|",
@@ -164,29 +221,91 @@ def write_table(table, benches):
     for name, settings in CROSSINGS.items():
         lines.append(f"| {name} | {settings['process']} | {settings['hbt']} | {settings['vdd']} V "
                      f"| {settings['temp']} C | {settings['params']['ibias'] * 1e6:.0f} uA |")
-    lines += ["", "| Block | Crossing | Figure | Value | Bound | Result |", "|---|---|---|---|---|---|"]
-    lines += ["| " + " | ".join(row) + " |" for row in table]
-    done = {(row[0], row[1]) for row in table}
-    lines += [f"| {bench} | {crossing} | | | | not run yet |" for bench in benches
+    lines += ["", CROSSING_HEADER, "|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in crossing_rows]
+    done = {(row[0], row[1]) for row in crossing_rows}
+    lines += [f"| {bench} | {crossing} | | | | not run yet | |" for bench in pending
               for crossing in CROSSINGS if (bench, crossing) not in done]
-    target = ngspice.ROOT / "doc/crossings.md"
-    target.write_text("\n".join(lines) + "\n")
-    return target
+    lines += [
+        "",
+        "## Mismatch",
+        "",
+        "Each row is one run of the calibration bench with mismatch on, through `signoff sim "
+        "signoff/illsrr.toml calibrate --corner CORNER --samples N`, with the drawn cells extracted. "
+        "The seeds are fixed, so the first four samples at typical are those of the sign-off run. "
+        "A sample is judged against the specification's bounds on the calibrated code's start-up "
+        f"over the best code's (at most {RATIO_MAX}) and on its start-up (at most {STARTUP_MAX_NS} ns). "
+        "The rows are written by `python -m illsrr.crossings --mismatch FOLDER`.",
+        "",
+        MISMATCH_HEADER,
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    lines += ["| " + " | ".join(row) + " |" for row in mismatch_rows]
+    DOCUMENT.write_text("\n".join(lines) + "\n")
+    return DOCUMENT
+
+
+def mismatch_row(run, revision):
+    """One calibration run folder of signoff sim as a row of the mismatch table."""
+    log = run / "command.log"
+    if not log.exists():
+        raise ValueError(f"no {log}")
+    figures = figures_of(log.read_text(errors="replace"))
+    missing = [name for name in ("calibrated_code", "best_code", "startup_ratio", "startup_ns")
+               if name not in figures]
+    corner, _, sample = run.name.partition("_sample_")
+    if missing:
+        return (corner, sample or "nominal", "", "", "", "", f"fail, {', '.join(missing)} not printed",
+                revision)
+    ratio, startup = figures["startup_ratio"], figures["startup_ns"]
+    passed = ratio <= RATIO_MAX and startup <= STARTUP_MAX_NS
+    return (corner, sample or "nominal", f"{figures['calibrated_code']:.0f}", f"{figures['best_code']:.0f}",
+            f"{ratio:.3f}", f"{startup:.3f}", "pass" if passed else "fail", revision)
+
+
+def add_mismatch(folders):
+    """Rows of every run under the given calibrate folders, replacing the same corner and sample."""
+    crossing, mismatch = earlier_rows(DOCUMENT.read_text()) if DOCUMENT.exists() else ([], [])
+    fresh = []
+    for folder in map(pathlib.Path, folders):
+        runs = sorted((run for run in folder.iterdir() if run.is_dir()),
+                      key=lambda run: (run.name.partition("_sample_")[0],
+                                       int(run.name.partition("_sample_")[2] or 0)))
+        if not runs:
+            raise SystemExit(f"no calibration runs under {folder}")
+        revision = commit(folder)
+        for run in runs:
+            row = mismatch_row(run, revision)
+            print("  " + " | ".join(row), flush=True)
+            fresh.append(row)
+    keys = {(row[0], row[1]) for row in fresh}
+    mismatch = [row for row in mismatch if (row[0], row[1]) not in keys] + fresh
+    return write_document(crossing, mismatch)
 
 
 def main():
+    if sys.argv[1:2] == ["--mismatch"]:
+        target = add_mismatch(sys.argv[2:])
+        print(f"wrote {target}")
+        return
     benches = sys.argv[1:] or list(CHECKS)
+    unknown = [bench for bench in benches if bench not in CHECKS]
+    if unknown:
+        raise SystemExit(f"no crossing checks for {', '.join(unknown)}")
+    earlier, mismatch = earlier_rows(DOCUMENT.read_text()) if DOCUMENT.exists() else ([], [])
+    kept = [row for row in earlier if row[0] not in benches]
     cells = netlist()
+    here = commit()
     table = []
     for bench in benches:
         for crossing in CROSSINGS:
             print(f"{bench} at {crossing}", flush=True)
             for row in run_one(bench, crossing, cells):
-                table.append((bench, crossing) + row)
+                table.append((bench, crossing) + row + (here,))
                 print("  " + " | ".join(row), flush=True)
             # keep what has run, so that a run cut short still leaves its table
-            target = write_table(table, benches)
-    failed = sum(1 for row in table if row[-1].startswith("fail"))
+            target = write_document(kept + table, mismatch, pending=benches)
+    failed = sum(1 for row in table if row[5].startswith("fail"))
     print(f"wrote {target}: {len(table) - failed} passed, {failed} failed")
 
 

@@ -1,5 +1,7 @@
 """Judging of the crossing runs."""
 
+import pytest
+
 from illsrr import crossings
 
 LOG = """Doing analysis at TEMP = 105.000000 and TNOM = 27.000000
@@ -50,3 +52,63 @@ def test_a_skew_that_was_not_measured_fails():
     partial = {f"skew_code{code}": 6.0 * code for code in range(7)}
     verdict = {row[0]: row for row in crossings.judge("skew_delay", partial)}["skew_rises"][3]
     assert verdict.startswith("fail") and "skew_code7" in verdict
+
+
+DOCUMENT = """# Range crossings
+
+This table was written at commit abc1234, with the drawn cells extracted.
+
+| Block | Crossing | Figure | Value | Bound | Result |
+|---|---|---|---|---|---|
+| carrier | slow_cold | frequency_ghz | 23.28 | 22.5 to 26.5 | pass |
+| env_detector | slow_cold | | | | not run yet |
+
+## Mismatch
+
+| Corner | Sample | Calibrated code | Best code | Ratio | Start-up (ns) | Result | Commit |
+|---|---|---|---|---|---|---|---|
+| typical | 2 | 4 | 4 | 1.000 | 0.367 | pass | def5678 |
+"""
+
+
+def test_earlier_rows_keep_their_commit_and_drop_runs_not_made():
+    crossing, mismatch = crossings.earlier_rows(DOCUMENT)
+    assert crossing == [("carrier", "slow_cold", "frequency_ghz", "23.28", "22.5 to 26.5", "pass", "abc1234")]
+    assert mismatch == [("typical", "2", "4", "4", "1.000", "0.367", "pass", "def5678")]
+
+
+def test_a_garbled_row_fails():
+    with pytest.raises(ValueError):
+        crossings.earlier_rows(DOCUMENT.replace("| 23.28 | 22.5 to 26.5 | pass |", "| 23.28 | pass |"))
+
+
+def calibration_run(tmp_path, name, text):
+    run = tmp_path / name
+    run.mkdir()
+    (run / "command.log").write_text(text)
+    return run
+
+
+def test_mismatch_row_reads_the_calibration_figures(tmp_path):
+    run = calibration_run(tmp_path, "slow_cold_sample_3", "calibrate at slow_cold\ncalibrated_code = 7\n"
+                          "best_code = 3\nstartup_ns = 0.62\nstartup_ratio = 1.07\n")
+    assert crossings.mismatch_row(run, "abc1234") == (
+        "slow_cold", "3", "7", "3", "1.070", "0.620", "pass", "abc1234")
+
+
+def test_mismatch_row_fails_over_either_bound(tmp_path):
+    ratio = calibration_run(tmp_path, "typical_sample_5", "calibrated_code = 7\nbest_code = 3\n"
+                            "startup_ns = 0.5\nstartup_ratio = 1.2\n")
+    late = calibration_run(tmp_path, "typical_sample_6", "calibrated_code = 3\nbest_code = 3\n"
+                           "startup_ns = 0.9\nstartup_ratio = 1.0\n")
+    assert crossings.mismatch_row(ratio, "x")[6] == "fail"
+    assert crossings.mismatch_row(late, "x")[6] == "fail"
+
+
+def test_mismatch_row_without_a_figure_fails(tmp_path):
+    run = calibration_run(tmp_path, "typical", "calibrated_code = 4\nstartup_ns = 0.4\n")
+    row = crossings.mismatch_row(run, "x")
+    assert row[1] == "nominal"
+    assert row[6].startswith("fail") and "startup_ratio" in row[6]
+    with pytest.raises(ValueError):
+        crossings.mismatch_row(tmp_path / "missing", "x")

@@ -1,6 +1,6 @@
 # Range crossings
 
-This table was written by `make crossings` (`python -m illsrr.crossings`) at commit c4395ce, with oscillator and attenuator extracted and every other block on its schematic. Each block bench from benches/blocks/ and the carrier bench ran once at each crossing below, one at a time. A bound is a row of the specification or what the block needs to work. A figure marked measured has no bound and is recorded. The run was stopped before the envelope detector bench, which takes about 15 CPU minutes a crossing, had run at every crossing, so this table was rebuilt from the rows that the run printed, and the runs still missing are marked.
+Each block bench from benches/blocks/ and the carrier bench runs once at each crossing below, one at a time, through `make crossings` (`python -m illsrr.crossings`, or with block names for a few blocks). The drawn cells are simulated as the sign-off benches simulate them, extracted by signoff with their parallel fingers merged, and every other block on its schematic. Rows from before commit 4ca04ea simulated the same extraction with every finger as its own device, which gave the same carrier figures at typical to the last printed digit. A bound is a row of the specification or what the block needs to work. A figure marked measured has no bound and is recorded. Each row names the commit at which it ran.
 
 | Crossing | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |
 |---|---|---|---|---|---|
@@ -9,125 +9,132 @@ This table was written by `make crossings` (`python -m illsrr.crossings`) at com
 | slow_mos_fast_passives | ss | bcs | 1.08 V | -40 C | 45 uA |
 | fast_mos_slow_passives | ff | wcs | 1.32 V | 105 C | 55 uA |
 
-| Block | Crossing | Figure | Value | Bound | Result |
-|---|---|---|---|---|---|
-| carrier | slow_cold | frequency_ghz | 23.28 | 22.5 to 26.5 | pass |
-| carrier | slow_cold | output_mvpp | 189 | at least 150 | pass |
-| carrier | slow_cold | leakage_db | 39.27 | at least 25 | pass |
-| carrier | slow_cold | vce_max_v | 1.047 | at most 1.5 | pass |
-| carrier | fast_hot_low_supply | frequency_ghz | 25.32 | 22.5 to 26.5 | pass |
-| carrier | fast_hot_low_supply | output_mvpp | 225 | at least 150 | pass |
-| carrier | fast_hot_low_supply | leakage_db | 35.3 | at least 25 | pass |
-| carrier | fast_hot_low_supply | vce_max_v | 1.069 | at most 1.5 | pass |
-| carrier | slow_mos_fast_passives | frequency_ghz | 25.53 | 22.5 to 26.5 | pass |
-| carrier | slow_mos_fast_passives | output_mvpp | 201.7 | at least 150 | pass |
-| carrier | slow_mos_fast_passives | leakage_db | 37.45 | at least 25 | pass |
-| carrier | slow_mos_fast_passives | vce_max_v | 1.052 | at most 1.5 | pass |
-| carrier | fast_mos_slow_passives | frequency_ghz | 23.07 | 22.5 to 26.5 | pass |
-| carrier | fast_mos_slow_passives | output_mvpp | 247.2 | at least 150 | pass |
-| carrier | fast_mos_slow_passives | leakage_db | 39.83 | at least 25 | pass |
-| carrier | fast_mos_slow_passives | vce_max_v | 1.268 | at most 1.5 | pass |
-| oscillator | slow_cold | started | 1 | at least 1 | pass |
-| oscillator | slow_cold | startup_ns | 0.3956 | at most 0.8 | pass |
-| oscillator | slow_cold | frequency_ghz | 23.2 | 22.5 to 26.5 | pass |
-| oscillator | slow_cold | vce_max_v | 1.014 | at most 1.5 | pass |
-| oscillator | slow_cold | residue_pct | 0.9828 | measured | pass |
-| oscillator | slow_cold | injected_mv | 0.9119 | measured | pass |
-| oscillator | fast_hot_low_supply | started | 1 | at least 1 | pass |
-| oscillator | fast_hot_low_supply | startup_ns | 0.4837 | at most 0.8 | pass |
-| oscillator | fast_hot_low_supply | frequency_ghz | 25.24 | 22.5 to 26.5 | pass |
-| oscillator | fast_hot_low_supply | vce_max_v | 1.074 | at most 1.5 | pass |
-| oscillator | fast_hot_low_supply | residue_pct | 0.8532 | measured | pass |
-| oscillator | fast_hot_low_supply | injected_mv | 22.27 | measured | pass |
-| oscillator | slow_mos_fast_passives | started | 1 | at least 1 | pass |
-| oscillator | slow_mos_fast_passives | startup_ns | 0.3532 | at most 0.8 | pass |
-| oscillator | slow_mos_fast_passives | frequency_ghz | 25.46 | 22.5 to 26.5 | pass |
-| oscillator | slow_mos_fast_passives | vce_max_v | 1.023 | at most 1.5 | pass |
-| oscillator | slow_mos_fast_passives | residue_pct | 0.8736 | measured | pass |
-| oscillator | slow_mos_fast_passives | injected_mv | 2.16 | measured | pass |
-| oscillator | fast_mos_slow_passives | started | 1 | at least 1 | pass |
-| oscillator | fast_mos_slow_passives | startup_ns | 0.3577 | at most 0.8 | pass |
-| oscillator | fast_mos_slow_passives | frequency_ghz | 22.99 | 22.5 to 26.5 | pass |
-| oscillator | fast_mos_slow_passives | vce_max_v | 1.25 | at most 1.5 | pass |
-| oscillator | fast_mos_slow_passives | residue_pct | 0.9798 | measured | pass |
-| oscillator | fast_mos_slow_passives | injected_mv | 49.94 | measured | pass |
-| attenuator | slow_cold | on_off_ratio_db | 40.69 | at least 25 | pass |
-| attenuator | slow_cold | on_loss_db | 2.678 | measured | pass |
-| attenuator | fast_hot_low_supply | on_off_ratio_db | 38.57 | at least 25 | pass |
-| attenuator | fast_hot_low_supply | on_loss_db | 3.108 | measured | pass |
-| attenuator | slow_mos_fast_passives | on_off_ratio_db | 40.66 | at least 25 | pass |
-| attenuator | slow_mos_fast_passives | on_loss_db | 2.687 | measured | pass |
-| attenuator | fast_mos_slow_passives | on_off_ratio_db | 41.25 | at least 25 | pass |
-| attenuator | fast_mos_slow_passives | on_loss_db | 2.606 | measured | pass |
-| clock_tree | slow_cold | clk_int_rise_delay_ps | 72.29 | measured | pass |
-| clock_tree | slow_cold | trig_rise_delay_ps | 314.9 | measured | pass |
-| clock_tree | slow_cold | strobe_rise_delay_ps | 784 | measured | pass |
-| clock_tree | slow_cold | fsm_clk_fall_delay_ps | 689.8 | measured | pass |
-| clock_tree | fast_hot_low_supply | clk_int_rise_delay_ps | 50.65 | measured | pass |
-| clock_tree | fast_hot_low_supply | trig_rise_delay_ps | 204.7 | measured | pass |
-| clock_tree | fast_hot_low_supply | strobe_rise_delay_ps | 477.2 | measured | pass |
-| clock_tree | fast_hot_low_supply | fsm_clk_fall_delay_ps | 410.3 | measured | pass |
-| clock_tree | slow_mos_fast_passives | clk_int_rise_delay_ps | 72.28 | measured | pass |
-| clock_tree | slow_mos_fast_passives | trig_rise_delay_ps | 295.2 | measured | pass |
-| clock_tree | slow_mos_fast_passives | strobe_rise_delay_ps | 681.9 | measured | pass |
-| clock_tree | slow_mos_fast_passives | fsm_clk_fall_delay_ps | 572.6 | measured | pass |
-| clock_tree | fast_mos_slow_passives | clk_int_rise_delay_ps | 38.88 | measured | pass |
-| clock_tree | fast_mos_slow_passives | trig_rise_delay_ps | 170.4 | measured | pass |
-| clock_tree | fast_mos_slow_passives | strobe_rise_delay_ps | 471 | measured | pass |
-| clock_tree | fast_mos_slow_passives | fsm_clk_fall_delay_ps | 434.4 | measured | pass |
-| glitch_gen | slow_cold | window_ns_width0 | 0.4812 | measured | pass |
-| glitch_gen | slow_cold | window_ns_width3 | 0.7679 | measured | pass |
-| glitch_gen | slow_cold | close_before_clock_fall_ps | -212.4 | at least 0 | fail |
-| glitch_gen | slow_cold | disabled_vctrl_max_v | 0.001369 | at most 0.12 | pass |
-| glitch_gen | fast_hot_low_supply | window_ns_width0 | 0.3161 | measured | pass |
-| glitch_gen | fast_hot_low_supply | window_ns_width3 | 0.6388 | measured | pass |
-| glitch_gen | fast_hot_low_supply | close_before_clock_fall_ps | 76.45 | at least 0 | pass |
-| glitch_gen | fast_hot_low_supply | disabled_vctrl_max_v | 0.001702 | at most 0.12 | pass |
-| glitch_gen | slow_mos_fast_passives | window_ns_width0 | 0.4479 | measured | pass |
-| glitch_gen | slow_mos_fast_passives | window_ns_width3 | 0.7695 | measured | pass |
-| glitch_gen | slow_mos_fast_passives | close_before_clock_fall_ps | -194.2 | at least 0 | fail |
-| glitch_gen | slow_mos_fast_passives | disabled_vctrl_max_v | 0.001364 | at most 0.12 | pass |
-| glitch_gen | fast_mos_slow_passives | window_ns_width0 | 0.2764 | measured | pass |
-| glitch_gen | fast_mos_slow_passives | window_ns_width3 | 0.6517 | measured | pass |
-| glitch_gen | fast_mos_slow_passives | close_before_clock_fall_ps | 121.8 | at least 0 | pass |
-| glitch_gen | fast_mos_slow_passives | disabled_vctrl_max_v | 0.002136 | at most 0.12 | pass |
-| skew_delay | slow_cold | skew_code1 | 6.57 | measured | pass |
-| skew_delay | slow_cold | skew_code7 | 63.78 | measured | pass |
-| skew_delay | slow_cold | skew_rises |  | skew rises with every code | pass |
-| skew_delay | slow_cold | first_pulse_error_ps | 6.2 | measured | pass |
-| skew_delay | fast_hot_low_supply | skew_code1 | 3.243 | measured | pass |
-| skew_delay | fast_hot_low_supply | skew_code7 | 26.27 | measured | pass |
-| skew_delay | fast_hot_low_supply | skew_rises |  | skew rises with every code | pass |
-| skew_delay | fast_hot_low_supply | first_pulse_error_ps | 0.647 | measured | pass |
-| skew_delay | slow_mos_fast_passives | skew_code1 | 5.177 | measured | pass |
-| skew_delay | slow_mos_fast_passives | skew_code7 | 48.74 | measured | pass |
-| skew_delay | slow_mos_fast_passives | skew_rises |  | skew rises with every code | pass |
-| skew_delay | slow_mos_fast_passives | first_pulse_error_ps | 1.293 | measured | pass |
-| skew_delay | fast_mos_slow_passives | skew_code1 | 3.432 | measured | pass |
-| skew_delay | fast_mos_slow_passives | skew_code7 | 29.03 | measured | pass |
-| skew_delay | fast_mos_slow_passives | skew_rises |  | skew rises with every code | pass |
-| skew_delay | fast_mos_slow_passives | first_pulse_error_ps | 0.888 | measured | pass |
-| comparator | slow_cold | margin_mv12_ps | 208.6 | at least 0 | pass |
-| comparator | slow_cold | margin_mv5_ps | 123.5 | measured | pass |
-| comparator | fast_hot_low_supply | margin_mv12_ps | 567.3 | at least 0 | pass |
-| comparator | fast_hot_low_supply | margin_mv5_ps | 546 | measured | pass |
-| comparator | slow_mos_fast_passives | margin_mv12_ps | 197.6 | at least 0 | pass |
-| comparator | slow_mos_fast_passives | margin_mv5_ps | 112.3 | measured | pass |
-| comparator | fast_mos_slow_passives | margin_mv12_ps | 692.5 | at least 0 | pass |
-| comparator | fast_mos_slow_passives | margin_mv5_ps | 677.4 | measured | pass |
-| comparator_hold | slow_cold | firing_best_move_30_mv | 1.683 | measured | pass |
-| comparator_hold | slow_cold | swap_share | -0.0861 | measured | pass |
-| comparator_hold | fast_hot_low_supply | firing_best_move_30_mv | 4.983 | measured | pass |
-| comparator_hold | fast_hot_low_supply | swap_share | 0.198 | measured | pass |
-| comparator_hold | slow_mos_fast_passives | firing_best_move_30_mv | 3.065 | measured | pass |
-| comparator_hold | slow_mos_fast_passives | swap_share | 0.1658 | measured | pass |
-| comparator_hold | fast_mos_slow_passives | firing_best_move_30_mv | 1.576 | measured | pass |
-| comparator_hold | fast_mos_slow_passives | swap_share | 0.1465 | measured | pass |
-| env_detector | slow_cold | live_split_mv | 13.05 | at least 0 | pass |
-| env_detector | slow_cold | live_minus_best_mv | 113.1 | measured | pass |
-| env_detector | slow_cold | best_move_30_mv | 116.7 | measured | pass |
-| env_detector | fast_hot_low_supply | live_split_mv | 13.72 | at least 0 | pass |
-| env_detector | fast_hot_low_supply | live_minus_best_mv | -0.866 | measured | pass |
-| env_detector | fast_hot_low_supply | best_move_30_mv | 12.82 | measured | pass |
-| env_detector | slow_mos_fast_passives | | | | not run yet |
-| env_detector | fast_mos_slow_passives | | | | not run yet |
+| Block | Crossing | Figure | Value | Bound | Result | Commit |
+|---|---|---|---|---|---|---|
+| carrier | slow_cold | frequency_ghz | 23.28 | 22.5 to 26.5 | pass | c4395ce |
+| carrier | slow_cold | output_mvpp | 189 | at least 150 | pass | c4395ce |
+| carrier | slow_cold | leakage_db | 39.27 | at least 25 | pass | c4395ce |
+| carrier | slow_cold | vce_max_v | 1.047 | at most 1.5 | pass | c4395ce |
+| carrier | fast_hot_low_supply | frequency_ghz | 25.32 | 22.5 to 26.5 | pass | c4395ce |
+| carrier | fast_hot_low_supply | output_mvpp | 225 | at least 150 | pass | c4395ce |
+| carrier | fast_hot_low_supply | leakage_db | 35.3 | at least 25 | pass | c4395ce |
+| carrier | fast_hot_low_supply | vce_max_v | 1.069 | at most 1.5 | pass | c4395ce |
+| carrier | slow_mos_fast_passives | frequency_ghz | 25.53 | 22.5 to 26.5 | pass | c4395ce |
+| carrier | slow_mos_fast_passives | output_mvpp | 201.7 | at least 150 | pass | c4395ce |
+| carrier | slow_mos_fast_passives | leakage_db | 37.45 | at least 25 | pass | c4395ce |
+| carrier | slow_mos_fast_passives | vce_max_v | 1.052 | at most 1.5 | pass | c4395ce |
+| carrier | fast_mos_slow_passives | frequency_ghz | 23.07 | 22.5 to 26.5 | pass | c4395ce |
+| carrier | fast_mos_slow_passives | output_mvpp | 247.2 | at least 150 | pass | c4395ce |
+| carrier | fast_mos_slow_passives | leakage_db | 39.83 | at least 25 | pass | c4395ce |
+| carrier | fast_mos_slow_passives | vce_max_v | 1.268 | at most 1.5 | pass | c4395ce |
+| oscillator | slow_cold | started | 1 | at least 1 | pass | c4395ce |
+| oscillator | slow_cold | startup_ns | 0.3956 | at most 0.8 | pass | c4395ce |
+| oscillator | slow_cold | frequency_ghz | 23.2 | 22.5 to 26.5 | pass | c4395ce |
+| oscillator | slow_cold | vce_max_v | 1.014 | at most 1.5 | pass | c4395ce |
+| oscillator | slow_cold | residue_pct | 0.9828 | measured | pass | c4395ce |
+| oscillator | slow_cold | injected_mv | 0.9119 | measured | pass | c4395ce |
+| oscillator | fast_hot_low_supply | started | 1 | at least 1 | pass | c4395ce |
+| oscillator | fast_hot_low_supply | startup_ns | 0.4837 | at most 0.8 | pass | c4395ce |
+| oscillator | fast_hot_low_supply | frequency_ghz | 25.24 | 22.5 to 26.5 | pass | c4395ce |
+| oscillator | fast_hot_low_supply | vce_max_v | 1.074 | at most 1.5 | pass | c4395ce |
+| oscillator | fast_hot_low_supply | residue_pct | 0.8532 | measured | pass | c4395ce |
+| oscillator | fast_hot_low_supply | injected_mv | 22.27 | measured | pass | c4395ce |
+| oscillator | slow_mos_fast_passives | started | 1 | at least 1 | pass | c4395ce |
+| oscillator | slow_mos_fast_passives | startup_ns | 0.3532 | at most 0.8 | pass | c4395ce |
+| oscillator | slow_mos_fast_passives | frequency_ghz | 25.46 | 22.5 to 26.5 | pass | c4395ce |
+| oscillator | slow_mos_fast_passives | vce_max_v | 1.023 | at most 1.5 | pass | c4395ce |
+| oscillator | slow_mos_fast_passives | residue_pct | 0.8736 | measured | pass | c4395ce |
+| oscillator | slow_mos_fast_passives | injected_mv | 2.16 | measured | pass | c4395ce |
+| oscillator | fast_mos_slow_passives | started | 1 | at least 1 | pass | c4395ce |
+| oscillator | fast_mos_slow_passives | startup_ns | 0.3577 | at most 0.8 | pass | c4395ce |
+| oscillator | fast_mos_slow_passives | frequency_ghz | 22.99 | 22.5 to 26.5 | pass | c4395ce |
+| oscillator | fast_mos_slow_passives | vce_max_v | 1.25 | at most 1.5 | pass | c4395ce |
+| oscillator | fast_mos_slow_passives | residue_pct | 0.9798 | measured | pass | c4395ce |
+| oscillator | fast_mos_slow_passives | injected_mv | 49.94 | measured | pass | c4395ce |
+| attenuator | slow_cold | on_off_ratio_db | 40.69 | at least 25 | pass | c4395ce |
+| attenuator | slow_cold | on_loss_db | 2.678 | measured | pass | c4395ce |
+| attenuator | fast_hot_low_supply | on_off_ratio_db | 38.57 | at least 25 | pass | c4395ce |
+| attenuator | fast_hot_low_supply | on_loss_db | 3.108 | measured | pass | c4395ce |
+| attenuator | slow_mos_fast_passives | on_off_ratio_db | 40.66 | at least 25 | pass | c4395ce |
+| attenuator | slow_mos_fast_passives | on_loss_db | 2.687 | measured | pass | c4395ce |
+| attenuator | fast_mos_slow_passives | on_off_ratio_db | 41.25 | at least 25 | pass | c4395ce |
+| attenuator | fast_mos_slow_passives | on_loss_db | 2.606 | measured | pass | c4395ce |
+| clock_tree | slow_cold | clk_int_rise_delay_ps | 72.29 | measured | pass | c4395ce |
+| clock_tree | slow_cold | trig_rise_delay_ps | 314.9 | measured | pass | c4395ce |
+| clock_tree | slow_cold | strobe_rise_delay_ps | 784 | measured | pass | c4395ce |
+| clock_tree | slow_cold | fsm_clk_fall_delay_ps | 689.8 | measured | pass | c4395ce |
+| clock_tree | fast_hot_low_supply | clk_int_rise_delay_ps | 50.65 | measured | pass | c4395ce |
+| clock_tree | fast_hot_low_supply | trig_rise_delay_ps | 204.7 | measured | pass | c4395ce |
+| clock_tree | fast_hot_low_supply | strobe_rise_delay_ps | 477.2 | measured | pass | c4395ce |
+| clock_tree | fast_hot_low_supply | fsm_clk_fall_delay_ps | 410.3 | measured | pass | c4395ce |
+| clock_tree | slow_mos_fast_passives | clk_int_rise_delay_ps | 72.28 | measured | pass | c4395ce |
+| clock_tree | slow_mos_fast_passives | trig_rise_delay_ps | 295.2 | measured | pass | c4395ce |
+| clock_tree | slow_mos_fast_passives | strobe_rise_delay_ps | 681.9 | measured | pass | c4395ce |
+| clock_tree | slow_mos_fast_passives | fsm_clk_fall_delay_ps | 572.6 | measured | pass | c4395ce |
+| clock_tree | fast_mos_slow_passives | clk_int_rise_delay_ps | 38.88 | measured | pass | c4395ce |
+| clock_tree | fast_mos_slow_passives | trig_rise_delay_ps | 170.4 | measured | pass | c4395ce |
+| clock_tree | fast_mos_slow_passives | strobe_rise_delay_ps | 471 | measured | pass | c4395ce |
+| clock_tree | fast_mos_slow_passives | fsm_clk_fall_delay_ps | 434.4 | measured | pass | c4395ce |
+| glitch_gen | slow_cold | window_ns_width0 | 0.4812 | measured | pass | c4395ce |
+| glitch_gen | slow_cold | window_ns_width3 | 0.7679 | measured | pass | c4395ce |
+| glitch_gen | slow_cold | close_before_clock_fall_ps | -212.4 | at least 0 | fail | c4395ce |
+| glitch_gen | slow_cold | disabled_vctrl_max_v | 0.001369 | at most 0.12 | pass | c4395ce |
+| glitch_gen | fast_hot_low_supply | window_ns_width0 | 0.3161 | measured | pass | c4395ce |
+| glitch_gen | fast_hot_low_supply | window_ns_width3 | 0.6388 | measured | pass | c4395ce |
+| glitch_gen | fast_hot_low_supply | close_before_clock_fall_ps | 76.45 | at least 0 | pass | c4395ce |
+| glitch_gen | fast_hot_low_supply | disabled_vctrl_max_v | 0.001702 | at most 0.12 | pass | c4395ce |
+| glitch_gen | slow_mos_fast_passives | window_ns_width0 | 0.4479 | measured | pass | c4395ce |
+| glitch_gen | slow_mos_fast_passives | window_ns_width3 | 0.7695 | measured | pass | c4395ce |
+| glitch_gen | slow_mos_fast_passives | close_before_clock_fall_ps | -194.2 | at least 0 | fail | c4395ce |
+| glitch_gen | slow_mos_fast_passives | disabled_vctrl_max_v | 0.001364 | at most 0.12 | pass | c4395ce |
+| glitch_gen | fast_mos_slow_passives | window_ns_width0 | 0.2764 | measured | pass | c4395ce |
+| glitch_gen | fast_mos_slow_passives | window_ns_width3 | 0.6517 | measured | pass | c4395ce |
+| glitch_gen | fast_mos_slow_passives | close_before_clock_fall_ps | 121.8 | at least 0 | pass | c4395ce |
+| glitch_gen | fast_mos_slow_passives | disabled_vctrl_max_v | 0.002136 | at most 0.12 | pass | c4395ce |
+| skew_delay | slow_cold | skew_code1 | 6.57 | measured | pass | c4395ce |
+| skew_delay | slow_cold | skew_code7 | 63.78 | measured | pass | c4395ce |
+| skew_delay | slow_cold | skew_rises |  | skew rises with every code | pass | c4395ce |
+| skew_delay | slow_cold | first_pulse_error_ps | 6.2 | measured | pass | c4395ce |
+| skew_delay | fast_hot_low_supply | skew_code1 | 3.243 | measured | pass | c4395ce |
+| skew_delay | fast_hot_low_supply | skew_code7 | 26.27 | measured | pass | c4395ce |
+| skew_delay | fast_hot_low_supply | skew_rises |  | skew rises with every code | pass | c4395ce |
+| skew_delay | fast_hot_low_supply | first_pulse_error_ps | 0.647 | measured | pass | c4395ce |
+| skew_delay | slow_mos_fast_passives | skew_code1 | 5.177 | measured | pass | c4395ce |
+| skew_delay | slow_mos_fast_passives | skew_code7 | 48.74 | measured | pass | c4395ce |
+| skew_delay | slow_mos_fast_passives | skew_rises |  | skew rises with every code | pass | c4395ce |
+| skew_delay | slow_mos_fast_passives | first_pulse_error_ps | 1.293 | measured | pass | c4395ce |
+| skew_delay | fast_mos_slow_passives | skew_code1 | 3.432 | measured | pass | c4395ce |
+| skew_delay | fast_mos_slow_passives | skew_code7 | 29.03 | measured | pass | c4395ce |
+| skew_delay | fast_mos_slow_passives | skew_rises |  | skew rises with every code | pass | c4395ce |
+| skew_delay | fast_mos_slow_passives | first_pulse_error_ps | 0.888 | measured | pass | c4395ce |
+| comparator | slow_cold | margin_mv12_ps | 208.6 | at least 0 | pass | c4395ce |
+| comparator | slow_cold | margin_mv5_ps | 123.5 | measured | pass | c4395ce |
+| comparator | fast_hot_low_supply | margin_mv12_ps | 567.3 | at least 0 | pass | c4395ce |
+| comparator | fast_hot_low_supply | margin_mv5_ps | 546 | measured | pass | c4395ce |
+| comparator | slow_mos_fast_passives | margin_mv12_ps | 197.6 | at least 0 | pass | c4395ce |
+| comparator | slow_mos_fast_passives | margin_mv5_ps | 112.3 | measured | pass | c4395ce |
+| comparator | fast_mos_slow_passives | margin_mv12_ps | 692.5 | at least 0 | pass | c4395ce |
+| comparator | fast_mos_slow_passives | margin_mv5_ps | 677.4 | measured | pass | c4395ce |
+| comparator_hold | slow_cold | firing_best_move_30_mv | 1.683 | measured | pass | c4395ce |
+| comparator_hold | slow_cold | swap_share | -0.0861 | measured | pass | c4395ce |
+| comparator_hold | fast_hot_low_supply | firing_best_move_30_mv | 4.983 | measured | pass | c4395ce |
+| comparator_hold | fast_hot_low_supply | swap_share | 0.198 | measured | pass | c4395ce |
+| comparator_hold | slow_mos_fast_passives | firing_best_move_30_mv | 3.065 | measured | pass | c4395ce |
+| comparator_hold | slow_mos_fast_passives | swap_share | 0.1658 | measured | pass | c4395ce |
+| comparator_hold | fast_mos_slow_passives | firing_best_move_30_mv | 1.576 | measured | pass | c4395ce |
+| comparator_hold | fast_mos_slow_passives | swap_share | 0.1465 | measured | pass | c4395ce |
+| env_detector | slow_cold | live_split_mv | 13.05 | at least 0 | pass | c4395ce |
+| env_detector | slow_cold | live_minus_best_mv | 113.1 | measured | pass | c4395ce |
+| env_detector | slow_cold | best_move_30_mv | 116.7 | measured | pass | c4395ce |
+| env_detector | fast_hot_low_supply | live_split_mv | 13.72 | at least 0 | pass | c4395ce |
+| env_detector | fast_hot_low_supply | live_minus_best_mv | -0.866 | measured | pass | c4395ce |
+| env_detector | fast_hot_low_supply | best_move_30_mv | 12.82 | measured | pass | c4395ce |
+| env_detector | slow_mos_fast_passives | | | | not run yet | |
+| env_detector | fast_mos_slow_passives | | | | not run yet | |
+
+## Mismatch
+
+Each row is one run of the calibration bench with mismatch on, through `signoff sim signoff/illsrr.toml calibrate --corner CORNER --samples N`, with the drawn cells extracted. The seeds are fixed, so the first four samples at typical are those of the sign-off run. A sample is judged against the specification's bounds on the calibrated code's start-up over the best code's (at most 1.1) and on its start-up (at most 0.8 ns). The rows are written by `python -m illsrr.crossings --mismatch FOLDER`.
+
+| Corner | Sample | Calibrated code | Best code | Ratio | Start-up (ns) | Result | Commit |
+|---|---|---|---|---|---|---|---|
