@@ -240,6 +240,8 @@ def write_document(crossing_rows, mismatch_rows, pending=()):
         MISMATCH_HEADER,
         "|---|---|---|---|---|---|---|---|",
     ]
+    mismatch_rows = sorted(mismatch_rows, key=lambda row: (row[0] != "typical", row[0],
+                                                           0 if row[1] == "nominal" else int(row[1])))
     lines += ["| " + " | ".join(row) + " |" for row in mismatch_rows]
     DOCUMENT.write_text("\n".join(lines) + "\n")
     return DOCUMENT

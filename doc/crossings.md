@@ -138,3 +138,21 @@ Each row is one run of the calibration bench with mismatch on, through `signoff 
 
 | Corner | Sample | Calibrated code | Best code | Ratio | Start-up (ns) | Result | Commit |
 |---|---|---|---|---|---|---|---|
+| typical | nominal | 4 | 4 | 1.000 | 0.334 | pass | 0764406 |
+| typical | 1 | 4 | 4 | 1.000 | 0.338 | pass | 0764406 |
+| typical | 2 | 4 | 4 | 1.000 | 0.335 | pass | 0764406 |
+| typical | 3 | 3 | 4 | 1.013 | 0.339 | pass | 0764406 |
+| typical | 4 | 4 | 4 | 1.000 | 0.335 | pass | 0764406 |
+| typical | 5 | 5 | 4 | 1.012 | 0.340 | pass | 0764406 |
+| typical | 6 | 3 | 4 | 1.010 | 0.341 | pass | 0764406 |
+| typical | 7 | 3 | 4 | 1.016 | 0.338 | pass | 0764406 |
+| typical | 8 | 3 | 3 | 1.000 | 0.331 | pass | 0764406 |
+| typical | 9 | 4 | 4 | 1.000 | 0.333 | pass | 0764406 |
+| typical | 10 | 2 | 4 | 1.050 | 0.346 | pass | 0764406 |
+| typical | 11 | 4 | 4 | 1.000 | 0.333 | pass | 0764406 |
+| typical | 12 | 3 | 3 | 1.000 | 0.329 | pass | 0764406 |
+| slow_cold | nominal | 7 | 3 | 1.070 | 0.523 | pass | 0764406 |
+| slow_cold | 1 | 7 | 3 | 1.065 | 0.524 | pass | 0764406 |
+| slow_cold | 2 | 7 | 3 | 1.060 | 0.522 | pass | 0764406 |
+| slow_cold | 3 | 7 | 3 | 1.068 | 0.529 | pass | 0764406 |
+| slow_cold | 4 | 7 | 3 | 1.073 | 0.528 | pass | 0764406 |
