@@ -9,37 +9,33 @@ xnw1 width1_b width1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpen gate_en_b gate_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnen gate_en_b gate_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* ramp precharge, held low while gate_en is low
-* The ramp falls from the supply when trig rises, so trig switches it directly and no inverter delay sits in front of the RC.
-xpr1 ramp_mid trig vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpr2 ramp gate_en_b ramp_mid vdd sg13_lv_pmos w=1u l=0.13u
+* precharge the ramp while trig is low
+* The ramp falls from the supply when trig rises, so trig starts it directly and no inverter sits in front of the RC.
+xpr1 ramp_mid gate_en_b vdd vdd sg13_lv_pmos w=3u l=0.13u  $ ramp full before the next edge at slow_cold
+xpr2 ramp trig ramp_mid vdd sg13_lv_pmos w=3u l=0.13u
 xnh ramp gate_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * RC ramp
-* Width is set by the length of the discharge resistor, not by switched capacitors. Transmission gates to capacitors lose their drive near mid-rail at slow_cold, where the ramp is detected.
-xcr ramp vss cap_cmim w=4u l=4u
-xrr ramp tap_long vss rppd w=0.5e-6 l=4e-6
-xrw1 tap_long tap_mid vss rppd w=0.5e-6 l=4.6e-6
-xrw0 tap_mid ramp_bottom vss rppd w=0.5e-6 l=2.3e-6
+xcr ramp vss cap_cmim w=2.2u l=2.2u
+xrr ramp tap_long vss rppd w=0.5e-6 l=6e-6
+xrw1 tap_long tap_mid vss rppd w=0.5e-6 l=8.1e-6  $ more than twice xrw0, to even the steps against its bypass switch
+xrw0 tap_mid ramp_bottom vss rppd w=0.5e-6 l=3e-6
 xnr ramp_bottom trig vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ small next to the resistor
 
-* width bypass
-* The bypass switches sit at the grounded end of the resistor, where their gates see the full supply.
-xsw1 tap_long width1_b tap_mid vss sg13_lv_nmos w=2u l=0.13u
-xsw0 tap_mid width0_b ramp_bottom vss sg13_lv_nmos w=2u l=0.13u
+* bypass resistor segments below WIDTH
+* The switches sit at the grounded end of the string, where their gates have the most drive.
+xsw1 tap_long width1_b tap_mid vss sg13_lv_nmos w=8u l=0.13u ng=2  $ higher in the string, less gate drive
+xsw0 tap_mid width0_b ramp_bottom vss sg13_lv_nmos w=4u l=0.13u
 
-* ramp threshold
-xpd ramp_fell ramp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ trips just above half supply, where the falling ramp is steeper
-xnd ramp_fell ramp vss vss sg13_lv_nmos w=1u l=0.13u
+* detect the ramp
+* The NMOS works against a current source, so it trips close to its own threshold. That threshold rises at slow and cold corners while the supply falls, so the ramp is caught earlier in its fall there, which offsets the slower gates that follow.
+* The current source is switched by ramp_bottom, which falls as soon as trig closes xnr. The detector draws current only while the ramp runs, and it holds ramp_fell high while gate_en is low.
+xpd ramp_fell ramp_bottom vdd vdd sg13_lv_pmos w=6u l=0.5u  $ long channel for a stiff pull-up
+xnd ramp_fell ramp vss vss sg13_lv_nmos w=12u l=0.13u  $ twice the pull-up's strength or more at every corner
 
-* buffer to the NAND
-* Each stage drives at most three times its own gate, so the slow ramp edge is sharpened before it reaches the NAND.
-xps1 fell_b ramp_fell vdd vdd sg13_lv_pmos w=2u l=0.13u
-xns1 fell_b ramp_fell vss vss sg13_lv_nmos w=1u l=0.13u
-xps2 fell fell_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xns2 fell fell_b vss vss sg13_lv_nmos w=3u l=0.13u
-xpl trig_late_b fell vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xnl trig_late_b fell vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* drive the NAND
+xpl trig_late_b ramp_fell vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnl trig_late_b ramp_fell vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ the falling edge closes the window
 
 * window NAND, trig nearest the output
 xpn1 window_b trig vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
