@@ -82,6 +82,6 @@ Hold switches of 6 um brought the gap to 6 mV at typical, but calibration at typ
 With the window held for 32.2 ns after DONE, the sign-off run at slow_cold read a largest step of 1 ps and a phase spread of 3.74 deg, where the first 15 pulses after DONE lay within 0.01 deg of each other. DONE rose 9 ps after a CLK rising edge there, so that pulse did not count as after DONE, the first counted pulse began 2 ns after DONE, and the window closed inside the last one, whose phase was then taken at 1 ps steps. The window now lasts 33.5 ns, a whole period more than the 16 pulses and the ringing of the last need.
 
 ## Glitch window that closed after the clock fell
-At WIDTH 3 the glitch generator's window closed 212 ps after CLK fell at slow_cold and 194 ps after it with slow MOS against fast passives, and only 4.5 ps before it at typical. At slow_cold WIDTH 2 and 3 were both cut short by clk_int, so the oscillator's turn-off and not the attenuator shaped the tail. Most of the delay from trig to the close was in gates, not in the poly RC. The threshold inverter was a plain CMOS inverter on a slow ramp and drove the NAND's 26 um of gates directly, so from the ramp's half point to trig_late_b it took 290 ps at typical and 600 ps at slow_cold. Near mid-rail at slow_cold both devices of an inverter, and of the transmission gates to the width capacitors, are close to their threshold.
+At WIDTH 3 the glitch generator's window closed 212 ps after CLK fell at slow_cold and 194 ps after it with slow MOS against fast passives, and only 4.5 ps before it at typical. At slow_cold WIDTH 2 and 3 were both cut short by clk_int, so the oscillator's turn-off and not the attenuator shaped the tail. Most of the delay from trig to the close was in gates, not in the poly RC. The threshold inverter was a plain CMOS inverter on a slow ramp and drove the NAND's 26 um of gates directly, so from the ramp's half point to trig_late_b it took 290 ps at typical and 600 ps at slow_cold. Near mid-rail at slow_cold both devices of that inverter are close to their threshold, so it switched slowly.
 
-The ramp now falls from the supply through a poly resistor string that trig switches directly, and WIDTH bypasses segments at its grounded end. The ramp is detected by a wide NMOS against a long-channel PMOS current source, so it trips near the NMOS threshold. That threshold rises at slow and cold corners while the supply falls, so the ramp is caught earlier in its fall there, which offsets the slower gates that follow. From trig to the close at WIDTH 3 the delay grows by about 1.1 from typical to slow_cold, against about 1.5 before. Every window now closes at least 60 ps before CLK falls at every corner and crossing (glitch_gen block bench, schematic). WIDTH 3 still has to be shorter than before, 0.50 ns instead of 0.71 ns at typical, because trig itself arrives 105 ps later at slow_cold. The price of the compensation is that the four widths lie closer together at slow MOS, 0.35 to 0.43 ns with slow MOS against fast passives.
+The ramp now falls from the supply through a poly resistor string that trig switches directly, and WIDTH bypasses segments at its grounded end. The ramp is detected by a wide NMOS against a long-channel PMOS current source, so it trips near the NMOS threshold. That threshold rises at slow and cold corners while the supply falls, so the ramp is caught earlier in its fall there, which offsets the slower gates that follow. From trig to the close the delay grows by 5% at WIDTH 3 and 28% at WIDTH 0 from typical to slow_cold, where it grew by 49% at WIDTH 0 before. Every window now closes at least 60 ps before CLK falls at every corner and crossing (glitch_gen block bench, schematic). WIDTH 3 still has to be shorter than before, 0.50 ns instead of 0.71 ns at typical, because trig itself arrives 105 ps later at slow_cold. The price of the compensation is that the four widths lie closer together at slow MOS, 0.35 to 0.43 ns with slow MOS against fast passives.
