@@ -75,22 +75,22 @@ Each block bench from benches/blocks/ and the carrier bench runs once at each cr
 | clock_tree | fast_mos_slow_passives | trig_rise_delay_ps | 170.4 | measured | pass | c4395ce |
 | clock_tree | fast_mos_slow_passives | strobe_rise_delay_ps | 471 | measured | pass | c4395ce |
 | clock_tree | fast_mos_slow_passives | fsm_clk_fall_delay_ps | 434.4 | measured | pass | c4395ce |
-| glitch_gen | slow_cold | window_ns_width0 | 0.4812 | measured | pass | c4395ce |
-| glitch_gen | slow_cold | window_ns_width3 | 0.7679 | measured | pass | c4395ce |
-| glitch_gen | slow_cold | close_before_clock_fall_ps | -212.4 | at least 0 | fail | c4395ce |
-| glitch_gen | slow_cold | disabled_vctrl_max_v | 0.001369 | at most 0.12 | pass | c4395ce |
-| glitch_gen | fast_hot_low_supply | window_ns_width0 | 0.3161 | measured | pass | c4395ce |
-| glitch_gen | fast_hot_low_supply | window_ns_width3 | 0.6388 | measured | pass | c4395ce |
-| glitch_gen | fast_hot_low_supply | close_before_clock_fall_ps | 76.45 | at least 0 | pass | c4395ce |
-| glitch_gen | fast_hot_low_supply | disabled_vctrl_max_v | 0.001702 | at most 0.12 | pass | c4395ce |
-| glitch_gen | slow_mos_fast_passives | window_ns_width0 | 0.4479 | measured | pass | c4395ce |
-| glitch_gen | slow_mos_fast_passives | window_ns_width3 | 0.7695 | measured | pass | c4395ce |
-| glitch_gen | slow_mos_fast_passives | close_before_clock_fall_ps | -194.2 | at least 0 | fail | c4395ce |
-| glitch_gen | slow_mos_fast_passives | disabled_vctrl_max_v | 0.001364 | at most 0.12 | pass | c4395ce |
-| glitch_gen | fast_mos_slow_passives | window_ns_width0 | 0.2764 | measured | pass | c4395ce |
-| glitch_gen | fast_mos_slow_passives | window_ns_width3 | 0.6517 | measured | pass | c4395ce |
-| glitch_gen | fast_mos_slow_passives | close_before_clock_fall_ps | 121.8 | at least 0 | pass | c4395ce |
-| glitch_gen | fast_mos_slow_passives | disabled_vctrl_max_v | 0.002136 | at most 0.12 | pass | c4395ce |
+| glitch_gen | slow_cold | window_ns_width0 | 0.3661 | measured | pass | 7fc4ebb |
+| glitch_gen | slow_cold | window_ns_width3 | 0.4816 | measured | pass | 7fc4ebb |
+| glitch_gen | slow_cold | close_before_clock_fall_ps | 60.79 | at least 0 | pass | 7fc4ebb |
+| glitch_gen | slow_cold | disabled_vctrl_max_v | 0.0009065 | at most 0.12 | pass | 7fc4ebb |
+| glitch_gen | fast_hot_low_supply | window_ns_width0 | 0.337 | measured | pass | 7fc4ebb |
+| glitch_gen | fast_hot_low_supply | window_ns_width3 | 0.5323 | measured | pass | 7fc4ebb |
+| glitch_gen | fast_hot_low_supply | close_before_clock_fall_ps | 175.2 | at least 0 | pass | 7fc4ebb |
+| glitch_gen | fast_hot_low_supply | disabled_vctrl_max_v | 0.001171 | at most 0.12 | pass | 7fc4ebb |
+| glitch_gen | slow_mos_fast_passives | window_ns_width0 | 0.354 | measured | pass | 7fc4ebb |
+| glitch_gen | slow_mos_fast_passives | window_ns_width3 | 0.4265 | measured | pass | 7fc4ebb |
+| glitch_gen | slow_mos_fast_passives | close_before_clock_fall_ps | 135.6 | at least 0 | pass | 7fc4ebb |
+| glitch_gen | slow_mos_fast_passives | disabled_vctrl_max_v | 0.0009072 | at most 0.12 | pass | 7fc4ebb |
+| glitch_gen | fast_mos_slow_passives | window_ns_width0 | 0.3235 | measured | pass | 7fc4ebb |
+| glitch_gen | fast_mos_slow_passives | window_ns_width3 | 0.632 | measured | pass | 7fc4ebb |
+| glitch_gen | fast_mos_slow_passives | close_before_clock_fall_ps | 135.7 | at least 0 | pass | 7fc4ebb |
+| glitch_gen | fast_mos_slow_passives | disabled_vctrl_max_v | 0.001507 | at most 0.12 | pass | 7fc4ebb |
 | skew_delay | slow_cold | skew_code1 | 6.57 | measured | pass | c4395ce |
 | skew_delay | slow_cold | skew_code7 | 63.78 | measured | pass | c4395ce |
 | skew_delay | slow_cold | skew_rises |  | skew rises with every code | pass | c4395ce |
@@ -129,8 +129,6 @@ Each block bench from benches/blocks/ and the carrier bench runs once at each cr
 | env_detector | fast_hot_low_supply | live_split_mv | 13.72 | at least 0 | pass | c4395ce |
 | env_detector | fast_hot_low_supply | live_minus_best_mv | -0.866 | measured | pass | c4395ce |
 | env_detector | fast_hot_low_supply | best_move_30_mv | 12.82 | measured | pass | c4395ce |
-| env_detector | slow_mos_fast_passives | | | | not run yet | |
-| env_detector | fast_mos_slow_passives | | | | not run yet | |
 
 ## Mismatch
 
