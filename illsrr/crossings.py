@@ -209,7 +209,7 @@ def write_document(crossing_rows, mismatch_rows, pending=()):
         "",
         "Each block bench from benches/blocks/ and the carrier bench runs once at each crossing below, "
         "one at a time, through `make crossings` (`python -m illsrr.crossings`, or with block names "
-        "for a few blocks). The drawn cells are simulated as the sign-off benches simulate them, "
+        "and `--at CROSSING` for a few runs). The drawn cells are simulated as the sign-off benches simulate them, "
         "extracted by signoff with their parallel fingers merged, and every other block on its "
         "schematic. Rows from before commit 4ca04ea simulated the same extraction with every finger as "
         "its own device, which gave the same carrier figures at typical to the last printed digit. A bound is a row of the specification or what the block needs to work. A figure "
@@ -290,17 +290,25 @@ def main():
         target = add_mismatch(sys.argv[2:])
         print(f"wrote {target}")
         return
-    benches = sys.argv[1:] or list(CHECKS)
+    arguments = sys.argv[1:]
+    crossings = list(CROSSINGS)
+    if "--at" in arguments:
+        where = arguments.index("--at")
+        crossings = arguments[where + 1:where + 2]
+        del arguments[where:where + 2]
+        if not crossings or crossings[0] not in CROSSINGS:
+            raise SystemExit(f"--at takes one of {', '.join(CROSSINGS)}")
+    benches = arguments or list(CHECKS)
     unknown = [bench for bench in benches if bench not in CHECKS]
     if unknown:
         raise SystemExit(f"no crossing checks for {', '.join(unknown)}")
     earlier, mismatch = earlier_rows(DOCUMENT.read_text()) if DOCUMENT.exists() else ([], [])
-    kept = [row for row in earlier if row[0] not in benches]
+    kept = [row for row in earlier if row[0] not in benches or row[1] not in crossings]
     cells = netlist()
     here = commit()
     table = []
     for bench in benches:
-        for crossing in CROSSINGS:
+        for crossing in crossings:
             print(f"{bench} at {crossing}", flush=True)
             for row in run_one(bench, crossing, cells):
                 table.append((bench, crossing) + row + (here,))
