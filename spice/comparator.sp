@@ -3,10 +3,10 @@
 .subckt comparator live best strobe swap decision vdd vss
 * input swap
 * The detector's level falls as the envelope grows, so with swap low best goes to the positive input and decision is high when live won. live and best sit within 0.5 V of VDD, where PMOS switches pass them.
-xs1 best swap_d inp vdd sg13_lv_pmos w=2u l=0.13u  $ small, because its channel charge is shared onto the holds
-xs2 live swap_d inn vdd sg13_lv_pmos w=2u l=0.13u
-xs3 live swap_db inp vdd sg13_lv_pmos w=2u l=0.13u
-xs4 best swap_db inn vdd sg13_lv_pmos w=2u l=0.13u
+xs1 best swap_d inp vdd sg13_lv_pmos w=1u l=0.13u  $ narrow, because its junction on the input side is shared onto the holds at every swap
+xs2 live swap_d inn vdd sg13_lv_pmos w=1u l=0.13u
+xs3 live swap_db inp vdd sg13_lv_pmos w=1u l=0.13u
+xs4 best swap_db inn vdd sg13_lv_pmos w=1u l=0.13u
 
 * swap delay
 * The logic changes swap about 50 ps after the strobe falls, while the input pair still holds the channel charge it drew from the holds at firing. Exchanged then, part of that charge returns to the other hold. The swap switches follow about 0.3 ns later, after most of it has returned, and still settle before the next strobe at slow_cold.
@@ -20,11 +20,15 @@ xpsdb swap_db swap_d vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnsdb swap_db swap_d vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * firing clock
-* Two inverters fire the latch about 25 ps after the strobe, when the holds have settled.
-xpf1 fire_b strobe vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnf1 fire_b strobe vss vss sg13_lv_nmos w=1u l=0.13u
-xpf2 fire fire_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xnf2 fire fire_b vss vss sg13_lv_nmos w=2u l=0.13u
+* Four inverters fire the latch about 80 ps after the detector's hold switches are fully open at slow_cold. A hold that still conducts while the pair draws its channel charge is refilled from the level node, and the other hold is not.
+xpf1 fire_delay1 strobe vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnf1 fire_delay1 strobe vss vss sg13_lv_nmos w=1u l=0.13u
+xpf2 fire_delay2 fire_delay1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnf2 fire_delay2 fire_delay1 vss vss sg13_lv_nmos w=1u l=0.13u
+xpf3 fire_b fire_delay2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnf3 fire_b fire_delay2 vss vss sg13_lv_nmos w=1u l=0.13u
+xpf4 fire fire_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnf4 fire fire_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * latch
 xtail src fire vss vss sg13_lv_nmos w=8u l=0.13u ng=4  $ discharges p and q in about 80 ps

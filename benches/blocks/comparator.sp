@@ -21,16 +21,16 @@ xskew clk_int 0 0 0 clka clkb vdd 0 skew_delay
 cclka clka 0 80f
 cclkb clkb 0 80f
 cint clk_int 0 100f  $ detector, glitch generator and buffer tail switch
-cstrobe strobe 0 20f  $ the detector's strobe inverter and wiring
+cstrobe strobe 0 30f  $ the detector's strobe inverter and wiring
 
-* held inputs, 54 fF behind the holds' tracking resistance
+* held inputs, 108 fF behind the holds' tracking resistance
 * live sits delta_mv above best. 12 mV is the pair's offset at three sigma, the smallest input that must resolve when a code wins both ways.
 vl lsrc 0 {cm+delta_mv*1e-3}
 vb bsrc 0 {cm}
-rl lsrc live 5k
-rb bsrc best 5k
-cl live 0 54f
-cb best 0 54f
+rl lsrc live 1k
+rb bsrc best 1k
+cl live 0 108f
+cb best 0 108f
 
 * swap toggles after every pulse, 20 ps after the logic clock falls, so every decision changes
 * swap_delay is that instant after the CLK fall, in ns.

@@ -29,8 +29,8 @@ vsw swap_src 0 pulse(0 {vdd*toggle} {3.51n+swap_delay*1e-9} 20p 20p {1.98n} 8n)
 xbsw swap swap_src vdd 0 sg13g2_buf_1
 
 * both holds float, live above best as for a losing code
-cl live 0 54f
-cb best 0 54f
+cl live 0 108f
+cb best 0 108f
 .ic v(live)={live_start} v(best)={best_start}
 
 * device under test and its standard-cell load

@@ -57,7 +57,7 @@ xload decision_b decision vdd 0 sg13g2_inv_1
 .options method=gear
 .control
 set num_threads=1
-save live best strobe decision
+save live best strobe decision vdd xdet.gate_live xdet.gate_best xcmp.fire
 tran 0.5p 88.2n
 
 * read the holds 10 ps before the clock edge, with the comparator in reset and live still holding
@@ -93,6 +93,21 @@ let move_over_offset = abs(best_move_mv)/12
 echo "split_over_offset = $&split_over_offset"
 echo "gap_over_offset = $&gap_over_offset"
 echo "move_over_offset = $&move_over_offset"
+
+* hold switches fully open before the latch fires, live on pulse 11 and best on its update pulse 10
+* A hold that still conducts while the input pair draws its channel charge is refilled from the level node.
+let open_level = 0.9*v(vdd)[0]
+let fire_level = 0.5*v(vdd)[0]
+let t10 = (edge_ns + 10*period_ns + 0.3)*1e-9
+let t11 = (edge_ns + 11*period_ns + 0.3)*1e-9
+meas tran t_best_open when v(xdet.gate_best)=$&open_level rise=1 td=$&t10
+meas tran t_fire10 when v(xcmp.fire)=$&fire_level rise=1 td=$&t10
+meas tran t_live_open when v(xdet.gate_live)=$&open_level rise=1 td=$&t11
+meas tran t_fire11 when v(xcmp.fire)=$&fire_level rise=1 td=$&t11
+let fire_after_best_open_ps = (t_fire10 - t_best_open)*1e12
+let fire_after_live_open_ps = (t_fire11 - t_live_open)*1e12
+echo "fire_after_best_open_ps = $&fire_after_best_open_ps"
+echo "fire_after_live_open_ps = $&fire_after_live_open_ps"
 
 * decisions of pulses 13 (straight) and 14 (swapped): the late start-up must lose both
 meas tran decision_late_straight find v(decision) at=$&r13
