@@ -20,15 +20,17 @@ xpsdb swap_db swap_d vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnsdb swap_db swap_d vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * firing clock
-* Four inverters fire the latch about 80 ps after the detector's hold switches are fully open at slow_cold. A hold that still conducts while the pair draws its channel charge is refilled from the level node, and the other hold is not.
+* The latch fires about 80 ps after the detector's hold switches are fully open at slow_cold, because a hold that still conducts while the pair draws its channel charge is refilled from the level node and the other hold is not. Only the rising edge is delayed. The reset still follows the strobe's fall through two gates, so the charge has returned before the swap switches move.
 xpf1 fire_delay1 strobe vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnf1 fire_delay1 strobe vss vss sg13_lv_nmos w=1u l=0.13u
 xpf2 fire_delay2 fire_delay1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnf2 fire_delay2 fire_delay1 vss vss sg13_lv_nmos w=1u l=0.13u
-xpf3 fire_b fire_delay2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnf3 fire_b fire_delay2 vss vss sg13_lv_nmos w=1u l=0.13u
-xpf4 fire fire_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xnf4 fire fire_b vss vss sg13_lv_nmos w=2u l=0.13u
+xpf3 fire_b strobe vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpf4 fire_b fire_delay2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnf3 fire_b strobe fire_mid vss sg13_lv_nmos w=2u l=0.13u
+xnf4 fire_mid fire_delay2 vss vss sg13_lv_nmos w=2u l=0.13u
+xpf5 fire fire_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnf5 fire fire_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * latch
 xtail src fire vss vss sg13_lv_nmos w=8u l=0.13u ng=4  $ discharges p and q in about 80 ps
