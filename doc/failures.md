@@ -71,12 +71,24 @@ After calibration the carrier phase moved by 3.2, 1.9, 0.9, 0.4 and 0.2 deg over
 The comparator_hold block bench reported that the floating holds fell by 0.68 mV at each firing, which was taken for gate current through the input pair. The holds move in one step of 11 mV at the first firing and not after it. While the latch fires, the input pair is in deep triode and draws about 10 fC of channel charge from each hold, which sits about 180 mV low until the reset returns the charge. The operating point leaves the tail node at 0.94 V, but between firings it only recovers to 0.70 V, so the first firing leaves the holds lower. The bench read its last value while the charge was still returning. Read at the same phase from the second firing on, best moves by at most 1.7 mV over 30 firings at every corner. The bench is changed, and no circuit change was needed.
 
 ## Best sample pulled toward live by the swap
-In the envelope detector block bench best moved by 149 mV over 60 ns. About half of that was the read instant, because the first value was read 150 ps after the strobe, during the firing, and the last one in reset. The rest was real. Each change of swap moved best about a fifth of the way to live (21% a change in the comparator_hold bench at typical), because best is connected to an input node that held live. The logic changes swap about 50 ps after the strobe falls, while the input pair still holds the channel charge that it drew from the holds, so part of that charge also went to the other hold. The comparator now delays its swap switches by about 0.3 ns, which brings the share to 15% at typical and fast_hot. What remains is the charge of the input node itself, about 9 fF against the 54 fF hold, and it is not mended. It is listed under Open design issues with its figures at every corner.
+In the envelope detector block bench best moved by 149 mV over 60 ns. About half of that was the read instant, because the first value was read 150 ps after the strobe, during the firing, and the last one in reset. The rest was real. Each change of swap moved best about a fifth of the way to live (21% a change in the comparator_hold bench at typical), because best is connected to an input node that held live. The logic changes swap about 50 ps after the strobe falls, while the input pair still holds the channel charge that it drew from the holds, so part of that charge also went to the other hold. The comparator now delays its swap switches by about 0.3 ns, which brings the share to 15% at typical and fast_hot. What remained was the charge of the input node itself, about 9 fF against the 54 fF hold, which is halved as the entry 'Swap charge shared onto the best sample' describes.
 
 ## Hold that kept a third of its previous sample
 In the envelope detector block bench a live sample sat 36 mV above the best sample of the next pulse at the same skew. The bench starts from the operating point, so best tracked from 0.68 V, and the oscillator's bias takes about eight pulses to settle. The bench now lets best sample a start-up 10% later at pulse 4 and the nominal one at pulse 10, and compares it with the live sample of pulse 11. The gap was then 28 mV at typical and 103 mV at slow_cold. Through the 2 um hold switch and the 2 kohm level load, a hold keeps about a third of the difference between its previous sample and the new level at typical, and more at slow_cold.
 
-Hold switches of 6 um brought the gap to 6 mV at typical, but calibration at typical then chose code 7 (ratio 1.051) instead of code 4. The NAND gates open the wider switches later, so live still followed the falling level node for tens of picoseconds after the comparator fired, and during the decision live read about 40 mV lower than best although it settled 8 mV higher. That favours live in both the straight and the swapped comparison, which the dead band cannot reject. The switches are back at 2 um, and the hold's memory is not mended. A wider switch needs gates that open it as fast as the 2 um one, and the comparator must fire after it has opened.
+Hold switches of 6 um brought the gap to 6 mV at typical, but calibration at typical then chose code 7 (ratio 1.051) instead of code 4. The NAND gates open the wider switches later, so live still followed the falling level node for tens of picoseconds after the comparator fired, and during the decision live read about 40 mV lower than best although it settled 8 mV higher. That favours live in both the straight and the swapped comparison, which the dead band cannot reject. The switches went back to 2 um at the time. A wider switch needs gates that open it as fast as the 2 um one, and the comparator must fire after it has opened, which is how the entry 'Hold that still tracked when the latch fired' mends it.
 
 ## Step window that closed before the last pulse at slow_cold
 With the window held for 32.2 ns after DONE, the sign-off run at slow_cold read a largest step of 1 ps and a phase spread of 3.74 deg, where the first 15 pulses after DONE lay within 0.01 deg of each other. DONE rose 9 ps after a CLK rising edge there, so that pulse did not count as after DONE, the first counted pulse began 2 ns after DONE, and the window closed inside the last one, whose phase was then taken at 1 ps steps. The window now lasts 33.5 ns, a whole period more than the 16 pulses and the ringing of the last need.
+
+## Hold that still tracked when the latch fired
+In the envelope detector block bench a live sample and the best sample of the next pulse at the same skew differed by 28 mV at typical, 103 mV at slow_cold and -9 mV at fast_hot. There were two causes. Each hold tracked the level through its 2 um switch and the 2 kohm level load, a time constant of about 0.2 ns in a window of about 0.33 ns, so it kept part of its previous sample. And the switch was not yet open when the latch fired: at slow_cold its gate reached 90% of VDD 40 ps after the firing edge, so the tracking hold was refilled from the level node while the input pair drew its channel charge, and the held one was not.
+
+The level load is now 500 ohm with the rectifier pair at 80 uA, so the level swings as before, and the hold switches are 8 um with NAND pull-ups sized to open them as fast as the 2 um ones opened. The comparator's firing edge now passes two more gates, and it fires 51 ps after the switches are open at typical, 84 ps at slow_cold and 36 ps at fast_hot (env_detector bench, fire_after_live_open_ps). Only the rising edge is delayed. A first cut delayed the reset as well, by about 0.2 ns at slow_cold, so the swap switches moved while the input pair still held the channel charge that it drew at firing. The larger current compresses the pair's exponential through its emitter resistance, which lowered the split for a 10% later start-up from 36 to 25 mV at typical, so the taps are now 10 fF instead of 6 fF. They put about 1.6 fF more on each tank node. The gap is now -1.6, 9.3 and -1.6 mV at typical, slow_cold and fast_hot, with a split of 35.6, 29.6 and 43.2 mV (36, 26 and 49 mV before). The latch's margin to the logic clock for a 12 mV input at slow_cold is 104 ps instead of 209 ps.
+
+## Swap charge shared onto the best sample
+Each change of swap moved best 15% of the way to live, because best joins a comparator input of about 9 fF that held live, and over a hold of 30 pulses best moved 62, 123 and 40 mV at typical, slow_cold and fast_hot. About a third of the input node was the junctions of the 2 um swap switches. The swap switches are now 1 um and the holds 108 fF, and the share is 7.7%, 6.2% and 7.8% at typical, slow_cold and fast_hot (comparator_hold bench). Over 30 pulses best now moves 24.8, 17.4 and 34.2 mV, which is still above the comparator's 12 mV offset at three sigma.
+
+Two other mends were tried and not kept. An NMOS source follower from each hold ahead of the swap sits about 0.45 V above VSS at slow_cold, where neither an NMOS nor a PMOS input pair has overdrive under 1.08 V. Its offset would also sit between the holds and the swap, where the two-way comparison does not cancel it. A break-before-make swap that shorted the two inputs for 0.1 ns before the new switches closed gave a share of 9.8% at typical, more than without it, because the turn-off of the old switches and the turn-on of the new ones then kick the holds at different instants and no longer cancel.
+
+At slow_cold the calibration still ends on code 7 against the best code 3, with a ratio of 1.059 on the schematic (1.056 for the circuit before these changes, which also chose code 7). Codes 4 and 5 now each win both comparisons although their held levels lie 5.6 and 3.8 mV above the best that they replace, so at slow_cold a comparison still favours live by a few millivolts. The cause has not been traced.
