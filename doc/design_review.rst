@@ -109,11 +109,11 @@ The first cut, with the next step of work (its repairs, the range crossings, and
      - ``full.phase_max_change_deg``, the largest phase change between consecutive pulses after DONE, printed at every corner, and ``skew_delay`` block bench (``first_pulse_error_ps``) at every corner.
    * - The holds were said to lose 0.68 mV at each firing through gate current of the input pair, which would need some 70 nA on 54 fF. The envelope detector bench showed best moving 149 mV over 60 ns and live 36 mV above best at the same skew.
      - moderate
-     - Traced and partly mended. The 0.68 mV was one step of 11 mV at the first firing, the latch's tail node leaving its operating point, averaged over 20 firings. Of the 149 mV, half was the read instant and the rest was each swap change pulling best toward live through an input node that held live. The swap switches now follow swap about 0.3 ns late, so the input pair's charge returns to its own hold first, and the share per swap fell from 21% to 15% at typical. Best still moves 62, 123 and 40 mV over a hold of 30 pulses at typical, slow_cold and fast_hot, against the 12 mV offset at three sigma, and a hold keeps about a third of its previous sample. Both are listed as open design issues.
+     - Traced and mostly mended. The 0.68 mV was one step of 11 mV at the first firing, the latch's tail node leaving its operating point, averaged over 20 firings. Of the 149 mV, half was the read instant and the rest was each swap change pulling best toward live through an input node that held live. The swap switches follow swap about 0.3 ns late and are 1 um wide, and the holds are 108 fF, so the share per swap fell from 21% to about 7%. The hold's memory of its previous sample came from the 2 kohm level load and the 2 um switch, and the latch fired while the tracking switch was still half on at slow_cold. The level load is now 500 ohm at 80 uA, the hold switches 8 um, and the latch fires after they have opened. Live less best at the same skew is -1.6, 9.3 and -1.6 mV at typical, slow_cold and fast_hot, inside the 12 mV offset at three sigma. Best still moves 24.8, 17.4 and 34.2 mV over a hold of 30 pulses, which is listed as an open design issue. Extracted, the calibration keeps the best code at all three corners.
      - ``comparator_hold`` and ``env_detector`` block benches at every corner, and ``calibrate.startup_ratio`` (rows calibration and calibration_mismatch).
    * - The latch needs about 0.8 ns to resolve a small input at slow_cold, against about 0.9 ns before the logic reads it.
      - moderate
-     - Shown, no change. With the strobe and the logic clock from the clock tree and the decision read through the logic's buffer, a 12 mV input (the offset at three sigma, the smallest that the dead band lets through) resolves with 209 ps to spare at slow_cold, 574 ps at typical and 684 ps at fast_hot. A wrong decision counts as no margin.
+     - Shown. With the strobe and the logic clock from the clock tree and the decision read through the logic's buffer, a 12 mV input (the offset at three sigma, the smallest that the dead band lets through) resolved with 209 ps to spare at slow_cold, 574 ps at typical and 684 ps at fast_hot. The hold repair fires the latch later, which leaves 104, 488 and 617 ps. A wrong decision counts as no margin.
      - ``comparator`` block bench (``margin_mv12_ps``) at every corner.
    * - The carrier post's netlist walk skipped an instance whose cell it had no text for, so with the oscillator extracted or included by path, hbt_vce could pass on the detector's three HBTs alone.
      - serious

@@ -105,7 +105,7 @@ The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, wh
 | Extracted wiring on ta and tb | 13.5 fF and 13.8 fF, of which 8.0 fF and 8.5 fF to VSS |
 | Extracted wiring on the buffer bases bb1 and bb2 | 11.9 fF each, of which 7.8 fF and 7.6 fF to VSS |
 | Devices | 155 extracted against 153 in the schematic (MOS fingers and HBTs counted one by one), the difference being the mirror's 2 dummy fingers |
-| MOS fingers | 101 nmos and 5 pmos in the extracted netlist |
+| MOS fingers | 101 nmos and 5 pmos in the extracted netlist, simulated as 15 devices with a multiplier (`make merged`) |
 
 The oscillator's schematic no longer carries estimated wire loads, so the schematic alone runs high, as its row of the table shows. The illsrr configuration simulates the extracted cell in every bench.
 
@@ -178,25 +178,26 @@ These figures are from `make block BLOCK=name CORNER=corner` on the schematic of
 
 The detector's split is below the plan's 30 mV budget at slow_cold, and its best move and live-to-best gap are several times the comparator's offset at typical and slow_cold (see Open design issues).
 
-The calibration bench (`make calibrate CORNER=corner`, schematic) on the current circuit gives the following. Each code's start-up is that code alone from rest. Code 0, whose skew is within 0.01 ps of zero, now starts late at typical and fast_hot.
+The calibration bench (`make calibrate CORNER=corner`, schematic, every block on its schematic without wire loads) on the current circuit gives the following. Each code's start-up is that code alone from rest.
 
 | Corner | Calibrated code | Best code | Ratio | Start-up of codes 0 to 7 (ns) |
 |---|---|---|---|---|
-| typical | 4 | 4 | 1.000 | 0.894, 0.467, 0.424, 0.404, 0.399, 0.403, 0.411, 0.420 |
-| slow_cold | 7 | 3 | 1.004 | none, 0.747, 0.707, 0.694, 0.703, 0.731, 0.721, 0.697 |
-| fast_hot | 7 | 6 | 1.009 | 0.712, 0.391, 0.353, 0.333, 0.322, 0.316, 0.315, 0.318 |
+| typical | 4 | 4 | 1.000 | 0.835, 0.381, 0.343, 0.330, 0.330, 0.338, 0.350, 0.361 |
+| slow_cold | 7 | 3 | 1.059 | none, 0.511, 0.473, 0.467, 0.482, 0.498, 0.492, 0.494 |
+| fast_hot | 6 | 6 | 1.000 | 0.738, 0.381, 0.338, 0.315, 0.303, 0.297, 0.297, 0.300 |
 
-At slow_cold code 7 gives 63.8 ps, more than one carrier period, so its start-up comes back close to the best, and calibration keeps it over code 3. At fast_hot the best code is 6 and code 7 is the only one above it. Both corners end on code 7, which is what the swap's pull on best favours (see Open design issues). Before these changes the calibrated codes were 4, 3 and 6.
+On the schematic at slow_cold, codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, and the calibration walks on to code 7. With the drawn cells extracted (`signoff sim signoff/illsrr.toml calibrate --corner slow_cold`, commit 4784301) it keeps code 3, the best, and its four mismatch samples end on codes 2 to 4 with ratios up to 1.008 (doc/crossings.md). Before the hold repairs both slow_cold and fast_hot ended on code 7.
 
 ## Open design issues
 
 These are known from the block benches and the sign-off run, and are not rows of the specification that fail.
 
-- Each change of swap moves best about 15% of the way to live at typical and fast_hot (`make block BLOCK=comparator_hold`, schematic), because best is connected to an input node of about 9 fF that held live. In the envelope detector block bench best moves by 62 mV at typical, 123 mV at slow_cold and 40 mV at fast_hot over a hold of 30 pulses against the live samples of a start-up 10% later, against a comparator offset at three sigma of 12 mV (the design review's estimate). Part of the slow_cold figure is the hold's memory below. The move favours later codes, because a losing code's level is higher than best. A larger hold reduces the share (9% with 108 fF) but slows tracking, and a buffer between the holds and the comparator would remove it.
-- A hold keeps part of its previous sample, about a third of the step at typical through the 2 um switch and the 2 kohm level load, and more at slow_cold. In the envelope detector block bench, where best last held a start-up 10% later and before that the operating point, a live sample and the best sample of the next pulse at the same skew differ by 28 mV at typical, 103 mV at slow_cold and -9 mV at fast_hot. Wider switches reduce the gap (6 mV at typical with 6 um) but open after the comparator fires, which favours live in both comparisons (see Design failures, 'Hold that kept a third of its previous sample').
+- Each change of swap still moves best about 7% of the way to live (comparator_hold block bench, schematic), because best is connected to the comparator's input node, which held live. With 108 fF holds and 1 um swap switches this is half of what it was. Over a hold of 30 pulses against the live samples of a start-up 10% later, best moves by 24.8 mV at typical, 17.4 mV at slow_cold and 34.2 mV at fast_hot (envelope detector block bench), against a comparator offset at three sigma of 12 mV (the design review's estimate). The move favours later codes, because a losing code's level is higher than best. A source follower between each hold and the swap was tried and dropped. At slow_cold its output sits about 0.45 V above VSS, where neither an NMOS nor a PMOS latch input has drive at 1.08 V, and its offset would sit outside the swap, where the two-way comparison does not cancel it. Shorting the two inputs during the swap made the share worse (9.8%).
+- The detector's rectifier pair now runs at 80 uA into a 500 ohm level load, so that the 8 um hold switches and 108 fF holds settle within the sampling window. This raises the detector's supply by an estimated 0.3 to 0.4 mW (from its bias currents, not measured), over the plan's 0.3 mW budget for the whole detector. Its split for a 10% later start-up is 35.6, 29.6 and 43.2 mV at typical, slow_cold and fast_hot, just short of the plan's 30 mV at slow_cold.
+- The comparator now fires after the hold switches have opened, which costs margin at slow_cold: 104 ps for a 12 mV input and 18 ps for 5 mV to the logic clock's falling edge (comparator block bench).
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
 - The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row reads 6.24 mW in the sign-off run.
-- The calibration at slow_cold keeps code 7 over the best code 3 with a ratio of 1.070 against the limit of 1.10 (sign-off run above, extracted), which is the drift toward later codes that the first two items describe.
+- The calibration at slow_cold still keeps code 7 over the best code 3. On the schematic its ratio is 1.059, against 1.056 for the circuit before the hold repairs. In that run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
 - The first pulse after DONE still sits 0.26 deg (typical) and 1.46 deg (fast_hot) from the phase that every later pulse holds, within 0.03 deg. It is the second pulse at the final code, and the cause of its offset has not been traced.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 

@@ -107,30 +107,34 @@ Each block bench from benches/blocks/ and the carrier bench runs once at each cr
 | skew_delay | fast_mos_slow_passives | skew_code7 | 29.03 | measured | pass | c4395ce |
 | skew_delay | fast_mos_slow_passives | skew_rises |  | skew rises with every code | pass | c4395ce |
 | skew_delay | fast_mos_slow_passives | first_pulse_error_ps | 0.888 | measured | pass | c4395ce |
-| comparator | slow_cold | margin_mv12_ps | 208.6 | at least 0 | pass | c4395ce |
-| comparator | slow_cold | margin_mv5_ps | 123.5 | measured | pass | c4395ce |
-| comparator | fast_hot_low_supply | margin_mv12_ps | 567.3 | at least 0 | pass | c4395ce |
-| comparator | fast_hot_low_supply | margin_mv5_ps | 546 | measured | pass | c4395ce |
-| comparator | slow_mos_fast_passives | margin_mv12_ps | 197.6 | at least 0 | pass | c4395ce |
-| comparator | slow_mos_fast_passives | margin_mv5_ps | 112.3 | measured | pass | c4395ce |
-| comparator | fast_mos_slow_passives | margin_mv12_ps | 692.5 | at least 0 | pass | c4395ce |
-| comparator | fast_mos_slow_passives | margin_mv5_ps | 677.4 | measured | pass | c4395ce |
-| comparator_hold | slow_cold | firing_best_move_30_mv | 1.683 | measured | pass | c4395ce |
-| comparator_hold | slow_cold | swap_share | -0.0861 | measured | pass | c4395ce |
-| comparator_hold | fast_hot_low_supply | firing_best_move_30_mv | 4.983 | measured | pass | c4395ce |
-| comparator_hold | fast_hot_low_supply | swap_share | 0.198 | measured | pass | c4395ce |
-| comparator_hold | slow_mos_fast_passives | firing_best_move_30_mv | 3.065 | measured | pass | c4395ce |
-| comparator_hold | slow_mos_fast_passives | swap_share | 0.1658 | measured | pass | c4395ce |
-| comparator_hold | fast_mos_slow_passives | firing_best_move_30_mv | 1.576 | measured | pass | c4395ce |
-| comparator_hold | fast_mos_slow_passives | swap_share | 0.1465 | measured | pass | c4395ce |
-| env_detector | slow_cold | live_split_mv | 13.05 | at least 0 | pass | c4395ce |
-| env_detector | slow_cold | live_minus_best_mv | 113.1 | measured | pass | c4395ce |
-| env_detector | slow_cold | best_move_30_mv | 116.7 | measured | pass | c4395ce |
-| env_detector | fast_hot_low_supply | live_split_mv | 13.72 | at least 0 | pass | c4395ce |
-| env_detector | fast_hot_low_supply | live_minus_best_mv | -0.866 | measured | pass | c4395ce |
-| env_detector | fast_hot_low_supply | best_move_30_mv | 12.82 | measured | pass | c4395ce |
-| env_detector | slow_mos_fast_passives | | | | not run yet | |
-| env_detector | fast_mos_slow_passives | | | | not run yet | |
+| comparator | slow_cold | margin_mv12_ps | 103.7 | at least 0 | pass | 4784301 |
+| comparator | slow_cold | margin_mv5_ps | 18.13 | measured | pass | 4784301 |
+| comparator | fast_hot_low_supply | margin_mv12_ps | 486.2 | at least 0 | pass | 4784301 |
+| comparator | fast_hot_low_supply | margin_mv5_ps | 464.4 | measured | pass | 4784301 |
+| comparator | slow_mos_fast_passives | margin_mv12_ps | 90.82 | at least 0 | pass | 4784301 |
+| comparator | slow_mos_fast_passives | margin_mv5_ps | 5.273 | measured | pass | 4784301 |
+| comparator | fast_mos_slow_passives | margin_mv12_ps | 625.7 | at least 0 | pass | 4784301 |
+| comparator | fast_mos_slow_passives | margin_mv5_ps | 609.9 | measured | pass | 4784301 |
+| comparator_hold | slow_cold | firing_best_move_30_mv | 0.2912 | measured | pass | 4784301 |
+| comparator_hold | slow_cold | swap_share | 0.06237 | measured | pass | 4784301 |
+| comparator_hold | fast_hot_low_supply | firing_best_move_30_mv | 0.9786 | measured | pass | 4784301 |
+| comparator_hold | fast_hot_low_supply | swap_share | 0.0978 | measured | pass | 4784301 |
+| comparator_hold | slow_mos_fast_passives | firing_best_move_30_mv | 0.9759 | measured | pass | 4784301 |
+| comparator_hold | slow_mos_fast_passives | swap_share | 0.08135 | measured | pass | 4784301 |
+| comparator_hold | fast_mos_slow_passives | firing_best_move_30_mv | 0.4336 | measured | pass | 4784301 |
+| comparator_hold | fast_mos_slow_passives | swap_share | 0.07658 | measured | pass | 4784301 |
+| env_detector | slow_cold | live_split_mv | 26.5 | at least 0 | pass | 4784301 |
+| env_detector | slow_cold | live_minus_best_mv | 9.887 | measured | pass | 4784301 |
+| env_detector | slow_cold | best_move_30_mv | 13.59 | measured | pass | 4784301 |
+| env_detector | fast_hot_low_supply | live_split_mv | 23.76 | at least 0 | pass | 4784301 |
+| env_detector | fast_hot_low_supply | live_minus_best_mv | -0.847 | measured | pass | 4784301 |
+| env_detector | fast_hot_low_supply | best_move_30_mv | 19.24 | measured | pass | 4784301 |
+| env_detector | slow_mos_fast_passives | live_split_mv | 32.95 | at least 0 | pass | 4784301 |
+| env_detector | slow_mos_fast_passives | live_minus_best_mv | 2.332 | measured | pass | 4784301 |
+| env_detector | slow_mos_fast_passives | best_move_30_mv | 26.15 | measured | pass | 4784301 |
+| env_detector | fast_mos_slow_passives | live_split_mv | 30.16 | at least 0 | pass | 4784301 |
+| env_detector | fast_mos_slow_passives | live_minus_best_mv | -1.616 | measured | pass | 4784301 |
+| env_detector | fast_mos_slow_passives | best_move_30_mv | 23.61 | measured | pass | 4784301 |
 
 ## Mismatch
 
@@ -151,8 +155,8 @@ Each row is one run of the calibration bench with mismatch on, through `signoff 
 | typical | 10 | 2 | 4 | 1.050 | 0.346 | pass | 0764406 |
 | typical | 11 | 4 | 4 | 1.000 | 0.333 | pass | 0764406 |
 | typical | 12 | 3 | 3 | 1.000 | 0.329 | pass | 0764406 |
-| slow_cold | nominal | 7 | 3 | 1.070 | 0.523 | pass | 0764406 |
-| slow_cold | 1 | 7 | 3 | 1.065 | 0.524 | pass | 0764406 |
-| slow_cold | 2 | 7 | 3 | 1.060 | 0.522 | pass | 0764406 |
-| slow_cold | 3 | 7 | 3 | 1.068 | 0.529 | pass | 0764406 |
-| slow_cold | 4 | 7 | 3 | 1.073 | 0.528 | pass | 0764406 |
+| slow_cold | nominal | 3 | 3 | 1.000 | 0.496 | pass | 4784301 |
+| slow_cold | 1 | 4 | 3 | 1.005 | 0.501 | pass | 4784301 |
+| slow_cold | 2 | 3 | 3 | 1.000 | 0.497 | pass | 4784301 |
+| slow_cold | 3 | 3 | 3 | 1.000 | 0.499 | pass | 4784301 |
+| slow_cold | 4 | 2 | 3 | 1.008 | 0.500 | pass | 4784301 |
