@@ -142,19 +142,19 @@ Each row is one run of the calibration bench with mismatch on, through `signoff 
 
 | Corner | Sample | Calibrated code | Best code | Ratio | Start-up (ns) | Result | Commit |
 |---|---|---|---|---|---|---|---|
-| typical | nominal | 4 | 4 | 1.000 | 0.334 | pass | 0764406 |
-| typical | 1 | 4 | 4 | 1.000 | 0.338 | pass | 0764406 |
-| typical | 2 | 4 | 4 | 1.000 | 0.335 | pass | 0764406 |
-| typical | 3 | 3 | 4 | 1.013 | 0.339 | pass | 0764406 |
-| typical | 4 | 4 | 4 | 1.000 | 0.335 | pass | 0764406 |
-| typical | 5 | 5 | 4 | 1.012 | 0.340 | pass | 0764406 |
-| typical | 6 | 3 | 4 | 1.010 | 0.341 | pass | 0764406 |
-| typical | 7 | 3 | 4 | 1.016 | 0.338 | pass | 0764406 |
-| typical | 8 | 3 | 3 | 1.000 | 0.331 | pass | 0764406 |
-| typical | 9 | 4 | 4 | 1.000 | 0.333 | pass | 0764406 |
-| typical | 10 | 2 | 4 | 1.050 | 0.346 | pass | 0764406 |
-| typical | 11 | 4 | 4 | 1.000 | 0.333 | pass | 0764406 |
-| typical | 12 | 3 | 3 | 1.000 | 0.329 | pass | 0764406 |
+| typical | nominal | 4 | 4 | 1.000 | 0.338 | pass | 4784301 |
+| typical | 1 | 4 | 4 | 1.000 | 0.340 | pass | 4784301 |
+| typical | 2 | 3 | 4 | 1.032 | 0.347 | pass | 4784301 |
+| typical | 3 | 3 | 4 | 1.012 | 0.344 | pass | 4784301 |
+| typical | 4 | 3 | 4 | 1.005 | 0.342 | pass | 4784301 |
+| typical | 5 | 3 | 4 | 1.018 | 0.344 | pass | 4784301 |
+| typical | 6 | 3 | 4 | 1.013 | 0.352 | pass | 4784301 |
+| typical | 7 | 2 | 4 | 1.084 | 0.367 | pass | 4784301 |
+| typical | 8 | 3 | 4 | 1.000 | 0.339 | pass | 4784301 |
+| typical | 9 | 3 | 4 | 1.012 | 0.339 | pass | 4784301 |
+| typical | 10 | 4 | 4 | 1.000 | 0.333 | pass | 4784301 |
+| typical | 11 | 3 | 4 | 1.002 | 0.339 | pass | 4784301 |
+| typical | 12 | 3 | 3 | 1.000 | 0.337 | pass | 4784301 |
 | slow_cold | nominal | 3 | 3 | 1.000 | 0.496 | pass | 4784301 |
 | slow_cold | 1 | 4 | 3 | 1.005 | 0.501 | pass | 4784301 |
 | slow_cold | 2 | 3 | 3 | 1.000 | 0.497 | pass | 4784301 |
