@@ -168,15 +168,15 @@ These figures are from `make block BLOCK=name CORNER=corner` on the schematic of
 | skew_delay | largest error of a first pulse, codes 0 to 7 | 0.12 ps | 1.03 ps | 0.04 ps |
 | skew_delay | error of the first pulse after the jump from 7 to 1 | 0.71 ps | 6.2 ps | 0.25 ps |
 | skew_delay | error of the second pulse, any change | below 0.01 ps | below 0.01 ps | below 0.01 ps |
-| comparator | margin to the logic clock, 12 mV input | 574 ps | 209 ps | 684 ps |
-| comparator | margin to the logic clock, 5 mV input | 551 ps | 124 ps | 669 ps |
-| comparator_hold | best move over 30 firings, swap held | 1.2 mV | 1.7 mV | 1.4 mV |
-| comparator_hold | best move over 30 pulses with calibration's swaps, both holds floating 50 mV apart | 27 mV | 11 mV | 29 mV |
-| env_detector | live split between a nominal and a 10% later start-up | 36 mV | 26 mV | 49 mV |
-| env_detector | best move over 30 pulses against the later start-up | 62 mV | 123 mV | 40 mV |
-| env_detector | live less best at the same skew | 28 mV | 103 mV | -9 mV |
+| comparator | margin to the logic clock, 12 mV input | 488 ps | 104 ps | 617 ps |
+| comparator | margin to the logic clock, 5 mV input | 464 ps | 18 ps | 601 ps |
+| comparator_hold | best move over 30 firings, swap held | 0.91 mV | 0.29 mV | 0.54 mV |
+| comparator_hold | share of the live-to-best difference that a swap moves onto best | 7.7% | 6.2% | 7.8% |
+| env_detector | live split between a nominal and a 10% later start-up | 35.1 mV | 26.5 mV | 43.9 mV |
+| env_detector | best move over 30 pulses against the later start-up | 24.2 mV | 13.6 mV | 34.5 mV |
+| env_detector | live less best at the same skew | -1.6 mV | 9.9 mV | -1.7 mV |
 
-The detector's split is below the plan's 30 mV budget at slow_cold, and its best move and live-to-best gap are several times the comparator's offset at typical and slow_cold (see Open design issues).
+The slow_cold figures of the comparator, hold and detector benches come from the range crossing at slow_cold (doc/crossings.md, commit 4784301), which simulates the drawn cells extracted; the others are from `make block` on the schematic at the same commit. The detector's split is below the plan's 30 mV budget at slow_cold. Its best move is two to three times the comparator's offset at three sigma (12 mV), and live and best now agree within it (see Open design issues).
 
 The calibration bench (`make calibrate CORNER=corner`, schematic, every block on its schematic without wire loads) on the current circuit gives the following. Each code's start-up is that code alone from rest.
 
@@ -192,12 +192,13 @@ On the schematic at slow_cold, codes 4 and 5 each beat the stored best although 
 
 These are known from the block benches and the sign-off run, and are not rows of the specification that fail.
 
-- Each change of swap still moves best about 7% of the way to live (comparator_hold block bench, schematic), because best is connected to the comparator's input node, which held live. With 108 fF holds and 1 um swap switches this is half of what it was. Over a hold of 30 pulses against the live samples of a start-up 10% later, best moves by 24.8 mV at typical, 17.4 mV at slow_cold and 34.2 mV at fast_hot (envelope detector block bench), against a comparator offset at three sigma of 12 mV (the design review's estimate). The move favours later codes, because a losing code's level is higher than best. A source follower between each hold and the swap was tried and dropped. At slow_cold its output sits about 0.45 V above VSS, where neither an NMOS nor a PMOS latch input has drive at 1.08 V, and its offset would sit outside the swap, where the two-way comparison does not cancel it. Shorting the two inputs during the swap made the share worse (9.8%).
-- The detector's rectifier pair now runs at 80 uA into a 500 ohm level load, so that the 8 um hold switches and 108 fF holds settle within the sampling window. This raises the detector's supply by an estimated 0.3 to 0.4 mW (from its bias currents, not measured), over the plan's 0.3 mW budget for the whole detector. Its split for a 10% later start-up is 35.6, 29.6 and 43.2 mV at typical, slow_cold and fast_hot, just short of the plan's 30 mV at slow_cold.
+- Each change of swap still moves best 6 to 8% of the way to live (comparator_hold block bench), because best is connected to the comparator's input node, which held live. With 108 fF holds and 1 um swap switches this is half of what it was. Over a hold of 30 pulses against the live samples of a start-up 10% later, best moves by 24.2 mV at typical, 13.6 mV at slow_cold and 34.5 mV at fast_hot (envelope detector block bench, Block benches above), against a comparator offset at three sigma of 12 mV (the design review's estimate). The move favours later codes, because a losing code's level is higher than best. A source follower between each hold and the swap was tried and dropped. At slow_cold its output sits about 0.45 V above VSS, where neither an NMOS nor a PMOS latch input has drive at 1.08 V, and its offset would sit outside the swap, where the two-way comparison does not cancel it. Shorting the two inputs during the swap made the share worse (9.8%).
+- The detector's rectifier pair now runs at 80 uA into a 500 ohm level load, so that the 8 um hold switches and 108 fF holds settle within the sampling window. This raises the detector's supply by an estimated 0.3 to 0.4 mW (from its bias currents, not measured), over the plan's 0.3 mW budget for the whole detector. Its split for a 10% later start-up is 35.1, 26.5 and 43.9 mV at typical, slow_cold and fast_hot, short of the plan's 30 mV at slow_cold.
 - The comparator now fires after the hold switches have opened, which costs margin at slow_cold: 104 ps for a 12 mV input and 18 ps for 5 mV to the logic clock's falling edge (comparator block bench).
+- Under mismatch at typical, eight of the twelve samples keep a code below the best (2 or 3 against 4), the worst with a ratio of 1.084 against the limit of 1.10 (sample 7, doc/crossings.md). Before the hold repairs the worst of twelve was 1.050. A code must beat best both ways, so two codes whose levels differ by less than the comparator's offset cannot displace each other, and the ratio under mismatch is set by the detector's split against that offset.
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
 - The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row reads 6.24 mW in the sign-off run.
-- The calibration at slow_cold still keeps code 7 over the best code 3. On the schematic its ratio is 1.059, against 1.056 for the circuit before the hold repairs. In that run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
+- With every block on its schematic, the calibration at slow_cold still keeps code 7 over the best code 3, with a ratio of 1.059 against 1.056 for the circuit before the hold repairs. With the drawn cells extracted it keeps code 3. In the schematic run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
 - The first pulse after DONE still sits 0.26 deg (typical) and 1.46 deg (fast_hot) from the phase that every later pulse holds, within 0.03 deg. It is the second pulse at the final code, and the cause of its offset has not been traced.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
