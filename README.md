@@ -27,34 +27,32 @@ The best skew moves with process, supply and temperature. After reset a state ma
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit 93bb59c, with the oscillator and the attenuator simulated as extracted (capacitance only) and every other block on its schematic. Those two cells are drawn, pass DRC and LVS, and are extracted by signoff in each bench. Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. Its run folders hold the extracted netlists of the two drawn cells.
+Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit d7c38cb, with an empty home folder, with the oscillator and the attenuator simulated as extracted (capacitance only) and every other block on its schematic. Those two cells are drawn, pass DRC and LVS, and are extracted by signoff, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The run ended `SIGNOFF OPEN` for illsrr, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for the oscillator and the attenuator.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 |
-| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.367 ns | 0.619 ns | 0.363 ns |
-| phase | carrier phase spread over the 16 pulses | at most 10 deg | 0.27 deg | see below | 1.46 deg |
-| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.099 ps | see below | 0.099 ps |
-| power | average at 500 MHz | at most 16 mW | 6.24 mW | | |
-| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.070 (code 7, best 3) | 1.006 (code 7, best 6) |
-| calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.000 to 1.013 | | |
-| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.335 to 0.339 ns | | |
-| frequency | carrier | 22.5 to 26.5 GHz | 24.22 GHz | 23.28 GHz | 25.32 GHz |
-| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 269 mV | 189 mV | 311 mV |
-| leakage | attenuator off, below the pulse peak | at least 25 dB | 40.4 dB | 39.3 dB | 38.5 dB |
-| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.16 V | 1.05 V | 1.28 V |
-| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.278 ns | 0.399 ns | 0.217 ns |
-| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.652 ns, unmet | 0.550 ns, unmet | 0.499 ns, unmet |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.362 ns | 0.536 ns | 0.356 ns |
+| phase | carrier phase spread over the 16 pulses | at most 10 deg | 0.92 deg | 0.009 deg | 0.96 deg |
+| phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.099 ps | 0.099 ps | 0.099 ps |
+| power | average at 500 MHz | at most 16 mW | 7.02 mW | | |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.000 (code 6) |
+| calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.000 to 1.032 | | |
+| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.340 to 0.347 ns | | |
+| frequency | carrier | 22.5 to 26.5 GHz | 24.17 GHz | 23.24 GHz | 25.26 GHz |
+| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 267 mV | 189 mV | 314 mV |
+| leakage | attenuator off, below the pulse peak | at least 25 dB | 40.6 dB | 39.5 dB | 38.7 dB |
+| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.03 V | 1.27 V |
+| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns |
+| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet |
 | model_agreement, bandwidth | start-up model | | not built | | |
 | logic_bench, logic_reset, setup_slack, hold_slack, routing | logic bench and flow | | not built | | |
 
-That run read phase_step 1 ps and a phase spread of 3.74 deg at slow_cold, and so ended SIGNOFF FAIL. DONE rose 9 ps after a CLK edge there, and the bench's window of small steps, then 32.2 ns after DONE, closed inside the last of the 16 pulses. The first 15 pulses lay within 0.01 deg of each other. The window now lasts 33.5 ns (design failures, 'Step window that closed before the last pulse at slow_cold'), and the full bench alone at slow_cold on the changed deck (`signoff sim`, commit dcce1c4, extracted) gives a phase spread of 0.015 deg, a largest step of 0.099 ps, a start-up of 0.615 ns and 16 good pulses, in 2525 CPU seconds. The whole CI was not run again after that change.
+The calibration keeps the best of the eight codes at all three corners. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold, all pass (doc/crossings.md), the worst at a ratio of 1.084.
 
-The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.26 deg at typical and 1.46 deg at fast_hot, both between the first and second pulse after DONE, and every later change is below 0.03 deg. Before the skew delay was repaired it was 3.2 deg at typical. The planted faults are caught: the tank inductance slip by the frequency row (17 to 19 GHz), and the unconnected attenuator finger by LVS.
+The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.91 deg at typical, 0.002 deg at slow_cold and 0.96 deg at fast_hot, each between the first and the second pulse after DONE. The planted faults are caught: the tank inductance slip by the frequency row (18.0, 17.2 and 16.5 GHz), and the unconnected attenuator finger by LVS.
 
-The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.763, 0.403, 0.354, 0.337, 0.334, 0.341, 0.356 and 0.375 ns for codes 0 to 7. DONE rises 34.1, 34.25 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36).
-
-The calibration at slow_cold and fast_hot ends on code 7, with 3% of margin left at slow_cold. The swap's pull on the best sample favours later codes (see Open design issues), and it is the first thing to mend in this block.
+The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. The glitch window now closes at least 60 ps before the clock falls at every corner and range crossing, which shortens the longest window (0.71 ns before, 0.50 ns now at typical, glitch generator block bench) and the longest pulse with it (0.652 ns before at typical). The power row rose from 6.24 mW with the glitch generator's ramp detector and the envelope detector's higher bias.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
@@ -80,9 +78,9 @@ The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator f
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| isolation_db, extracted (limit at least 25 dB) | 37.5 dB | 36.7 dB | 35.9 dB |
-| Output with the window open | 258 mV | 185 mV | 312 mV |
-| Output with the window closed | 3.4 mV | 2.7 mV | 5.0 mV |
+| isolation_db, extracted (limit at least 25 dB), CI run at d7c38cb | 37.7 dB | 37.4 dB | 35.9 dB |
+| Output with the window open, before the glitch and hold repairs | 258 mV | 185 mV | 312 mV |
+| Output with the window closed, the same run | 3.4 mV | 2.7 mV | 5.0 mV |
 
 On the schematic the same bench reads 61.8 dB at typical. The difference is the 5.4 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 65.6 dB at typical. The illsrr configuration simulates the extracted attenuator in every bench.
 
@@ -94,8 +92,8 @@ The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, wh
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Carrier, extracted (limit 22.5 to 26.5 GHz) | 24.21 GHz | 23.27 GHz | 25.30 GHz |
-| Carrier, schematic without wire loads | 25.33 GHz | 24.28 GHz | 26.55 GHz |
+| Carrier, extracted (limit 22.5 to 26.5 GHz), CI run at d7c38cb | 24.16 GHz | 23.23 GHz | 25.24 GHz |
+| Carrier, schematic without wire loads, before the hold repairs | 25.33 GHz | 24.28 GHz | 26.55 GHz |
 
 | Check | Result |
 |---|---|
@@ -109,7 +107,7 @@ The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, wh
 
 The oscillator's schematic no longer carries estimated wire loads, so the schematic alone runs high, as its row of the table shows. The illsrr configuration simulates the extracted cell in every bench.
 
-The carrier bench (`make bench BENCH=carrier CORNER=slow_cold`) runs both drawn cells extracted, and its output row takes the smallest of its three short pulses. The first pulse follows the operating point, so it stands for the first pulse after a pause in the clock.
+The carrier bench (`make bench BENCH=carrier CORNER=slow_cold`) runs both drawn cells extracted, and its output row takes the smallest of its three short pulses. The first pulse follows the operating point, so it stands for the first pulse after a pause in the clock. The table below is from the carrier bench before the glitch and hold repairs (commit 0764406); the CI run above gives 267, 189 and 314 mV for the smallest of the three pulses.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -119,11 +117,11 @@ The carrier bench (`make bench BENCH=carrier CORNER=slow_cold`) runs both drawn 
 | Largest collector-emitter voltage (limit at most 1.5 V) | 1.16 V | 1.05 V | 1.28 V |
 | Largest base-collector forward bias of the buffer | 0.49 V | 0.39 V | 0.45 V |
 
-The bench took 137 s of CPU at typical.
+The bench took 137 s of CPU at typical with every finger of the drawn cells its own device, and 45 s with them merged.
 
 ## Commands
 
-You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic and the layouts, runs the calibration bench at the typical corner (the whole circuit calibrating itself with the logic co-simulated, a few pulses after DONE, and each skew code alone), prints its figures and writes `doc/calibration.png`. It takes about 18 CPU minutes:
+You need the tools listed under Tools on your PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The first command builds the logic and the layouts, runs the calibration bench at the typical corner (the whole circuit calibrating itself with the logic co-simulated, a few pulses after DONE, and each skew code alone), prints its figures and writes `doc/calibration.png`. It took about 11 minutes of ngspice analysis time in the CI run above:
 
     make main
 
@@ -197,14 +195,16 @@ These are known from the block benches and the sign-off run, and are not rows of
 - The comparator now fires after the hold switches have opened, which costs margin at slow_cold: 104 ps for a 12 mV input and 18 ps for 5 mV to the logic clock's falling edge (comparator block bench).
 - Under mismatch at typical, eight of the twelve samples keep a code below the best (2 or 3 against 4), the worst with a ratio of 1.084 against the limit of 1.10 (sample 7, doc/crossings.md). Before the hold repairs the worst of twelve was 1.050. A code must beat best both ways, so two codes whose levels differ by less than the comparator's offset cannot displace each other, and the ratio under mismatch is set by the detector's split against that offset.
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
-- The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row reads 6.24 mW in the sign-off run.
+- The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row read 6.24 mW in the sign-off run before the glitch and hold repairs and 7.02 mW after them.
 - With every block on its schematic, the calibration at slow_cold still keeps code 7 over the best code 3, with a ratio of 1.059 against 1.056 for the circuit before the hold repairs. With the drawn cells extracted it keeps code 3. In the schematic run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
-- The first pulse after DONE still sits 0.26 deg (typical) and 1.46 deg (fast_hot) from the phase that every later pulse holds, within 0.03 deg. It is the second pulse at the final code, and the cause of its offset has not been traced.
+- The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
 ## Run time
 
 The sign-off benches integrate by the trapezoidal rule. The full bench takes the calibration at a 2 ps step, the 16 pulses after DONE at 0.099 ps and the long gate at 1 ps. A Verilog-A device compiled by OpenVAF bounds the step through $bound_step, from a bound that the deck sets as a node voltage, so the window costs no breakpoints. The calibration bench takes its co-simulated run at 2 ps, one pulse of each code at 1 ps, and the long gate only at the calibrated code. At 2 ps the calibration gives the same comparator decisions, code and DONE instant as at 1 ps (typical, extracted, all 39 decisions), and at 1 ps the same as gear at 0.5 ps.
+
+The drawn cells are simulated as signoff extracts them, with one change. Magic writes every MOS finger as its own device, so the extracted circuit had 266 MOS instances against 166 on the schematic, and device evaluation is most of the CPU. `make merged` (`illsrr/merge.py`) writes each group of equal fingers on the same four nets as one device with the multiplier m and the group's mean junction areas and perimeters, which ngspice simulates as the separate fingers (the same waveform to seven digits on a test deck of one four-finger switch). The capacitances are untouched, and every HBT stays its own instance for mismatch. The circuit then has 167 MOS and 29 HBT instances. On the carrier bench at typical the merged netlist gives the figures of Magic's to the last printed digit (output 269.13 mV, leakage 40.444 dB, carrier 24.221 GHz) in 45 s of CPU against 73 s. PSP's nf was not used for the merge, because it models one device with shared diffusions: with nf the attenuator's off-state coupling halved and the output rose by 2 to 3%.
 
 CPU time, user time of one process on this machine (8 cores):
 
@@ -212,14 +212,14 @@ CPU time, user time of one process on this machine (8 cores):
 |---|---|---|
 | Full bench at typical, the deck before these changes (commit 24b73bd) | schematic | 3746 s |
 | Full bench at typical, bound-step limiter, trapezoidal at 1 ps | schematic | 1537 s (41%) |
-| Full bench at typical, with the calibration at 2 ps | oscillator and attenuator extracted, before the skew repair | 2730 s (73%) |
+| Full bench at typical, with the calibration at 2 ps | drawn cells extracted, every finger its own device | 2730 s (73%) |
+| Full bench at typical (commit fca3fae) | drawn cells extracted, fingers merged | 1807 s (48%) |
 | Calibration bench at typical, the deck before these changes | schematic | 894 s |
 | Calibration bench at typical, one pulse a code, trapezoidal at 1 ps | schematic | 489 s (55%) |
-| Carrier bench at typical, gear at 0.5 ps against trapezoidal at 1 ps | extracted, before the fingers were reduced | 294 s against 154 s |
+| Calibration bench, 13 runs at typical with mismatch, one thread each (commit 0764406) | extracted, every finger its own device | 411 s a run |
+| Carrier bench at typical | extracted, every finger its own device against fingers merged | 73 s against 45 s |
 
-The extracted cells cost more than the cut saves. Magic extracts every MOS finger as a device, and the kit's fixed npn13G2 cell makes each HBT of Nx 4 or 8 that many devices, so the circuit has 266 MOS and 29 HBT instances against 166 and 9 on the schematic. Device evaluation is about 87% of the CPU of a carrier run, and the carrier bench took 141 s extracted against 73 s with the same schematic HBTs.
-
-The whole `.ci/run` above used 13609 CPU seconds (227 minutes, user and system time) and took 51.7 minutes on this machine's 8 cores, with the full bench's three corners the longest runs (47 to 49 minutes of ngspice analysis time each). That run's per-bench figures are ngspice's analysis times with nine simulations sharing eight cores, so the per-bench CPU in the table above comes from single runs and not from the CI run. The full bench alone at slow_cold after the window fix took 2525 CPU seconds. The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run with the drawn cells, their two configurations and both faults added is at about 75% of it, short of the 60% that was aimed at. On a machine with 2 cores, CI would need at least 114 minutes for the same work, close to CI's limit of 120 minutes, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
+The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, user and system time) and took 32.1 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1715 to 1805 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations and both faults added, takes 48% of it. The previous whole run, with every finger its own device, used 13609 CPU seconds. On a machine with 2 cores CI needs at least 73 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
 
@@ -228,9 +228,9 @@ The whole `.ci/run` above used 13609 CPU seconds (227 minutes, user and system t
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
 | `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, and block benches in `benches/blocks/` |
-| `illsrr/` | Measurements, the calibration command, the crossings, deck assembly and the plot |
+| `illsrr/` | Measurements, the calibration command, the crossings, the finger merge of the extracted cells, deck assembly and the plot |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |
-| `doc/crossings.md` | The range crossings, written by `make crossings` |
+| `doc/crossings.md` | The range crossings, written by `make crossings`, and the calibration's mismatch runs |
 | `doc/` | Design review, design failures, pictures |
