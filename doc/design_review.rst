@@ -101,7 +101,7 @@ The first cut, with the next step of work (its repairs, the range crossings, and
      - Covered by
    * - A clean clone run as CI runs it ended SIGNOFF FAIL on a slower machine of the same kind, because the full bench had not finished after its 100 minutes at any corner. The full bench took 62 CPU minutes at typical on this machine (3746 s), and the calibration command 15 (894 s).
      - serious
-     - The step over the 16 pulses is bounded by a Verilog-A $bound_step device instead of the triangle source, whose breakpoints cost 1.75 times as much a point and integrated the window by backward Euler. Its window opens when DONE rises and closes after the 16 pulses. The trapezoidal rule runs everywhere, at 2 ps through the calibration, 0.099 ps in the window and 1 ps in the long gate. The seven codes that are not the reference get one pulse each. The 0.1 ps limit is unchanged.
+     - The step over the 16 pulses is bounded by a Verilog-A $bound_step device instead of the triangle source, whose breakpoints cost 1.75 times as much a point and integrated the window by backward Euler. Its window opens when DONE rises and closes after the 16 pulses. The trapezoidal rule runs everywhere, at 2 ps through the calibration, 0.099 ps in the window and 1 ps in the long gate. The seven codes that are not the reference get one pulse each. The 0.1 ps limit is unchanged. The drawn cells are simulated with each group of equal parallel MOS fingers as one device with a multiplier, which gives the same figures as Magic's finger-by-finger netlist. The whole sign-off run took 145 CPU minutes, 48% of the estimate for the deck before these changes.
      - ``full.phase_max_step_ps`` (row phase_step), the CPU of each bench and of the whole run in the README, and the comparison runs in the design failures under 'Step limiter that damped the carrier and doubled the cost of a point'.
    * - The carrier phase moved by 3.2, 1.9 and 0.9 deg over the first pulses after DONE at typical, which was most of the phase figure. The skew delay's late bias node settled with a time constant near 3 ns, from its 150 fF capacitor and from the junctions of the bypass switches on its poly resistor string, so the first pulse after a code change had 0.3 ps of a 5.0 ps step. More settling pulses would have put DONE past 36 periods.
      - moderate
