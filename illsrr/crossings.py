@@ -147,8 +147,10 @@ def commit(folder=None):
                             capture_output=True, text=True)
     if result.returncode != 0 or not result.stdout.strip():
         raise RuntimeError(f"no git checkout at {where}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=where, capture_output=True, text=True).stdout.strip()
+    # the document that this script writes does not count as a change
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                            cwd=where, capture_output=True, text=True).stdout.splitlines()
+    dirty = [line for line in status if not line.endswith("doc/crossings.md")]
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 

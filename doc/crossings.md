@@ -11,70 +11,70 @@ Each block bench from benches/blocks/ and the carrier bench runs once at each cr
 
 | Block | Crossing | Figure | Value | Bound | Result | Commit |
 |---|---|---|---|---|---|---|
-| carrier | slow_cold | frequency_ghz | 23.28 | 22.5 to 26.5 | pass | c4395ce |
-| carrier | slow_cold | output_mvpp | 189 | at least 150 | pass | c4395ce |
-| carrier | slow_cold | leakage_db | 39.27 | at least 25 | pass | c4395ce |
-| carrier | slow_cold | vce_max_v | 1.047 | at most 1.5 | pass | c4395ce |
-| carrier | fast_hot_low_supply | frequency_ghz | 25.32 | 22.5 to 26.5 | pass | c4395ce |
-| carrier | fast_hot_low_supply | output_mvpp | 225 | at least 150 | pass | c4395ce |
-| carrier | fast_hot_low_supply | leakage_db | 35.3 | at least 25 | pass | c4395ce |
-| carrier | fast_hot_low_supply | vce_max_v | 1.069 | at most 1.5 | pass | c4395ce |
-| carrier | slow_mos_fast_passives | frequency_ghz | 25.53 | 22.5 to 26.5 | pass | c4395ce |
-| carrier | slow_mos_fast_passives | output_mvpp | 201.7 | at least 150 | pass | c4395ce |
-| carrier | slow_mos_fast_passives | leakage_db | 37.45 | at least 25 | pass | c4395ce |
-| carrier | slow_mos_fast_passives | vce_max_v | 1.052 | at most 1.5 | pass | c4395ce |
-| carrier | fast_mos_slow_passives | frequency_ghz | 23.07 | 22.5 to 26.5 | pass | c4395ce |
-| carrier | fast_mos_slow_passives | output_mvpp | 247.2 | at least 150 | pass | c4395ce |
-| carrier | fast_mos_slow_passives | leakage_db | 39.83 | at least 25 | pass | c4395ce |
-| carrier | fast_mos_slow_passives | vce_max_v | 1.268 | at most 1.5 | pass | c4395ce |
-| oscillator | slow_cold | started | 1 | at least 1 | pass | c4395ce |
-| oscillator | slow_cold | startup_ns | 0.3956 | at most 0.8 | pass | c4395ce |
-| oscillator | slow_cold | frequency_ghz | 23.2 | 22.5 to 26.5 | pass | c4395ce |
-| oscillator | slow_cold | vce_max_v | 1.014 | at most 1.5 | pass | c4395ce |
-| oscillator | slow_cold | residue_pct | 0.9828 | measured | pass | c4395ce |
-| oscillator | slow_cold | injected_mv | 0.9119 | measured | pass | c4395ce |
-| oscillator | fast_hot_low_supply | started | 1 | at least 1 | pass | c4395ce |
-| oscillator | fast_hot_low_supply | startup_ns | 0.4837 | at most 0.8 | pass | c4395ce |
-| oscillator | fast_hot_low_supply | frequency_ghz | 25.24 | 22.5 to 26.5 | pass | c4395ce |
-| oscillator | fast_hot_low_supply | vce_max_v | 1.074 | at most 1.5 | pass | c4395ce |
-| oscillator | fast_hot_low_supply | residue_pct | 0.8532 | measured | pass | c4395ce |
-| oscillator | fast_hot_low_supply | injected_mv | 22.27 | measured | pass | c4395ce |
-| oscillator | slow_mos_fast_passives | started | 1 | at least 1 | pass | c4395ce |
-| oscillator | slow_mos_fast_passives | startup_ns | 0.3532 | at most 0.8 | pass | c4395ce |
-| oscillator | slow_mos_fast_passives | frequency_ghz | 25.46 | 22.5 to 26.5 | pass | c4395ce |
-| oscillator | slow_mos_fast_passives | vce_max_v | 1.023 | at most 1.5 | pass | c4395ce |
-| oscillator | slow_mos_fast_passives | residue_pct | 0.8736 | measured | pass | c4395ce |
-| oscillator | slow_mos_fast_passives | injected_mv | 2.16 | measured | pass | c4395ce |
-| oscillator | fast_mos_slow_passives | started | 1 | at least 1 | pass | c4395ce |
-| oscillator | fast_mos_slow_passives | startup_ns | 0.3577 | at most 0.8 | pass | c4395ce |
-| oscillator | fast_mos_slow_passives | frequency_ghz | 22.99 | 22.5 to 26.5 | pass | c4395ce |
-| oscillator | fast_mos_slow_passives | vce_max_v | 1.25 | at most 1.5 | pass | c4395ce |
-| oscillator | fast_mos_slow_passives | residue_pct | 0.9798 | measured | pass | c4395ce |
-| oscillator | fast_mos_slow_passives | injected_mv | 49.94 | measured | pass | c4395ce |
-| attenuator | slow_cold | on_off_ratio_db | 40.69 | at least 25 | pass | c4395ce |
-| attenuator | slow_cold | on_loss_db | 2.678 | measured | pass | c4395ce |
-| attenuator | fast_hot_low_supply | on_off_ratio_db | 38.57 | at least 25 | pass | c4395ce |
-| attenuator | fast_hot_low_supply | on_loss_db | 3.108 | measured | pass | c4395ce |
-| attenuator | slow_mos_fast_passives | on_off_ratio_db | 40.66 | at least 25 | pass | c4395ce |
-| attenuator | slow_mos_fast_passives | on_loss_db | 2.687 | measured | pass | c4395ce |
-| attenuator | fast_mos_slow_passives | on_off_ratio_db | 41.25 | at least 25 | pass | c4395ce |
-| attenuator | fast_mos_slow_passives | on_loss_db | 2.606 | measured | pass | c4395ce |
-| clock_tree | slow_cold | clk_int_rise_delay_ps | 72.29 | measured | pass | c4395ce |
-| clock_tree | slow_cold | trig_rise_delay_ps | 314.9 | measured | pass | c4395ce |
-| clock_tree | slow_cold | strobe_rise_delay_ps | 784 | measured | pass | c4395ce |
-| clock_tree | slow_cold | fsm_clk_fall_delay_ps | 689.8 | measured | pass | c4395ce |
-| clock_tree | fast_hot_low_supply | clk_int_rise_delay_ps | 50.65 | measured | pass | c4395ce |
-| clock_tree | fast_hot_low_supply | trig_rise_delay_ps | 204.7 | measured | pass | c4395ce |
-| clock_tree | fast_hot_low_supply | strobe_rise_delay_ps | 477.2 | measured | pass | c4395ce |
-| clock_tree | fast_hot_low_supply | fsm_clk_fall_delay_ps | 410.3 | measured | pass | c4395ce |
-| clock_tree | slow_mos_fast_passives | clk_int_rise_delay_ps | 72.28 | measured | pass | c4395ce |
-| clock_tree | slow_mos_fast_passives | trig_rise_delay_ps | 295.2 | measured | pass | c4395ce |
-| clock_tree | slow_mos_fast_passives | strobe_rise_delay_ps | 681.9 | measured | pass | c4395ce |
-| clock_tree | slow_mos_fast_passives | fsm_clk_fall_delay_ps | 572.6 | measured | pass | c4395ce |
-| clock_tree | fast_mos_slow_passives | clk_int_rise_delay_ps | 38.88 | measured | pass | c4395ce |
-| clock_tree | fast_mos_slow_passives | trig_rise_delay_ps | 170.4 | measured | pass | c4395ce |
-| clock_tree | fast_mos_slow_passives | strobe_rise_delay_ps | 471 | measured | pass | c4395ce |
-| clock_tree | fast_mos_slow_passives | fsm_clk_fall_delay_ps | 434.4 | measured | pass | c4395ce |
+| carrier | slow_cold | frequency_ghz | 23.24 | 22.5 to 26.5 | pass | 348f61e |
+| carrier | slow_cold | output_mvpp | 188.7 | at least 150 | pass | 348f61e |
+| carrier | slow_cold | leakage_db | 39.47 | at least 25 | pass | 348f61e |
+| carrier | slow_cold | vce_max_v | 1.026 | at most 1.5 | pass | 348f61e |
+| carrier | fast_hot_low_supply | frequency_ghz | 25.26 | 22.5 to 26.5 | pass | 348f61e |
+| carrier | fast_hot_low_supply | output_mvpp | 230.1 | at least 150 | pass | 348f61e |
+| carrier | fast_hot_low_supply | leakage_db | 35.7 | at least 25 | pass | 348f61e |
+| carrier | fast_hot_low_supply | vce_max_v | 1.06 | at most 1.5 | pass | 348f61e |
+| carrier | slow_mos_fast_passives | frequency_ghz | 25.48 | 22.5 to 26.5 | pass | 348f61e |
+| carrier | slow_mos_fast_passives | output_mvpp | 201 | at least 150 | pass | 348f61e |
+| carrier | slow_mos_fast_passives | leakage_db | 37.61 | at least 25 | pass | 348f61e |
+| carrier | slow_mos_fast_passives | vce_max_v | 1.033 | at most 1.5 | pass | 348f61e |
+| carrier | fast_mos_slow_passives | frequency_ghz | 23.02 | 22.5 to 26.5 | pass | 348f61e |
+| carrier | fast_mos_slow_passives | output_mvpp | 254.8 | at least 150 | pass | 348f61e |
+| carrier | fast_mos_slow_passives | leakage_db | 40.36 | at least 25 | pass | 348f61e |
+| carrier | fast_mos_slow_passives | vce_max_v | 1.258 | at most 1.5 | pass | 348f61e |
+| oscillator | slow_cold | started | 1 | at least 1 | pass | 348f61e |
+| oscillator | slow_cold | startup_ns | 0.3956 | at most 0.8 | pass | 348f61e |
+| oscillator | slow_cold | frequency_ghz | 23.2 | 22.5 to 26.5 | pass | 348f61e |
+| oscillator | slow_cold | vce_max_v | 1.014 | at most 1.5 | pass | 348f61e |
+| oscillator | slow_cold | residue_pct | 0.9828 | measured | pass | 348f61e |
+| oscillator | slow_cold | injected_mv | 0.9119 | measured | pass | 348f61e |
+| oscillator | fast_hot_low_supply | started | 1 | at least 1 | pass | 348f61e |
+| oscillator | fast_hot_low_supply | startup_ns | 0.4837 | at most 0.8 | pass | 348f61e |
+| oscillator | fast_hot_low_supply | frequency_ghz | 25.24 | 22.5 to 26.5 | pass | 348f61e |
+| oscillator | fast_hot_low_supply | vce_max_v | 1.074 | at most 1.5 | pass | 348f61e |
+| oscillator | fast_hot_low_supply | residue_pct | 0.8532 | measured | pass | 348f61e |
+| oscillator | fast_hot_low_supply | injected_mv | 22.27 | measured | pass | 348f61e |
+| oscillator | slow_mos_fast_passives | started | 1 | at least 1 | pass | 348f61e |
+| oscillator | slow_mos_fast_passives | startup_ns | 0.3532 | at most 0.8 | pass | 348f61e |
+| oscillator | slow_mos_fast_passives | frequency_ghz | 25.46 | 22.5 to 26.5 | pass | 348f61e |
+| oscillator | slow_mos_fast_passives | vce_max_v | 1.023 | at most 1.5 | pass | 348f61e |
+| oscillator | slow_mos_fast_passives | residue_pct | 0.8736 | measured | pass | 348f61e |
+| oscillator | slow_mos_fast_passives | injected_mv | 2.16 | measured | pass | 348f61e |
+| oscillator | fast_mos_slow_passives | started | 1 | at least 1 | pass | 348f61e |
+| oscillator | fast_mos_slow_passives | startup_ns | 0.3577 | at most 0.8 | pass | 348f61e |
+| oscillator | fast_mos_slow_passives | frequency_ghz | 22.99 | 22.5 to 26.5 | pass | 348f61e |
+| oscillator | fast_mos_slow_passives | vce_max_v | 1.25 | at most 1.5 | pass | 348f61e |
+| oscillator | fast_mos_slow_passives | residue_pct | 0.9798 | measured | pass | 348f61e |
+| oscillator | fast_mos_slow_passives | injected_mv | 49.94 | measured | pass | 348f61e |
+| attenuator | slow_cold | on_off_ratio_db | 40.69 | at least 25 | pass | 348f61e |
+| attenuator | slow_cold | on_loss_db | 2.678 | measured | pass | 348f61e |
+| attenuator | fast_hot_low_supply | on_off_ratio_db | 38.57 | at least 25 | pass | 348f61e |
+| attenuator | fast_hot_low_supply | on_loss_db | 3.108 | measured | pass | 348f61e |
+| attenuator | slow_mos_fast_passives | on_off_ratio_db | 40.66 | at least 25 | pass | 348f61e |
+| attenuator | slow_mos_fast_passives | on_loss_db | 2.687 | measured | pass | 348f61e |
+| attenuator | fast_mos_slow_passives | on_off_ratio_db | 41.25 | at least 25 | pass | 348f61e |
+| attenuator | fast_mos_slow_passives | on_loss_db | 2.606 | measured | pass | 348f61e |
+| clock_tree | slow_cold | clk_int_rise_delay_ps | 72.3 | measured | pass | 348f61e |
+| clock_tree | slow_cold | trig_rise_delay_ps | 320.2 | measured | pass | 348f61e |
+| clock_tree | slow_cold | strobe_rise_delay_ps | 784 | measured | pass | 348f61e |
+| clock_tree | slow_cold | fsm_clk_fall_delay_ps | 689.8 | measured | pass | 348f61e |
+| clock_tree | fast_hot_low_supply | clk_int_rise_delay_ps | 50.66 | measured | pass | 348f61e |
+| clock_tree | fast_hot_low_supply | trig_rise_delay_ps | 208.9 | measured | pass | 348f61e |
+| clock_tree | fast_hot_low_supply | strobe_rise_delay_ps | 477.2 | measured | pass | 348f61e |
+| clock_tree | fast_hot_low_supply | fsm_clk_fall_delay_ps | 410.3 | measured | pass | 348f61e |
+| clock_tree | slow_mos_fast_passives | clk_int_rise_delay_ps | 72.29 | measured | pass | 348f61e |
+| clock_tree | slow_mos_fast_passives | trig_rise_delay_ps | 300.6 | measured | pass | 348f61e |
+| clock_tree | slow_mos_fast_passives | strobe_rise_delay_ps | 681.9 | measured | pass | 348f61e |
+| clock_tree | slow_mos_fast_passives | fsm_clk_fall_delay_ps | 572.6 | measured | pass | 348f61e |
+| clock_tree | fast_mos_slow_passives | clk_int_rise_delay_ps | 38.89 | measured | pass | 348f61e |
+| clock_tree | fast_mos_slow_passives | trig_rise_delay_ps | 173.7 | measured | pass | 348f61e |
+| clock_tree | fast_mos_slow_passives | strobe_rise_delay_ps | 471 | measured | pass | 348f61e |
+| clock_tree | fast_mos_slow_passives | fsm_clk_fall_delay_ps | 434.4 | measured | pass | 348f61e |
 | glitch_gen | slow_cold | window_ns_width0 | 0.3661 | measured | pass | 7fc4ebb |
 | glitch_gen | slow_cold | window_ns_width3 | 0.4816 | measured | pass | 7fc4ebb |
 | glitch_gen | slow_cold | close_before_clock_fall_ps | 60.79 | at least 0 | pass | 7fc4ebb |
@@ -91,22 +91,22 @@ Each block bench from benches/blocks/ and the carrier bench runs once at each cr
 | glitch_gen | fast_mos_slow_passives | window_ns_width3 | 0.632 | measured | pass | 7fc4ebb |
 | glitch_gen | fast_mos_slow_passives | close_before_clock_fall_ps | 135.7 | at least 0 | pass | 7fc4ebb |
 | glitch_gen | fast_mos_slow_passives | disabled_vctrl_max_v | 0.001507 | at most 0.12 | pass | 7fc4ebb |
-| skew_delay | slow_cold | skew_code1 | 6.57 | measured | pass | c4395ce |
-| skew_delay | slow_cold | skew_code7 | 63.78 | measured | pass | c4395ce |
-| skew_delay | slow_cold | skew_rises |  | skew rises with every code | pass | c4395ce |
-| skew_delay | slow_cold | first_pulse_error_ps | 6.2 | measured | pass | c4395ce |
-| skew_delay | fast_hot_low_supply | skew_code1 | 3.243 | measured | pass | c4395ce |
-| skew_delay | fast_hot_low_supply | skew_code7 | 26.27 | measured | pass | c4395ce |
-| skew_delay | fast_hot_low_supply | skew_rises |  | skew rises with every code | pass | c4395ce |
-| skew_delay | fast_hot_low_supply | first_pulse_error_ps | 0.647 | measured | pass | c4395ce |
-| skew_delay | slow_mos_fast_passives | skew_code1 | 5.177 | measured | pass | c4395ce |
-| skew_delay | slow_mos_fast_passives | skew_code7 | 48.74 | measured | pass | c4395ce |
-| skew_delay | slow_mos_fast_passives | skew_rises |  | skew rises with every code | pass | c4395ce |
-| skew_delay | slow_mos_fast_passives | first_pulse_error_ps | 1.293 | measured | pass | c4395ce |
-| skew_delay | fast_mos_slow_passives | skew_code1 | 3.432 | measured | pass | c4395ce |
-| skew_delay | fast_mos_slow_passives | skew_code7 | 29.03 | measured | pass | c4395ce |
-| skew_delay | fast_mos_slow_passives | skew_rises |  | skew rises with every code | pass | c4395ce |
-| skew_delay | fast_mos_slow_passives | first_pulse_error_ps | 0.888 | measured | pass | c4395ce |
+| skew_delay | slow_cold | skew_code1 | 6.57 | measured | pass | 348f61e |
+| skew_delay | slow_cold | skew_code7 | 63.78 | measured | pass | 348f61e |
+| skew_delay | slow_cold | skew_rises |  | skew rises with every code | pass | 348f61e |
+| skew_delay | slow_cold | first_pulse_error_ps | 6.2 | measured | pass | 348f61e |
+| skew_delay | fast_hot_low_supply | skew_code1 | 3.243 | measured | pass | 348f61e |
+| skew_delay | fast_hot_low_supply | skew_code7 | 26.27 | measured | pass | 348f61e |
+| skew_delay | fast_hot_low_supply | skew_rises |  | skew rises with every code | pass | 348f61e |
+| skew_delay | fast_hot_low_supply | first_pulse_error_ps | 0.647 | measured | pass | 348f61e |
+| skew_delay | slow_mos_fast_passives | skew_code1 | 5.177 | measured | pass | 348f61e |
+| skew_delay | slow_mos_fast_passives | skew_code7 | 48.74 | measured | pass | 348f61e |
+| skew_delay | slow_mos_fast_passives | skew_rises |  | skew rises with every code | pass | 348f61e |
+| skew_delay | slow_mos_fast_passives | first_pulse_error_ps | 1.293 | measured | pass | 348f61e |
+| skew_delay | fast_mos_slow_passives | skew_code1 | 3.432 | measured | pass | 348f61e |
+| skew_delay | fast_mos_slow_passives | skew_code7 | 29.03 | measured | pass | 348f61e |
+| skew_delay | fast_mos_slow_passives | skew_rises |  | skew rises with every code | pass | 348f61e |
+| skew_delay | fast_mos_slow_passives | first_pulse_error_ps | 0.888 | measured | pass | 348f61e |
 | comparator | slow_cold | margin_mv12_ps | 103.7 | at least 0 | pass | 4784301 |
 | comparator | slow_cold | margin_mv5_ps | 18.13 | measured | pass | 4784301 |
 | comparator | fast_hot_low_supply | margin_mv12_ps | 486.2 | at least 0 | pass | 4784301 |
