@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import tomllib
@@ -168,13 +167,7 @@ def cells_of(line):
 
 
 def earlier_rows(text):
-    """Crossing and mismatch rows already in the document, each with its commit.
-
-    Rows of a table written before rows carried their commit take the commit of the
-    document's opening sentence. Rows marked 'not run yet' are dropped.
-    """
-    match = re.search(r"at commit (\w+)", text)
-    default = match.group(1) if match else None
+    """Crossing and mismatch rows already in the document. Rows marked 'not run yet' are dropped."""
     crossing, mismatch, section = [], [], None
     for line in text.splitlines():
         if line.startswith("| Block | Crossing |"):
@@ -189,17 +182,25 @@ def earlier_rows(text):
         if section is None or line.startswith("|---"):
             continue
         cells = cells_of(line)
-        if section is crossing and len(cells) == 6:
-            if default is None:
-                raise ValueError(f"row without a commit: {line}")
-            cells.append(default)
-        width = 7 if section is crossing else 8
-        if len(cells) != width:
+        if len(cells) != (7 if section is crossing else 8):
             raise ValueError(f"unread row: {line}")
         if cells[5 if section is crossing else 6] == "not run yet":
             continue
         section.append(tuple(cells))
     return crossing, mismatch
+
+
+def update_document(crossing_rows=(), mismatch_rows=(), pending=()):
+    """Replace the rows of the same block and crossing, or corner and sample, in the document as it is now.
+
+    The document is read again at every update, so that runs in other folders or at the same
+    time keep their rows.
+    """
+    crossing, mismatch = earlier_rows(DOCUMENT.read_text()) if DOCUMENT.exists() else ([], [])
+    for fresh, table in ((crossing_rows, crossing), (mismatch_rows, mismatch)):
+        keys = {(row[0], row[1]) for row in fresh}
+        table[:] = [row for row in table if (row[0], row[1]) not in keys] + list(fresh)
+    return write_document(crossing, mismatch, pending)
 
 
 def write_document(crossing_rows, mismatch_rows, pending=()):
@@ -213,8 +214,7 @@ def write_document(crossing_rows, mismatch_rows, pending=()):
         "one at a time, through `make crossings` (`python -m illsrr.crossings`, or with block names "
         "and `--at CROSSING` for a few runs). The drawn cells are simulated as the sign-off benches simulate them, "
         "extracted by signoff with their parallel fingers merged, and every other block on its "
-        "schematic. Rows from before commit 4ca04ea simulated the same extraction with every finger as "
-        "its own device, which gave the same carrier figures at typical to the last printed digit. A bound is a row of the specification or what the block needs to work. A figure "
+        "schematic. A bound is a row of the specification or what the block needs to work. A figure "
         "marked measured has no bound and is recorded. Each row names the commit at which it ran.",
         "",
         "| Crossing | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |",
@@ -269,12 +269,9 @@ def mismatch_row(run, revision):
 
 def add_mismatch(folders):
     """Rows of every run under the given calibrate folders, replacing the same corner and sample."""
-    crossing, mismatch = earlier_rows(DOCUMENT.read_text()) if DOCUMENT.exists() else ([], [])
     fresh = []
     for folder in map(pathlib.Path, folders):
-        runs = sorted((run for run in folder.iterdir() if run.is_dir()),
-                      key=lambda run: (run.name.partition("_sample_")[0],
-                                       int(run.name.partition("_sample_")[2] or 0)))
+        runs = [run for run in sorted(folder.iterdir()) if run.is_dir()]
         if not runs:
             raise SystemExit(f"no calibration runs under {folder}")
         revision = commit(folder)
@@ -282,9 +279,7 @@ def add_mismatch(folders):
             row = mismatch_row(run, revision)
             print("  " + " | ".join(row), flush=True)
             fresh.append(row)
-    keys = {(row[0], row[1]) for row in fresh}
-    mismatch = [row for row in mismatch if (row[0], row[1]) not in keys] + fresh
-    return write_document(crossing, mismatch)
+    return update_document(mismatch_rows=fresh)
 
 
 def main():
@@ -304,19 +299,19 @@ def main():
     unknown = [bench for bench in benches if bench not in CHECKS]
     if unknown:
         raise SystemExit(f"no crossing checks for {', '.join(unknown)}")
-    earlier, mismatch = earlier_rows(DOCUMENT.read_text()) if DOCUMENT.exists() else ([], [])
-    kept = [row for row in earlier if row[0] not in benches or row[1] not in crossings]
     cells = netlist()
     here = commit()
     table = []
     for bench in benches:
         for crossing in crossings:
             print(f"{bench} at {crossing}", flush=True)
-            for row in run_one(bench, crossing, cells):
-                table.append((bench, crossing) + row + (here,))
-                print("  " + " | ".join(row), flush=True)
-            # keep what has run, so that a run cut short still leaves its table
-            target = write_document(kept + table, mismatch, pending=benches)
+            rows = [(bench, crossing) + row + (here,) for row in run_one(bench, crossing, cells)]
+            for row in rows:
+                print("  " + " | ".join(row[2:6]), flush=True)
+            table += rows
+
+            # keep what has run, so that a run cut short still leaves its rows
+            target = update_document(crossing_rows=rows, pending=benches)
     failed = sum(1 for row in table if row[5].startswith("fail"))
     print(f"wrote {target}: {len(table) - failed} passed, {failed} failed")
 

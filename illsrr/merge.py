@@ -46,7 +46,6 @@ def merge(text):
             raise ValueError(f"continued MOS line is not read: {lines[number - 1]}")
 
     groups = {}
-    order = []
     kept = []
     for line in lines:
         device = parse_device(line)
@@ -61,7 +60,6 @@ def merge(text):
         key = (model, gate, bulk, first, second, rest)
         if key not in groups:
             groups[key] = {"name": name, "fingers": 0, **{k: [0.0, 0.0] for k in ("area", "perimeter")}}
-            order.append(key)
             kept.append(key)
         group = groups[key]
         group["fingers"] += 1

@@ -56,12 +56,12 @@ def test_a_skew_that_was_not_measured_fails():
 
 DOCUMENT = """# Range crossings
 
-This table was written at commit abc1234, with the drawn cells extracted.
+Each row names the commit at which it ran.
 
-| Block | Crossing | Figure | Value | Bound | Result |
-|---|---|---|---|---|---|
-| carrier | slow_cold | frequency_ghz | 23.28 | 22.5 to 26.5 | pass |
-| env_detector | slow_cold | | | | not run yet |
+| Block | Crossing | Figure | Value | Bound | Result | Commit |
+|---|---|---|---|---|---|---|
+| carrier | slow_cold | frequency_ghz | 23.28 | 22.5 to 26.5 | pass | abc1234 |
+| env_detector | slow_cold | | | | not run yet | |
 
 ## Mismatch
 
@@ -71,7 +71,7 @@ This table was written at commit abc1234, with the drawn cells extracted.
 """
 
 
-def test_earlier_rows_keep_their_commit_and_drop_runs_not_made():
+def test_earlier_rows_drop_runs_not_made():
     crossing, mismatch = crossings.earlier_rows(DOCUMENT)
     assert crossing == [("carrier", "slow_cold", "frequency_ghz", "23.28", "22.5 to 26.5", "pass", "abc1234")]
     assert mismatch == [("typical", "2", "4", "4", "1.000", "0.367", "pass", "def5678")]
@@ -112,3 +112,15 @@ def test_mismatch_row_without_a_figure_fails(tmp_path):
     assert row[6].startswith("fail") and "startup_ratio" in row[6]
     with pytest.raises(ValueError):
         crossings.mismatch_row(tmp_path / "missing", "x")
+
+
+def test_an_update_keeps_the_rows_that_it_does_not_replace(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "DOCUMENT", tmp_path / "crossings.md")
+    crossings.DOCUMENT.write_text(DOCUMENT)
+    fresh = ("carrier", "slow_cold", "frequency_ghz", "23.30", "22.5 to 26.5", "pass", "fed9876")
+    other = ("carrier", "slow_mos_fast_passives", "frequency_ghz", "25.48", "22.5 to 26.5", "pass", "fed9876")
+    crossings.update_document(crossing_rows=[fresh])
+    crossings.update_document(crossing_rows=[other])
+    crossing, mismatch = crossings.earlier_rows(crossings.DOCUMENT.read_text())
+    assert crossing == [fresh, other]
+    assert mismatch == [("typical", "2", "4", "4", "1.000", "0.367", "pass", "def5678")]

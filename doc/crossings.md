@@ -1,6 +1,6 @@
 # Range crossings
 
-Each block bench from benches/blocks/ and the carrier bench runs once at each crossing below, one at a time, through `make crossings` (`python -m illsrr.crossings`, or with block names and `--at CROSSING` for a few runs). The drawn cells are simulated as the sign-off benches simulate them, extracted by signoff with their parallel fingers merged, and every other block on its schematic. Rows from before commit 4ca04ea simulated the same extraction with every finger as its own device, which gave the same carrier figures at typical to the last printed digit. A bound is a row of the specification or what the block needs to work. A figure marked measured has no bound and is recorded. Each row names the commit at which it ran.
+Each block bench from benches/blocks/ and the carrier bench runs once at each crossing below, one at a time, through `make crossings` (`python -m illsrr.crossings`, or with block names and `--at CROSSING` for a few runs). The drawn cells are simulated as the sign-off benches simulate them, extracted by signoff with their parallel fingers merged, and every other block on its schematic. A bound is a row of the specification or what the block needs to work. A figure marked measured has no bound and is recorded. Each row names the commit at which it ran.
 
 | Crossing | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |
 |---|---|---|---|---|---|
