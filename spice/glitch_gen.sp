@@ -16,10 +16,10 @@ xpr2 ramp trig ramp_mid vdd sg13_lv_pmos w=3u l=0.13u
 xnh ramp gate_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * RC ramp
-xcr ramp vss cap_cmim w=2.2u l=2.2u
-xrr ramp tap_long vss rppd w=0.5e-6 l=6e-6
+xcr ramp vss cap_cmim w=2.2u l=2.2u  $ about 7 fF, beside some 15 fF of detector gate on the ramp
+xrr ramp tap_long vss rppd w=0.5e-6 l=6e-6  $ about 3 kohm, alone in the path at WIDTH 0, the shortest window
 xrw1 tap_long tap_mid vss rppd w=0.5e-6 l=8.1e-6  $ more than twice xrw0, to even the steps against its bypass switch
-xrw0 tap_mid ramp_bottom vss rppd w=0.5e-6 l=3e-6
+xrw0 tap_mid ramp_bottom vss rppd w=0.5e-6 l=3e-6  $ one step of the window, switched in by width0
 xnr ramp_bottom trig vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ small next to the resistor
 
 * bypass resistor segments below WIDTH

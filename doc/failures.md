@@ -97,3 +97,9 @@ Each change of swap moved best 15% of the way to live, because best joins a comp
 Two other mends were tried and not kept. An NMOS source follower from each hold ahead of the swap sits about 0.45 V above VSS at slow_cold, where neither an NMOS nor a PMOS input pair has overdrive under 1.08 V. Its offset would also sit between the holds and the swap, where the two-way comparison does not cancel it. A break-before-make swap that shorted the two inputs for 0.1 ns before the new switches closed gave a share of 9.8% at typical, more than without it, because the turn-off of the old switches and the turn-on of the new ones then kick the holds at different instants and no longer cancel.
 
 At slow_cold the calibration still ends on code 7 against the best code 3, with a ratio of 1.059 on the schematic (1.056 for the circuit before these changes, which also chose code 7). Codes 4 and 5 now each win both comparisons although their held levels lie 5.6 and 3.8 mV above the best that they replace, so at slow_cold a comparison still favours live by a few millivolts. The cause has not been traced.
+
+## Firing delay that also delayed the reset
+The first delayed firing clock passed both edges of the strobe through the extra inverters, so at slow_cold the latch reset about 0.2 ns later than before. The swap switches then moved while the input pair still held the channel charge that it drew from the holds at firing, and part of that charge went to the other hold. The firing clock is now a NAND of the strobe and its delayed copy, so only the rising edge is delayed and the reset still follows the strobe's fall through two gates.
+
+## Finger merge that changed the attenuator
+Merging the extracted fingers of each MOS into one device with PSP's nf raised the carrier bench's output at typical from 269.1 to 275.7 mV, and merging the attenuator's fingers alone raised it by 3.4%. On a test deck of one four-finger switch, nf gave half the off-state coupling of four separate fingers, because nf models one device with shared diffusions, while a single wide finger and four separate fingers agreed. The merge now writes the multiplier m with the group's mean junction areas, which gives the figures of Magic's netlist to the last printed digit.
