@@ -219,6 +219,19 @@ CPU time, user time of one process on this machine (8 cores):
 | Calibration bench, 13 runs at typical with mismatch, one thread each (commit 0764406) | extracted, every finger its own device | 411 s a run |
 | Carrier bench at typical | extracted, every finger its own device against fingers merged | 73 s against 45 s |
 
+In the CI run at d7c38cb each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the 8 cores (so these run a little above the CPU of a bench alone), against its `minutes`:
+
+| Bench | typical | slow_cold | fast_hot | minutes |
+|---|---|---|---|---|
+| full | 1715 s | 1735 s | 1805 s | 110 |
+| calibrate (nominal run) | 667 s | 402 s | 398 s | 45 |
+| calibrate, each of the 4 mismatch samples at typical | 657 to 670 s | | | 45 |
+| carrier | 85 s | 85 s | 87 s | 20 |
+| width | 40 s | 42 s | 40 s | 20 |
+| oscillator (oscillator configuration) | 275 s | 269 s | 278 s | 30, signoff's default |
+| attenuator (attenuator configuration) | 172 s | 177 s | 178 s | 30, signoff's default |
+| tank inductance fault, carrier at three corners | 196 s in all | | | 20 |
+
 The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, user and system time) and took 32.1 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1715 to 1805 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations and both faults added, takes 48% of it. The previous whole run, with every finger its own device, used 13609 CPU seconds. On a machine with 2 cores CI needs at least 73 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
