@@ -232,7 +232,7 @@ In the CI run at d7c38cb each bench took the following ngspice analysis time, su
 | attenuator (attenuator configuration) | 172 s | 177 s | 178 s | 30, signoff's default |
 | tank inductance fault, carrier at three corners | 196 s in all | | | 20 |
 
-The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, user and system time) and took 32.1 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1715 to 1805 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations and both faults added, takes 48% of it. The previous whole run, with every finger its own device, used 13609 CPU seconds. On a machine with 2 cores CI needs at least 73 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
+The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, user and system time) and took 32.1 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1715 to 1805 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations and both faults added, takes 48% of it. A second whole run on a clean clone at commit e26b2f4, with the same circuit and the same figures, used 7536 CPU seconds and took 28.7 minutes, so the CPU of one run varies by about 15% on this machine. The previous whole run, with every finger its own device, used 13609 CPU seconds. On a machine with 2 cores CI needs at least 73 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
 
