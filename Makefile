@@ -6,7 +6,7 @@ CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
 
-.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings main signoff clean
+.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings main model-runs model-records signoff clean
 
 all: rtl osdi layout
 
@@ -71,6 +71,13 @@ main: venv rtl osdi merged
 	signoff sim $(CONFIG) calibrate --corner typical
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
 	    doc/calibration.png "oscillator and attenuator extracted"
+
+# the model bench at every corner, then the model's long records and plots from those runs
+model-runs: venv osdi merged
+	signoff sim $(CONFIG) model -j 2
+
+model-records: venv
+	$(PYTHON) -m illsrr.model_records
 
 # every configuration side by side, each log printed whole when all have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -36,9 +36,9 @@ cfsm_clk fsm_clk 0 5f
 .options method=trap
 .control
 set num_threads=1
-save clk xdut.ta xdut.tb
+save clk xdut.ta xdut.tb outp outn
 tran 1p $&stop_time
-write code.raw clk xdut.ta xdut.tb
+write code.raw clk xdut.ta xdut.tb outp outn
 * record the run's CPU time and points
 rusage time
 rusage accept

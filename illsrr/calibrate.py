@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from illsrr import measure, ngspice
-from illsrr.post import LONG_GATE, PERIOD, long_gate, pulse_edges, settled
+from illsrr.post import LONG_GATE, PERIOD, long_gate, print_figures, pulse_edges, settled
 from illsrr.waveform import read_raw, vector
 
 CODES = range(8)
@@ -101,9 +101,9 @@ def startup_ratio(startups, code):
     return startups[code] / started[best], best
 
 
-def standalone(corner):
+def standalone(corner, bench="calibrate"):
     """Header and netlist of one corner, for a run outside signoff."""
-    folder = ngspice.ROOT / "build/calibrate" / corner
+    folder = ngspice.ROOT / "build" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(ngspice.corner_header(corner))
     (folder / "cells.spice").write_text(ngspice.block_netlist())
@@ -136,11 +136,7 @@ def main():
         for future in futures.values():
             future.result()
 
-    for name, value in figures(folder, vdd).items():
-        if value is None:
-            print(f"{name} has no value: that code never reached 90% of the steady state")
-        else:
-            print(f"{name} = {value:.6g}")
+    print_figures(figures(folder, vdd), "that code")
 
 
 if __name__ == "__main__":

@@ -196,6 +196,15 @@ def width_figures(waves, vdd):
     }
 
 
+def print_figures(figures, what):
+    """Each figure as name = value, and a plain line for one that has no value."""
+    for name, value in figures.items():
+        if value is None:
+            print(f"{name} has no value: {what} never reached 90% of the steady state")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
 def main():
     bench = sys.argv[1]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -217,11 +226,7 @@ def main():
         figures = oscillator_figures(waves, vdd)
     else:
         raise SystemExit(f"no figures for bench {bench}")
-    for name, value in figures.items():
-        if value is None:
-            print(f"{name} has no value: a pulse never reached 90% of the steady state")
-        else:
-            print(f"{name} = {value:.6g}")
+    print_figures(figures, "a pulse")
 
 
 if __name__ == "__main__":

@@ -103,3 +103,8 @@ The first delayed firing clock passed both edges of the strobe through the extra
 
 ## Finger merge that changed the attenuator
 Merging the extracted fingers of each MOS into one device with PSP's nf raised the carrier bench's output at typical from 269.1 to 275.7 mV, and merging the attenuator's fingers alone raised it by 3.4%. On a test deck of one four-finger switch, nf gave half the off-state coupling of four separate fingers, because nf models one device with shared diffusions, while a single wide finger and four separate fingers agreed. The merge now writes the multiplier m with the group's mean junction areas, which gives the figures of Magic's netlist to the last printed digit.
+
+## Start-up model with the loop gain of the idle bias
+The first model took its loop gain from an AC run at the operating point with CLK held high, and its injected voltage where the second switch's gate crossed half the supply. With the extracted oscillator at typical it predicted 0.429 ns against 0.338 ns for the transistors at code 4, 27% late (13% on the schematic). Two things were wrong. The tank is still being driven 30 to 40 ps after that gate crossing, because the second emitter starts above the first and its HBT conducts only once the switch has pulled it down, so the injected voltage was read at half its value. And the pair draws 1.24 mA while the tank grows at typical, against 0.67 mA in the AC run's operating point. Between pulses the tail mirror sits in triode with its drain at VSS, so when the switches close its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers only through the 50 uA diode, over a few nanoseconds. That is also why the long gate's amplitude falls from its first maximum of 454 mV to 327 mV.
+
+The model now takes the injected voltage where the second emitter comes down to the first, and the loop gain from AC runs at five tail currents, interpolated at the pair current that the injection run measures from the end of the injection to 90% of its steady state. Its limit amplitude is the largest envelope of the injection run's long gate, which is the limit before the bias recovers. With the oscillator and attenuator extracted, the model is 6.1%, 2.7% and 7.9% early at typical, slow_cold and fast_hot (model bench).
