@@ -6,7 +6,7 @@ CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
 
-.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings main signoff clean
+.PHONY: all venv rtl osdi layout merged test check bench block calibrate logic crossings main signoff clean
 
 all: rtl osdi layout
 
@@ -61,6 +61,10 @@ block: venv
 # calibration and every code alone, outside signoff
 calibrate: venv rtl
 	$(PYTHON) -m illsrr.calibrate $(CORNER)
+
+# the logic against its reference model, and the reset test, in Icarus
+logic: venv
+	$(PYTHON) -m illsrr.logic
 
 # every block bench and the carrier bench at the range crossings, outside signoff
 crossings: venv merged

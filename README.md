@@ -46,7 +46,8 @@ Every figure below is from one run of `.ci/run` (`make check`) on a clean clone 
 | width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns |
 | width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet |
 | model_agreement, bandwidth | start-up model | | not built | | |
-| logic_bench, logic_reset, setup_slack, hold_slack, routing | logic bench and flow | | not built | | |
+| logic_bench, logic_reset | logic bench failures, unknown logic outputs after reset | 0 each | not in this run, 0 and 0 since (RTL, no corner) | | |
+| setup_slack, hold_slack, routing | logic flow | | not built | | |
 
 The calibration keeps the best of the eight codes at all three corners. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold, all pass (doc/crossings.md), the worst at a ratio of 1.084.
 
@@ -131,6 +132,10 @@ The second command runs the unit tests and `signoff run` on every configuration 
 
 While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`. `python -m illsrr.crossings glitch_gen` runs the named blocks only and keeps the other rows, each of which names the commit that it ran at. The same document holds the calibration's mismatch runs beyond the sign-off run, written from `signoff sim` run folders by `python -m illsrr.crossings --mismatch FOLDER`. `make merged` writes the drawn cells as signoff extracts them, with each group of equal parallel MOS fingers written as one device with a multiplier, into `build/merged/`, which the sign-off benches simulate (see Run time).
 
+`make logic` runs the calibration logic's own benches in Icarus, the same command that signoff runs as the `logic` bench (rows logic_bench and logic_reset, at no analog corner). The first bench (`benches/logic/cal_bench.sv`) runs `rtl/cal_fsm.sv` beside a reference model (`cal_model.sv`) written from the calibration sequence under Calibration. Each of them has its own stand-in for the detector and comparator (`front_end.sv`), which holds an envelope sample for every code and a comparator offset, samples best on a track pulse, and exchanges the comparator's inputs while swap is high. Code, track, swap and DONE are compared in every pulse. The tables cover the best code first, last and in the middle, ties, codes that never start, leads inside the offset of either sign, a reset in the middle and in the last group of a calibration, CAL_EN changed without a reset, and bypass with CODE_IN stepped. After each calibration the code must also equal the winner that the table gives directly, and DONE must rise within 36 periods of RST_N. The second bench (`reset_test.sv`) asserts RST_N after every number of falling edges through a calibration and past DONE, in bypass, and with CAL_EN toggled around and during a calibration, and counts the outputs that are unknown (X or Z) on a 50 ps grid from the first fall of RST_N. The command prints `failures` and `unknown_outputs`, and it fails when Icarus reports an error or a summary line is missing. It takes about a second.
+
+The planted logic fault (`tests/faults/either_comparison.patch`) lets a code win when it wins either comparison instead of both, so a lead inside the offset displaces the best code. With it applied the logic bench reports 108 failures.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, OpenVAF for the full bench's step limiter (`benches/step_limit.va`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
@@ -152,7 +157,7 @@ The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation li
 
 ## Calibration
 
-After RST_N rises and two flip-flops have synchronised it, each code from 0 to 7 gets four pulses: a settling pulse at the new code, a comparison of the live sample with the best one, the same comparison with the comparator's inputs exchanged, and an update pulse in which the best hold samples if the code won both comparisons (code 0 always does). A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. In the last group the winner is applied before the last pulse, and DONE rises at that pulse's falling edge, so every pulse after DONE follows one at the same code. Calibration takes 32 pulses. With CAL_EN low the code follows CODE_IN and DONE is high after reset.
+After RST_N rises and two flip-flops have synchronised it, each code from 0 to 7 gets four pulses: a settling pulse at the new code, a comparison of the live sample with the best one, the same comparison with the comparator's inputs exchanged, and an update pulse in which the best hold samples if the code won both comparisons (code 0 always does). A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. In the last group the winner is applied before the last pulse, and DONE rises at that pulse's falling edge, so every pulse after DONE follows one at the same code. Calibration takes 32 pulses. With CAL_EN low the code follows CODE_IN and DONE is high after reset. A calibration, once started, runs to its end whatever CAL_EN does. Outside a calibration, CAL_EN low makes the code follow CODE_IN, and a rise of CAL_EN holds the code until the next reset calibrates.
 
 The logic acts on the falling edge of its clock, which is delayed by about 0.45 ns after the CLK falling edge at typical, so that the comparator has resolved and the new code settles while the oscillator is off. The envelope detector samples the tank through two npn13G2 transconductors whose collector current grows with the carrier amplitude, so a better code gives a lower held level. The comparator reads the held samples about 0.52 ns after the CLK edge at typical.
 
@@ -240,8 +245,8 @@ The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, u
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
-| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, and block benches in `benches/blocks/` |
-| `illsrr/` | Measurements, the calibration command, the crossings, the finger merge of the extracted cells, deck assembly and the plot |
+| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, block benches in `benches/blocks/`, and the logic's Icarus benches in `benches/logic/` |
+| `illsrr/` | Measurements, the calibration command, the logic bench command, the crossings, the finger merge of the extracted cells, deck assembly and the plot |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |
