@@ -76,3 +76,11 @@ def test_bench_counts_are_relayed(tmp_path):
     source = tmp_path / "counted.sv"
     source.write_text("module counted;\n  initial $display(\"failures = %0d\", 4);\nendmodule\n")
     assert logic.run_bench("counted", "failures", [source], tmp_path) == 4
+
+
+def test_failed_run_fails_despite_its_summary(tmp_path):
+    source = tmp_path / "stopped.sv"
+    source.write_text("module stopped;\n  initial begin\n    $display(\"failures = 0\");\n"
+                      "    $fatal(1, \"stopped\");\n  end\nendmodule\n")
+    with pytest.raises(logic.LogicError, match="vvp"):
+        logic.run_bench("stopped", "failures", [source], tmp_path)
