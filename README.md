@@ -157,7 +157,7 @@ The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation li
 
 ## Calibration
 
-After RST_N rises and two flip-flops have synchronised it, each code from 0 to 7 gets four pulses: a settling pulse at the new code, a comparison of the live sample with the best one, the same comparison with the comparator's inputs exchanged, and an update pulse in which the best hold samples if the code won both comparisons (code 0 always does). A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. In the last group the winner is applied before the last pulse, and DONE rises at that pulse's falling edge, so every pulse after DONE follows one at the same code. Calibration takes 32 pulses. With CAL_EN low the code follows CODE_IN and DONE is high after reset. A calibration, once started, runs to its end whatever CAL_EN does. Outside a calibration, CAL_EN low makes the code follow CODE_IN, and a rise of CAL_EN holds the code until the next reset calibrates.
+After RST_N rises and two flip-flops have synchronised it, each code from 0 to 7 gets four pulses: a settling pulse at the new code, a comparison of the live sample with the best one, the same comparison with the comparator's inputs exchanged, and an update pulse in which the best hold samples if the code won both comparisons (code 0 always does). A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. Swap is high only for the exchanged comparison, and track only for the update pulse. In the last group the winner is applied before the last pulse in place of an update pulse, and DONE rises at that pulse's falling edge, so every pulse after DONE follows one at the same code. Calibration takes 32 pulses. With CAL_EN low the code follows CODE_IN and DONE is high after reset. A calibration, once started, runs to its end whatever CAL_EN does. Outside a calibration, CAL_EN low makes the code follow CODE_IN, and a rise of CAL_EN holds the code until the next reset calibrates.
 
 The logic acts on the falling edge of its clock, which is delayed by about 0.45 ns after the CLK falling edge at typical, so that the comparator has resolved and the new code settles while the oscillator is off. The envelope detector samples the tank through two npn13G2 transconductors whose collector current grows with the carrier amplitude, so a better code gives a lower held level. The comparator reads the held samples about 0.52 ns after the CLK edge at typical.
 
