@@ -25,6 +25,8 @@ The best skew moves with process, supply and temperature. After reset a state ma
                                                                    +----------------+
 ```
 
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the user guide: pins, operating conditions, calibration and its timing, every result with the run that made it, the start-up model, and what is not met. This README adds how to build and check the IP, and the design detail behind the results.
+
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit d7c38cb, with an empty home folder, with the oscillator and the attenuator simulated as extracted (capacitance only) and every other block on its schematic. Those two cells are drawn, pass DRC and LVS, and are extracted by signoff, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The run ended `SIGNOFF OPEN` for illsrr, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for the oscillator and the attenuator.
@@ -45,7 +47,8 @@ Every figure below is from one run of `.ci/run` (`make check`) on a clean clone 
 | hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.03 V | 1.27 V |
 | width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns |
 | width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet |
-| model_agreement, bandwidth | start-up model | | not built | | |
+| model_agreement | model start-up against the transistors at code 4 (model bench at ecdd999) | at most 15% | 6.1% | 2.7% | 7.9% |
+| bandwidth (stretch) | -10 dB band of the model's shortest pulse (the same runs) | at least 1.5 GHz | 5.19 GHz | 4.48 GHz | 5.54 GHz |
 | logic_bench, logic_reset | logic bench failures, unknown logic outputs after reset | 0 each | not in this run, 0 and 0 since (RTL, no corner) | | |
 | setup_slack, hold_slack, routing | logic flow | | not built | | |
 
@@ -136,6 +139,10 @@ While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow
 
 The planted logic fault (`tests/faults/either_comparison.patch`) lets a code win when it wins either comparison instead of both, so a lead inside the offset displaces the best code. With it applied the logic bench reports 108 failures.
 
+`make bench BENCH=model CORNER=typical` runs the start-up model's bench at one corner (`illsrr/model_bench.py`). It measures the tank's Q with the core off and its admittance and noise with the core on at five tail currents (`benches/model/tank.sp`, AC and .noise), the switch instants, the injected voltage, the pair current and the limit amplitude in a 3 ns gate of the oscillator driven through the clock tree and skew delay at code 4 (`benches/model/inject.sp`), and the transistors' start-up at code 4 in the whole pulse source, then runs the model (`illsrr/model.py`) and prints `startup_error_pct`, `bandwidth_ghz` and the model's own figures. It takes about 45 s at a corner. `make model-runs` runs it at the three corners, and `make model-records` then writes the model's long records (4096 pulses with tank noise, the spectrum of a train of 512 pulses) and the plots `doc/model_envelope.png` and `doc/model_spectrum.png`. The model is described in the datasheet.
+
+The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, the transistors start in 0.97 ns at typical (schematic), and the output row fails at every corner.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, OpenVAF for the full bench's step limiter (`benches/step_limit.va`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
@@ -203,6 +210,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row read 6.24 mW in the sign-off run before the glitch and hold repairs and 7.02 mW after them.
 - With every block on its schematic, the calibration at slow_cold still keeps code 7 over the best code 3, with a ratio of 1.059 against 1.056 for the circuit before the hold repairs. With the drawn cells extracted it keeps code 3. In the schematic run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
 - The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
+- Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 
 ## Run time
@@ -245,10 +253,11 @@ The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, u
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
-| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, block benches in `benches/blocks/`, and the logic's Icarus benches in `benches/logic/` |
-| `illsrr/` | Measurements, the calibration command, the logic bench command, the crossings, the finger merge of the extracted cells, deck assembly and the plot |
+| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, block benches in `benches/blocks/`, the model's block decks in `benches/model/`, and the logic's Icarus benches in `benches/logic/` |
+| `illsrr/` | Measurements, the calibration command, the start-up model with its bench and long records, the logic bench command, the crossings, the finger merge of the extracted cells, deck assembly and the plots |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |
 | `doc/crossings.md` | The range crossings, written by `make crossings`, and the calibration's mismatch runs |
+| `doc/datasheet.md` | The datasheet |
 | `doc/` | Design review, design failures, pictures |

@@ -1,0 +1,190 @@
+# illsrr 24 GHz pulse source
+
+illsrr turns each rising edge of a 500 MHz clock into a short burst of 24 GHz carrier whose phase is pinned to that edge. It is built in IHP SG13G2 for the UWB front end of a short-range radar sensor and runs from 1.2 V over -40 to 105 C. You feed it a clock, a 50 uA reference current and a reset, and it drives a differential 100 ohm load.
+
+A gated LC oscillator of npn13G2 HBTs is switched on at each clock edge. Its two emitter switches close a few picoseconds apart, so for that skew the whole tail current flows through one half of the tank. The current impulse leaves the tank with a large initial voltage of fixed phase, and the carrier reaches full amplitude within about 0.35 ns instead of growing from noise at a random phase. An HBT buffer drives a pi-network NMOS attenuator, which a NAND glitch generator opens for a set window, so the load sees a shaped pulse. While the clock is low the oscillator, its buffer and the window are off, so no carrier leaks and no tail current flows between pulses.
+
+The skew that starts the tank fastest moves with process, supply and temperature. After reset a state machine tries each of the eight skew codes, compares the tank envelope of each against the best so far at a fixed instant after the edge, and keeps the fastest code.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
+| CLK | input | 500 MHz CMOS clock. Each rising edge starts a pulse, and the pulse ends before the falling edge. |
+| IBIAS | input | 50 uA into the pin, the reference of every current in the IP |
+| RST_N | input | Low resets the logic. Calibration starts when it rises. |
+| CAL_EN | input | High calibrates after reset. Low takes the code from CODE_IN. |
+| CODE_IN[2:0] | input | Skew code used while CAL_EN is low |
+| WIDTH[1:0] | input | Gate window, 0 the shortest |
+| GATE_EN | input | Low holds the attenuator off |
+| OUTP, OUTN | output | Differential pulse into 100 ohm |
+| CODE[2:0] | output | Skew code in use |
+| DONE | output | Calibration finished, or bypass taken |
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.2 V nominal, 1.08 to 1.32 V |
+| Junction temperature | -40 to 105 C |
+| IBIAS | 50 uA, 45 to 55 uA over the corners below |
+| CLK | 500 MHz, 50% duty, driven through 50 ohm with 40 ps edges in every bench |
+| Load | 100 ohm differential between OUTP and OUTN |
+
+The figures below are judged at three corners:
+
+| Corner | MOS | HBT, resistors, capacitors | VDD | Temperature | IBIAS |
+|---|---|---|---|---|---|
+| typical | tt | typ | 1.20 V | 27 C | 50 uA |
+| slow_cold | ss | wcs | 1.08 V | -40 C | 45 uA |
+| fast_hot | ff | bcs | 1.32 V | 105 C | 55 uA |
+
+## One clock period
+
+| Event after the CLK edge | Typical |
+|---|---|
+| First emitter switch closes (clka at half supply) | about 150 ps |
+| Second emitter switch closes, code 4 | 176 ps |
+| Second emitter down to the first, both halves conducting | 218 ps |
+| Comparator samples the held envelopes | about 0.52 ns |
+| Tank at 90% of its steady state, calibrated code | 0.338 ns |
+| Window opens (trig) | about 0.3 ns |
+| CLK falls, oscillator and buffer off | 1.0 ns |
+| Logic clock falls, code and control bits step | about 1.45 ns |
+
+The switch and injection instants are from the model bench at typical, which simulates the oscillator extracted. The skew is about 4.3 ps at code 1 and 39 ps at code 7 at typical (skew delay block bench, schematic).
+
+## Calibration
+
+After RST_N rises and two flip-flops have synchronised it, each code c from 0 to 7 gets four pulses:
+
+| Pulse of the group | What happens |
+|---|---|
+| 0 | Settling pulse at the new code |
+| 1 | The live sample is compared with the best one |
+| 2 | The same comparison with the comparator's inputs exchanged (swap high) |
+| 3 | If c is 0, or c won both comparisons, the best hold samples this pulse (track high) and c becomes the best code |
+
+A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. In group 7 the winner is known after pulse 2, so the code takes the best code before pulse 3 and DONE rises at that pulse's falling edge. Every pulse after DONE therefore follows one at the same code. Calibration takes 32 pulses, and DONE rises 34.1, 34.2 and 35.0 clock periods after RST_N at typical, slow_cold and fast_hot (limit 36 periods).
+
+A calibration, once started, runs to its end whatever CAL_EN does. With CAL_EN low after reset, the code follows CODE_IN and DONE is high. Outside a calibration, a rise of CAL_EN holds the code until the next reset starts a calibration. Keep CLK running through the calibration, because the logic steps on the falling edge of a clock derived from CLK.
+
+The envelope detector taps each tank node through 10 fF into the base of an npn13G2. The two collectors share a 500 ohm load, and their current grows as I0 of the tap amplitude over VT, so a faster start-up gives a lower level at the sampling instant. Two matched track-and-holds keep the live sample of every pulse and the best sample so far, and a StrongARM latch with an input swap and a set-reset latch compares them.
+
+## Results
+
+Every transistor figure below comes from one sign-off run, `.ci/run` on a clean clone at commit d7c38cb, and is marked extracted: the oscillator and the attenuator are simulated as drawn and extracted (capacitance only, with their parallel MOS fingers merged into devices with a multiplier), and every other block on its schematic. signoff labels such rows "met on the schematic", because some blocks stay schematic. The model, logic and flow figures come from the runs named in the last column. Mismatch rows use four fixed-seed samples at typical.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Source, run |
+|---|---|---|---|---|---|---|
+| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 | extracted, CI d7c38cb |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.362 ns | 0.536 ns | 0.356 ns | extracted, CI d7c38cb |
+| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.340 to 0.347 ns | | | extracted, CI d7c38cb |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.000 (code 6) | extracted, CI d7c38cb |
+| calibration_mismatch | the same, 4 samples | at most 1.10 | 1.000 to 1.032 | | | extracted, CI d7c38cb |
+| phase | carrier phase spread over 16 pulses | at most 10 deg | 0.92 deg | 0.009 deg | 0.96 deg | extracted, CI d7c38cb |
+| phase_step | largest time step over the 16 pulses | at most 0.1 ps | 0.099 ps | 0.099 ps | 0.099 ps | extracted, CI d7c38cb |
+| frequency | carrier | 22.5 to 26.5 GHz | 24.17 GHz | 23.24 GHz | 25.26 GHz | extracted, CI d7c38cb |
+| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 267 mV | 189 mV | 314 mV | extracted, CI d7c38cb |
+| leakage | tank forced on, attenuator off, below the pulse | at least 25 dB | 40.6 dB | 39.5 dB | 38.7 dB | extracted, CI d7c38cb |
+| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.03 V | 1.27 V | extracted, CI d7c38cb |
+| power | average at 500 MHz | at most 16 mW | 7.02 mW | | | extracted, CI d7c38cb |
+| model_agreement | model start-up against the transistors, code 4 | at most 15% | 6.1% | 2.7% | 7.9% | model and extracted, model bench at ecdd999 |
+| bandwidth (stretch) | -10 dB band of the shortest pulse | at least 1.5 GHz | 5.19 GHz | 4.48 GHz | 5.54 GHz | model, model bench at ecdd999 |
+| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns | extracted, CI d7c38cb |
+| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet | extracted, CI d7c38cb |
+| logic_bench | failures of the logic's own bench | 0 | 0 | | | RTL, logic bench at b40d0e7 |
+| logic_reset | unknown logic outputs after reset | 0 | 0 | | | RTL, logic bench at b40d0e7 |
+| setup_slack, hold_slack, routing | the logic through the stock flow | | not built | | | |
+
+The planted faults are caught: the tank inductance slip by the frequency row (18.0, 17.2 and 16.5 GHz in CI d7c38cb), the late starved inverter fed from the early bias by the output row (79, 89 and 29 mV at typical, slow_cold and fast_hot, fault run at ecdd999), the logic that keeps a code which wins either comparison by the logic bench (108 failures), and the unconnected attenuator finger by LVS.
+
+Each code alone at typical starts up in 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7 (calibration bench, CI d7c38cb). The first pulse after DONE sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, and the phase row's spread is that offset.
+
+## Start-up model
+
+`illsrr/model.py` integrates the van der Pol equation of the quadrature pulse generator paper (El-Gabaly and Saavedra, IEEE Transactions on Circuits and Systems I, 2011, Section II-A):
+
+    v'' + eps w0 ((v / v0)^2 - 1) v' + w0^2 v = 0,    eps w0 = w0 (A - 1) / Q
+
+where Q is the loaded tank's quality factor, A = gm R_P the loop gain and 2 v0 the limit amplitude. The carrier starts from the injected amplitude v(0) at the moment the second emitter has come down to the first, so that both halves of the pair conduct, and its start-up is measured on the integrated carrier exactly as on the transistors' tank: the time from the CLK edge after which the envelope stays above 90% of the long-gate steady state.
+
+The model bench (`signoff sim signoff/illsrr.toml model`, command `illsrr.model_bench`) takes every parameter from block runs at the same corner, through the corner's models and the extracted cells:
+
+| Parameter | Block run | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Tank Q | AC admittance across the tank with the core off (`benches/model/tank.sp`) | 11.96 | 11.48 | 12.45 |
+| Loop gain A | AC admittance with the core on, at the pair current of the start-up | 2.91 | 2.59 | 2.97 |
+| Tank resonance with the core on | the same | 24.18 GHz | 23.36 GHz | 25.17 GHz |
+| Pair current during the start-up | injection run (`benches/model/inject.sp`), mean from the end of the injection to 90% | 1.24 mA | 0.95 mA | 1.39 mA |
+| Second switch closes after the edge | injection run | 176 ps | 269 ps | 128 ps |
+| End of the injection after the edge | injection run | 218 ps | 316 ps | 170 ps |
+| Injected voltage v(0), differential | injection run, phase-plane envelope at the end of the injection | 112 mV | 47 mV | 108 mV |
+| Limit amplitude 2 v0 | injection run, largest envelope of a 3 ns gate | 454 mV | 342 mV | 559 mV |
+| Long-gate steady state | injection run, last nanosecond of the gate | 327 mV | 249 mV | 418 mV |
+| Tank noise, integrated | .noise with the core on, 4 to 64 GHz | 317 uV | 292 uV | 355 uV |
+
+The model compares code 4 at every corner. It is the middle of the range and the calibrated code at typical, and since the model reads the injected voltage at the code that it compares, one code serves every corner. The transistors' start-up at code 4 comes from the model bench's own run of the whole pulse source (one pulse at the shortest window, then a long gate).
+
+| Figure (model bench at ecdd999) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Model start-up | 0.318 ns | 0.496 ns | 0.293 ns |
+| Transistors' start-up, code 4 | 0.338 ns | 0.510 ns | 0.318 ns |
+| startup_error_pct (limit 15%) | 6.1% | 2.7% | 7.9% |
+| Phase spread from tank noise, rms, estimate v_n / v(0) | 0.16 deg | 0.35 deg | 0.19 deg |
+| Phase from CLK jitter, rms, per ps rms | 8.7 deg | 8.4 deg | 9.1 deg |
+| bandwidth_ghz at the shortest window | 5.19 GHz | 4.48 GHz | 5.54 GHz |
+
+![Model against transistors](model_envelope.png)
+
+The tank's noise is an estimate from .noise at the running operating point: ngspice has no periodic noise analysis and its devices are silent in transient. The poly resistors and the PSP MOS devices of the kit were checked to make thermal noise in .noise. Noise that the growing tank integrates adds a quadrature part of v_n rms to the injected phasor, so the phase spread from tank noise scales as v_n / v(0). A larger injected voltage is what keeps the carrier's phase on the edge. Clock jitter moves the whole pulse with the edge, so its phase is the carrier's 360 f0 times the jitter. The jitter of your clock source is not part of the IP, and the added jitter of the clock tree and skew delay is not estimated, because a DC .noise of an inverter chain at one bias point does not describe an edge.
+
+The spectrum is that of the model's carrier shaped by the window that the transistors measured: the transmission from the tank to the load over one pulse at WIDTH 0. Its -10 dB band runs from 21.55 to 26.75 GHz at typical.
+
+![Model spectrum](model_spectrum.png)
+
+`make model-runs` runs the model bench at the three corners and `make model-records` writes the long records that CI does not run: 4096 pulses of the van der Pol equation with a white noise current that gives the running tank its integrated noise voltage, and the spectrum of a train of 512 such pulses. Results at ecdd999, oscillator and attenuator extracted:
+
+| Corner | Noise phase, rms, estimate | Noise phase, rms, 4096 pulses | Spread over 16 pulses, mean | Spread over 16 pulses, largest of 256 groups | Phase from 0.1, 0.3 and 1 ps rms of CLK jitter |
+|---|---|---|---|---|---|
+| typical | 0.162 deg | 0.192 deg | 0.69 deg | 1.04 deg | 0.87, 2.61 and 8.70 deg rms |
+| slow_cold | 0.353 deg | 0.365 deg | 1.30 deg | 2.14 deg | 0.84, 2.52 and 8.41 deg rms |
+| fast_hot | 0.188 deg | 0.213 deg | 0.77 deg | 1.19 deg | 0.91, 2.72 and 9.06 deg rms |
+
+The phase row holds 10 deg over 16 pulses without noise. Tank noise adds about 1 to 2 deg to that spread, and a clock with 0.3 ps rms of jitter would add about 9 deg peak-to-peak over 16 pulses, so the clock source sets the phase coherence that you get.
+
+## Mismatch and range crossings
+
+The calibration's mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold (commit 4784301, the circuit of d7c38cb), all pass. The worst is typical sample 7, which keeps code 2 against the best code 4, a ratio of 1.084. Each block's shortest bench and the carrier bench ran once at four range crossings (slow and cold, fast and hot at low supply, slow MOS against fast passives, fast MOS against slow passives), and every block works and meets its rows at each. The crossings document (`doc/crossings.md`) lists every figure with the commit that ran it.
+
+## Design
+
+The circuit has three kinds of loop.
+
+- The oscillator is a loop by design: the cross-coupled pair's loop gain is 2.6 to 3.0 at the pair current of the start-up (model bench), so it starts at every corner, and every bench that runs a pulse shows it starting (the startup row, each code alone in the calibration bench, the model bench). Its amplitude settles in every long gate, over which the carrier and steady-state figures are measured.
+- The comparator's StrongARM latch and its set-reset latch, and the logic's registers, are regenerative by design. The StrongARM is reset between firings, and the comparator block bench shows it resolving a 12 mV input 104 ps before the logic clock falls at slow_cold. The set-reset latch has no defined state before its first firing, and none is needed: the logic reads no decision of the first group, in which code 0 always wins, and every later decision follows at least four firings. The logic's reset test shows every logic output known after RST_N.
+- The bias diodes (the IBIAS diode, the stacked HBT and NMOS diodes of the core and buffer bases, the buffer's PMOS and NMOS diodes, the skew delay's two references and the detector's replica) are each one device in shunt feedback, which is stable. Each is fed from IBIAS or by a resistor from VDD, so none has a zero-current operating point and none needs a start-up circuit. Bleed resistors keep the stacked diodes conducting at slow_cold, where the stack does not fit under 1.08 V. No block is self-biased and there is no feedback amplifier.
+
+The envelope detector is a pair of npn13G2 transconductors tapped from the tank, not a diode peak rectifier. A diode rectifier behind a 14 fF tap moved its node by only 2 to 5 mV between a nominal and a 10% later start-up, because the tap cannot move a larger node within the ten carrier cycles of a start-up, and a DC-coupled diode lagged the envelope by about 100 mV on the steep part of the rise. The transconductors' collector current grows as I0 of the tap amplitude over VT, so the two start-ups are 35, 27 and 44 mV apart at typical, slow_cold and fast_hot (detector block bench, schematic).
+
+Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair therefore draws about 1.2 mA while the tank grows at typical, against 0.67 mA with the clock held high, and the long gate's amplitude falls from 454 mV to 327 mV as the bias recovers. Every row is measured with this behaviour, and the model takes its loop gain at the current that the pair draws.
+
+## Layout
+
+The oscillator (134 um by 152 um) and the attenuator (20.7 um by 25.7 um) are drawn by one KLayout script each from the kit's PCells, pass the kit's DRC deck and match their schematics in LVS (`signoff run signoff/oscillator.toml` and `signoff/attenuator.toml`, both SIGNOFF PASS in CI d7c38cb). The tank inductor stays outside the oscillator, whose tank nodes leave on Metal3 at its top edge.
+
+![Oscillator](oscillator_layout.png)
+
+![Attenuator](attenuator_layout.png)
+
+## Sign-off run
+
+The whole `.ci/run` at d7c38cb used 8686 CPU seconds and took 32.1 minutes on 8 cores. The full bench is the longest, 1715 to 1805 s of ngspice analysis time at each corner.
+
+## What is not met
+
+- width_long (stretch, at least 1.2 ns) reads 0.40 to 0.49 ns. The window must close before the clock falls, so at 50% duty the longest pulse is bounded by the clock's high time. A long-pulse mode that holds the oscillator on until the window closes and then quenches the tank is the route to it.
+- Each change of swap moves the best sample 6 to 8% of the way to live, so over 30 pulses best moves by 13.6 to 34.5 mV against a comparator offset of 12 mV at three sigma. Calibration keeps the best code at all three corners and within 1.084 under mismatch, but this is its weakest point.
+- The detector's split for a 10% later start-up is 26.5 mV at slow_cold against the plan's 30 mV, and its supply is an estimated 0.3 to 0.4 mW over its budget.
+- The comparator's margin to the logic clock at slow_cold is 104 ps for a 12 mV input and 18 ps for 5 mV.
