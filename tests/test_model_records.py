@@ -36,6 +36,7 @@ def test_phase_rms_doubles_with_the_noise():
 def test_group_spreads_take_consecutive_runs():
     phases = np.concatenate([np.zeros(16), np.linspace(0, 3, 16)])
     assert model_records.group_spreads(phases) == pytest.approx([0.0, 3.0])
+    assert model_records.group_spreads(phases[::-1]) == pytest.approx([3.0, 0.0])
     with pytest.raises(model.ModelError):
         model_records.group_spreads(np.zeros(15))
 
