@@ -6,7 +6,7 @@ CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
 
-.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings main signoff clean
+.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings flow main signoff clean
 
 all: rtl osdi layout
 
@@ -65,6 +65,10 @@ calibrate: venv rtl
 # every block bench and the carrier bench at the range crossings, outside signoff
 crossings: venv merged
 	$(PYTHON) -m illsrr.crossings
+
+# calibration logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow: venv
+	$(PYTHON) -m illsrr.flow
 
 # the whole circuit calibrating itself at typical, each code alone, and the plot
 main: venv rtl osdi merged

@@ -1,0 +1,36 @@
+# Calibration logic constraints
+
+current_design cal_fsm
+
+# logic clock from the clock tree
+create_clock -name fsm_clk -period 2.0 -waveform {0 1.0} [get_ports clk]
+
+# Time every cell and net 5% slow on late paths and 5% fast on early paths.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# kit buffers between the logic and the analog blocks
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+
+# The comparator's decision settles 0.2 to 0.4 ns after the rising edge and holds until the
+# next firing, so the registers that read it on the falling edge have about 0.6 ns.
+set_input_delay -clock fsm_clk -max 0.4 [get_ports decision]
+set_input_delay -clock fsm_clk -min 0.2 [get_ports decision]
+
+# CAL_EN and CODE_IN are static in use, so they take the decision's budget only to keep their paths timed.
+set_input_delay -clock fsm_clk -max 0.4 [get_ports {cal_en code_in[*]}]
+set_input_delay -clock fsm_clk -min 0.0 [get_ports {cal_en code_in[*]}]
+
+# The code must be in place 0.3 ns before the next rising edge, the settling time of the skew
+# delay's starving current in its block bench. DONE is read like the code.
+set_output_delay -clock fsm_clk -max 0.3 [get_ports {code[*] done}]
+
+# Track and swap need only reach their switches before the strobe, 0.2 ns after the rising edge.
+set_output_delay -clock fsm_clk -max 0.1 [get_ports {track swap}]
+
+# The blocks read every output only while the clock is high, so a change right after the falling edge is harmless.
+set_output_delay -clock fsm_clk -min 0.0 [all_outputs]
+
+# RST_N is asynchronous. Its release is retimed by the two-flop synchroniser, so no path from the pin is timed.
+set_false_path -from [get_ports rst_n]
