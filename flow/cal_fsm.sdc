@@ -2,14 +2,15 @@
 
 current_design cal_fsm
 
-# logic clock from the clock tree
+# Clock the logic at 500 MHz from fsm_clk. Every register steps on the falling edge at 1 ns, while the oscillator is off.
 create_clock -name fsm_clk -period 2.0 -waveform {0 1.0} [get_ports clk]
 
-# Time every cell and net 5% slow on late paths and 5% fast on early paths.
+# derate every cell and net by 5%
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# kit buffers between the logic and the analog blocks
+# Drive every input from the kit buffer at the level above. Each output drives one such buffer
+# of about 2.5 fF, and as much again is allowed for its wire.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
@@ -18,12 +19,12 @@ set_load 0.005 [all_outputs]
 set_input_delay -clock fsm_clk -max 0.4 [get_ports decision]
 set_input_delay -clock fsm_clk -min 0.2 [get_ports decision]
 
-# CAL_EN and CODE_IN are static in use, so they take the decision's budget only to keep their paths timed.
+# CAL_EN and CODE_IN are static in use. They take the decision's budget only so that their paths stay timed.
 set_input_delay -clock fsm_clk -max 0.4 [get_ports {cal_en code_in[*]}]
 set_input_delay -clock fsm_clk -min 0.0 [get_ports {cal_en code_in[*]}]
 
-# The code must be in place 0.3 ns before the next rising edge, the settling time of the skew
-# delay's starving current in its block bench. DONE is read like the code.
+# The code must be in place 0.3 ns before the next rising edge, about as early as the skew
+# delay's block bench changes it at slow_cold. DONE gets the same budget.
 set_output_delay -clock fsm_clk -max 0.3 [get_ports {code[*] done}]
 
 # Track and swap need only reach their switches before the strobe, 0.2 ns after the rising edge.

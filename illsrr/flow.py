@@ -79,9 +79,12 @@ def folder(kind):
 
 
 def run(command, log, environment=None):
-    with open(log, "w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
-                                env=environment, cwd=ROOT)
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
+                                    env=environment, cwd=ROOT)
+    except OSError as error:
+        raise FlowError(f"cannot run {command[0]}: {error}") from error
     if result.returncode != 0:
         tail = read_text(log).splitlines()[-20:]
         raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}:\n"
@@ -89,6 +92,7 @@ def run(command, log, environment=None):
 
 
 def run_flow():
+    # start from empty work folders, so that make redoes every step
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     print(f"flow: {DESIGN} on {PLATFORM} to a routed layout in {WORK}", flush=True)
@@ -115,15 +119,19 @@ def time_corners():
 def main():
     start = time.monotonic()
     try:
+        # route, then time each corner alone
         run_flow()
         reports = time_corners()
         setup, hold = worst_over_corners(reports)
+
+        # read the router's count and the cell usage
         violations = route_violations(read_text(folder("logs") / "5_2_route.log"))
         cells, area = cell_usage(read_text(folder("logs") / "6_report.json"))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    # report the run's cost, then the figures
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: {cells} cells, {area:.1f} um2 of cells, fill excluded")
     print(f"flow: wall time {time.monotonic() - start:.0f} s, "

@@ -75,3 +75,13 @@ def test_cell_usage_fails_on_garbled_metrics(metrics):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read_text(tmp_path / "slack_slow.rpt")
+
+
+def test_failing_step_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.run(["false"], tmp_path / "step.log")
+
+
+def test_missing_tool_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.run([str(tmp_path / "nokit")], tmp_path / "step.log")
