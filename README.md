@@ -131,6 +131,8 @@ The second command runs the unit tests and `signoff run` on every configuration 
 
 While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`. `python -m illsrr.crossings glitch_gen` runs the named blocks only and keeps the other rows, each of which names the commit that it ran at. The same document holds the calibration's mismatch runs beyond the sign-off run, written from `signoff sim` run folders by `python -m illsrr.crossings --mismatch FOLDER`. `make merged` writes the drawn cells as signoff extracts them, with each group of equal parallel MOS fingers written as one device with a multiplier, into `build/merged/`, which the sign-off benches simulate (see Run time).
 
+`make flow` takes the calibration logic (`rtl/cal_fsm.sv`) through the stock OpenROAD flow for ihp-sg13g2 in `$FLOW_HOME` to a routed layout, on two cores, with every work folder under `build/flow/`. The flow's configuration is `flow/config.mk` and its constraints are `flow/cal_fsm.sdc`. It repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate. The routed layout is then timed again in one OpenSTA session for each corner, and the command prints the worst setup and hold slack over both corners and the violations left after detailed routing. These are the figures of the `flow` bench, which `signoff sim signoff/illsrr.toml flow` runs. The run takes about 1.5 minutes and 2 CPU-minutes. The flow's own `make lvs` fails as installed, and signoff needs no LVS of the logic.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, OpenVAF for the full bench's step limiter (`benches/step_limit.va`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
@@ -199,6 +201,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - With every block on its schematic, the calibration at slow_cold still keeps code 7 over the best code 3, with a ratio of 1.059 against 1.056 for the circuit before the hold repairs. With the drawn cells extracted it keeps code 3. In the schematic run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
 - The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
+- The routed logic misses setup by 0.13 ns at the slow library corner (1.08 V, 125 C) under the plan's budget, in which the decision settles 0.4 ns after the rising edge and the logic steps at 1 ns (`make flow`). The decision passes four gates on its way to best_code and code, so it must reach the logic 0.73 ns before the falling edge with the slow library and 0.46 ns with the typical one, against the comparator bench's margins of 104 ps at slow_cold and 488 ps at typical. The logic's own clock tree takes 0.39 ns, and its outputs change 0.71 ns after the falling edge with the slow library and 0.45 ns with the typical one. Because fsm_clk falls about 0.45 ns after CLK at typical and 0.69 ns at slow_cold, the code, track and swap reach the blocks close to the next CLK edge at typical and after it at slow corners. The co-simulated benches do not show this, because Icarus runs the logic without gate delays. The slow library is at 125 C, not at slow_cold's -40 C, so its delays are only an estimate there.
 
 ## Run time
 
@@ -240,8 +243,9 @@ The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, u
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
+| `flow/` | Configuration, constraints and routing tracks of the logic for the stock OpenROAD flow, and its timing script |
 | `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, and block benches in `benches/blocks/` |
-| `illsrr/` | Measurements, the calibration command, the crossings, the finger merge of the extracted cells, deck assembly and the plot |
+| `illsrr/` | Measurements, the calibration command, the crossings, the finger merge of the extracted cells, deck assembly, the plot and the logic flow's runner |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |
