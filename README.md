@@ -143,6 +143,8 @@ The planted logic fault (`tests/faults/either_comparison.patch`) lets a code win
 
 The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, the transistors start in 0.97 ns at typical (schematic), and the output row fails at every corner.
 
+`make flow` takes the calibration logic (`rtl/cal_fsm.sv`) through the stock OpenROAD flow for ihp-sg13g2 in `$FLOW_HOME` to a routed layout, on two cores, with every work folder under `build/flow/`. The flow's configuration is `flow/config.mk` and its constraints are `flow/cal_fsm.sdc`. It repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate. The routed layout is then timed again in one OpenSTA session for each corner, and the command prints the worst setup and hold slack over both corners and the violations left after detailed routing. These are the figures of the `flow` bench, which `signoff sim signoff/illsrr.toml flow` runs. The run takes about 1.5 minutes and 2 CPU-minutes. The flow's own `make lvs` fails as installed, and signoff needs no LVS of the logic.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, OpenVAF for the full bench's step limiter (`benches/step_limit.va`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
@@ -212,6 +214,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
 - Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
+- The routed logic misses setup by 0.13 ns at the slow library corner (1.08 V, 125 C) under the plan's budget, in which the decision settles 0.4 ns after the rising edge and the logic steps at 1 ns (`make flow`). The decision passes four gates on its way to best_code and code, so it must reach the logic 0.73 ns before the falling edge with the slow library and 0.46 ns with the typical one, against the comparator bench's margins of 104 ps at slow_cold and 488 ps at typical. The logic's own clock tree takes 0.39 ns, and its outputs change 0.71 ns after the falling edge with the slow library and 0.45 ns with the typical one. Because fsm_clk falls about 0.45 ns after CLK at typical and 0.69 ns at slow_cold, the code, track and swap reach the blocks close to the next CLK edge at typical and after it at slow corners. The co-simulated benches do not show this, because Icarus runs the logic without gate delays. The slow library is at 125 C, not at slow_cold's -40 C, so its delays are only an estimate there.
 
 ## Run time
 
@@ -253,8 +256,9 @@ The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, u
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
+| `flow/` | Configuration, constraints and routing tracks of the logic for the stock OpenROAD flow, and its timing script |
 | `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, block benches in `benches/blocks/`, the model's block decks in `benches/model/`, and the logic's Icarus benches in `benches/logic/` |
-| `illsrr/` | Measurements, the calibration command, the start-up model with its bench and long records, the logic bench command, the crossings, the finger merge of the extracted cells, deck assembly and the plots |
+| `illsrr/` | Measurements, the calibration command, the start-up model with its bench and long records, the logic bench command, the logic flow's runner, the crossings, the finger merge of the extracted cells, deck assembly and the plots |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |
