@@ -158,6 +158,10 @@ module cal_bench;
 
         case_name = name;
         cases++;
+
+        // change the pins in the middle of a pulse, never at the logic's edge
+        @(posedge clk);
+        #(PERIOD / 4);
         cal_en  = 1'b0;
         code_in = 3'd3;
         reset_and_release(phase, released);

@@ -214,7 +214,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
 - Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
-- The routed logic misses setup by 0.13 ns at the slow library corner (1.08 V, 125 C) under the plan's budget, in which the decision settles 0.4 ns after the rising edge and the logic steps at 1 ns (`make flow`). The decision passes four gates on its way to best_code and code, so it must reach the logic 0.73 ns before the falling edge with the slow library and 0.46 ns with the typical one, against the comparator bench's margins of 104 ps at slow_cold and 488 ps at typical. The logic's own clock tree takes 0.39 ns, and its outputs change 0.71 ns after the falling edge with the slow library and 0.45 ns with the typical one. Because fsm_clk falls about 0.45 ns after CLK at typical and 0.69 ns at slow_cold, the code, track and swap reach the blocks close to the next CLK edge at typical and after it at slow corners. The co-simulated benches do not show this, because Icarus runs the logic without gate delays. The slow library is at 125 C, not at slow_cold's -40 C, so its delays are only an estimate there.
+- The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (`make flow`): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
 

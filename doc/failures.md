@@ -108,3 +108,10 @@ Merging the extracted fingers of each MOS into one device with PSP's nf raised t
 The first model took its loop gain from an AC run at the operating point with CLK held high, and its injected voltage where the second switch's gate crossed half the supply. With the extracted oscillator at typical it predicted 0.429 ns against 0.338 ns for the transistors at code 4, 27% late (13% on the schematic). Two things were wrong. The tank is still being driven 30 to 40 ps after that gate crossing, because the second emitter starts above the first and its HBT conducts only once the switch has pulled it down, so the injected voltage was read at half its value. And the pair draws 1.24 mA while the tank grows at typical, against 0.67 mA in the AC run's operating point. Between pulses the tail mirror sits in triode with its drain at VSS, so when the switches close its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers only through the 50 uA diode, over a few nanoseconds. That is also why the long gate's amplitude falls from its first maximum of 454 mV to 327 mV.
 
 The model now takes the injected voltage where the second emitter comes down to the first, and the loop gain from AC runs at five tail currents, interpolated at the pair current that the injection run measures from the end of the injection to 90% of its steady state. Its limit amplitude is the largest envelope of the injection run's long gate, which is the limit before the bias recovers. With the oscillator and attenuator extracted, the model is 6.1%, 2.7% and 7.9% early at typical, slow_cold and fast_hot (model bench).
+
+## Logic that cannot keep up with the comparator at slow_cold
+The co-simulated benches run the calibration logic in Icarus without gate delays, behind bridges that switch in 20 ps, and every row passes. Through the stock flow the routed logic misses setup by 0.631 ns at the slow library corner against the circuit's own timing at slow_cold (`make flow`). There, the logic clock falls 0.690 ns after CLK, the comparator resolves a 12 mV input only 104 ps before that edge, and the best hold must track from the next rise of clk_int, 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge, because it passes four gates to reach best_code and code, and its outputs change 0.71 ns after the edge, 0.39 ns of clock tree and 0.31 ns of flip-flop. A late track is worse than a late start: it also falls late, so the best hold tracks the settling pulse of the next code before the tank has started.
+
+To see the effect, the calibration bench ran once at slow_cold with the drawn cells extracted and the logic's delays put into the co-simulation, the outputs 0.71 ns after the edge and the decision seen 0.55 ns late (a copy of the calibration deck, outside CI). The calibration ended on code 0, with a start-up of 0.94 ns and a ratio of 1.90 against the best code 3. The kit has no slow library at -40 C, so the delays at slow_cold are estimated from the one at 125 C. With the typical library's delays the decision would still be needed 0.46 ns before the edge.
+
+The interface has to change, not the logic alone. Writing each register's next value for both decisions so that the decision only selects between them made the slack worse (-0.728 ns), because synthesis folds the selection back into the register enables. The ways out are a decision that settles earlier at slow_cold (a faster latch, or a strobe that comes earlier relative to the logic clock) together with a best hold that starts to track later, or a fifth pulse in each group so that the logic takes a whole period for each decision, which makes DONE come about 42 periods after reset against the 36 that the function rows allow. Neither has been built.
