@@ -5,8 +5,10 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 BENCH ?= carrier
 CONFIG := signoff/illsrr.toml
+comma := ,
 
-.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings main signoff clean
+.PHONY: all venv rtl osdi layout merged test check bench block calibrate crossings main plot-runs plots \
+	signoff clean
 
 all: rtl osdi layout
 
@@ -71,6 +73,23 @@ main: venv rtl osdi merged
 	signoff sim $(CONFIG) calibrate --corner typical
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
 	    doc/calibration.png "oscillator and attenuator extracted"
+
+# runs behind the datasheet plots, each bench at every corner in its own folder
+# The calibrate command runs two ngspice workers of its own, so its corners run one at a time and
+# without the mismatch samples, which signoff would otherwise start side by side.
+PLOT_CORNERS := typical,slow_cold,fast_hot
+plot-runs: venv rtl osdi merged
+	signoff sim $(CONFIG) carrier --corner $(PLOT_CORNERS) -j 2 --out build/plots/carrier
+	$(PYTHON) -m illsrr.datasheet stamp build/plots/carrier
+	signoff sim $(CONFIG) calibrate --corner $(PLOT_CORNERS) --samples 0 -j 1 --out build/plots/calibrate
+	$(PYTHON) -m illsrr.datasheet stamp build/plots/calibrate
+	$(PYTHON) -m illsrr.width_sweep $(subst $(comma), ,$(PLOT_CORNERS))
+
+# datasheet plots from the runs above
+plots: venv
+	$(PYTHON) -m illsrr.datasheet carrier build/plots/carrier doc/carrier_pulse.png
+	$(PYTHON) -m illsrr.datasheet startup build/plots/calibrate doc/startup_codes.png
+	$(PYTHON) -m illsrr.datasheet width build/plots/width doc/pulse_width.png
 
 # every configuration side by side, each log printed whole when all have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
