@@ -125,10 +125,12 @@ def carrier_plot(folder, target):
         # report the figures that the plot shows
         tank_times, tank_peaks = envelope(t, diff)
         out_times, out_peaks = envelope(t, out)
+        held = tank_peaks[tank_times < fall - rise].max()
         vpp = measure.peak_to_peak(t, out, 0, fall - rise + 0.2e-9)
         width = measure.half_maximum_width(t, out, 0, t[-1])
-        print(f"{corner}: tank peak {tank_peaks.max() * 1e3:.1f} mV, output {vpp * 1e3:.1f} mVpp, "
-              f"output width at half maximum {width * 1e9:.3f} ns", flush=True)
+        print(f"{corner}: tank envelope up to {held * 1e3:.1f} mV before CLK falls, "
+              f"output {vpp * 1e3:.1f} mVpp, output width at half maximum {width * 1e9:.3f} ns",
+              flush=True)
 
         # carrier of the typical corner behind the envelopes
         if corner == "typical":
@@ -138,8 +140,11 @@ def carrier_plot(folder, target):
         top.plot(tank_times * 1e9, tank_peaks * 1e3, color=colour, label=corner)
         bottom.plot(out_times * 1e9, out_peaks * 1e3, color=colour,
                     label=f"{corner}, {vpp * 1e3:.0f} mVpp")
+    for axes in (top, bottom):
+        axes.axvline((fall - rise) * 1e9, color="gray", linestyle="--", linewidth=0.8)
+    top.annotate("CLK falls", ((fall - rise) * 1e9, 0), xytext=(4, 0), textcoords="offset points",
+                 color="gray", fontsize="small")
     top.set_ylabel("tank, differential (mV)")
-    top.legend(loc="upper right", fontsize="small")
     bottom.set_ylabel("output, 100 ohm (mV)")
     bottom.set_xlabel("time after the CLK edge (ns)")
     bottom.legend(loc="upper right", fontsize="small")
