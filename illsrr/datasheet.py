@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 from illsrr import crossings, measure, ngspice  # noqa: E402
 from illsrr.post import long_gate, pulse_edges, tank  # noqa: E402
@@ -125,12 +126,16 @@ def carrier_plot(folder, target):
         # report the figures that the plot shows
         tank_times, tank_peaks = envelope(t, diff)
         out_times, out_peaks = envelope(t, out)
-        held = tank_peaks[tank_times < fall - rise].max()
+        before = tank_times < fall - rise
+        held = tank_peaks[before].max()
+        late = np.argmax(np.where(before, 0, tank_peaks))
         vpp = measure.peak_to_peak(t, out, 0, fall - rise + 0.2e-9)
         width = measure.half_maximum_width(t, out, 0, t[-1])
-        print(f"{corner}: tank envelope up to {held * 1e3:.1f} mV before CLK falls, "
-              f"output {vpp * 1e3:.1f} mVpp, output width at half maximum {width * 1e9:.3f} ns",
-              flush=True)
+        above = out_times[out_peaks >= out_peaks.max() / 2]
+        print(f"{corner}, times from the CLK edge: tank envelope up to {held * 1e3:.1f} mV before CLK falls and "
+              f"{tank_peaks[late] * 1e3:.1f} mV after it, at {tank_times[late] * 1e9:.3f} ns, "
+              f"output {vpp * 1e3:.1f} mVpp, above half maximum from {above[0] * 1e9:.3f} "
+              f"to {above[-1] * 1e9:.3f} ns, width at half maximum {width * 1e9:.3f} ns", flush=True)
 
         # carrier of the typical corner behind the envelopes
         if corner == "typical":

@@ -58,6 +58,39 @@ The longest pulse is bounded by the clock's high time, so width_long is out of r
 
 The plot is drawn by `illsrr.plot` from the calibration bench at typical in the same run. `make main` draws it from its own run.
 
+## Plots
+
+The datasheet plots are drawn from runs of the current circuit at the three corners, with the oscillator and the attenuator simulated extracted with their fingers merged, as in the sign-off benches, and every other block on its schematic. `make plot-runs` makes the runs in `build/plots/`, which took about 26 minutes of wall time on this machine with at most two ngspice processes at once. `make plots` then draws every plot from those runs in a few seconds, without simulating, and prints the figures that it reads off them. Each title names the bench and the commit that the run was made at.
+
+| Plot | Contents | Run |
+|---|---|---|
+| `doc/carrier_pulse.png` | Envelopes of the differential tank voltage and of the output into 100 ohm over the carrier bench's third short pulse (code 4, WIDTH 0), from the CLK edge | carrier bench, `signoff sim` |
+| `doc/startup_codes.png` | Start-up of each skew code alone, with the calibrated code circled | calibrate bench, `signoff sim` without the mismatch samples |
+| `doc/pulse_width.png` | Output pulse width at half maximum for WIDTH 0 to 3 | width sweep, `python -m illsrr.width_sweep CORNER` outside signoff |
+
+The width bench of the sign-off run holds WIDTH 0 and 3 only. The width sweep runs `benches/width_sweep.sp`, the same circuit and stimulus with two WIDTH settings of your choice, once for WIDTH 0 and 1 and once for 2 and 3, and reads the second pulse at each setting with the width bench's own measurement. Its WIDTH 0 and 3 figures agree with the width rows under Results within 1 ps.
+
+The runs were made at commits fe5ecbb (calibrate), 7322720 (carrier) and 0afc892 (width sweep), which differ from one another only in the plotting code and the width sweep, not in the circuit.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Output of the third short pulse, peak-to-peak | 266.9 mV | 188.7 mV | 313.7 mV |
+| Tank envelope, largest before CLK falls | 362 mV | 254 mV | 464 mV |
+| Tank envelope, largest after CLK falls, and its time from the edge | 422 mV, 1.28 ns | 304 mV, 1.40 ns | 547 mV, 1.21 ns |
+| Output above half maximum, WIDTH 0, from the edge | 0.38 to 0.62 ns | 0.57 to 0.82 ns | 0.29 to 0.52 ns |
+| Output width at half maximum, WIDTH 0, 1, 2 and 3 (ns) | 0.260, 0.326, 0.389, 0.451 | 0.284, 0.323, 0.355, 0.400 | 0.252, 0.334, 0.418, 0.492 |
+| Calibrated code | 4 | 3 | 6 |
+| Start-up of the calibrated code | 0.338 ns | 0.496 ns | 0.302 ns |
+| Start-up of codes 0 to 7 (ns) | 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361, 0.381 | 0.940, 0.557, 0.507, 0.496, 0.510, 0.533, 0.533, 0.532 | 0.783, 0.440, 0.374, 0.338, 0.318, 0.306, 0.302, 0.303 |
+
+The calibration keeps the fastest code at every corner. With the drawn cells extracted, code 0 starts at slow_cold too, where on the schematic it never reaches 90% (see Block benches). The tank envelope grows by another 17 to 20% in the 0.2 to 0.4 ns after CLK falls, before the oscillator is off, and is largest there. The attenuator's window has closed by then at every corner, so the output does not show it.
+
+![Tank and output over one pulse](doc/carrier_pulse.png)
+
+![Start-up of every skew code](doc/startup_codes.png)
+
+![Pulse width against WIDTH](doc/pulse_width.png)
+
 ## Layout
 
 The attenuator is drawn by `layout/attenuator.py` from the kit's PCells, and `make layout` writes its GDS into `build/layout/`. The two lines are mirrored about the horizontal axis. Each series switch has four fingers of 10 um. Each shunt switch is drawn as two single fingers of 8 um, and a single finger is point-symmetric about its own centre, so each line sees the same diffusion and wiring. A ptap ring is the only substrate tie (VSS). The input ports are on the left edge and the outputs on the right, with vctrl (Metal3) and vctrl_b (Metal4) entering along the axis.
@@ -129,7 +162,7 @@ The second command runs the unit tests and `signoff run` on every configuration 
 
     make check
 
-While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`. `python -m illsrr.crossings glitch_gen` runs the named blocks only and keeps the other rows, each of which names the commit that it ran at. The same document holds the calibration's mismatch runs beyond the sign-off run, written from `signoff sim` run folders by `python -m illsrr.crossings --mismatch FOLDER`. `make merged` writes the drawn cells as signoff extracts them, with each group of equal parallel MOS fingers written as one device with a multiplier, into `build/merged/`, which the sign-off benches simulate (see Run time).
+While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`. `python -m illsrr.crossings glitch_gen` runs the named blocks only and keeps the other rows, each of which names the commit that it ran at. The same document holds the calibration's mismatch runs beyond the sign-off run, written from `signoff sim` run folders by `python -m illsrr.crossings --mismatch FOLDER`. `make plot-runs` and `make plots` make the datasheet plots (see Plots). `make merged` writes the drawn cells as signoff extracts them, with each group of equal parallel MOS fingers written as one device with a multiplier, into `build/merged/`, which the sign-off benches simulate (see Run time).
 
 ## Tools
 
@@ -240,8 +273,8 @@ The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, u
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
-| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, and block benches in `benches/blocks/` |
-| `illsrr/` | Measurements, the calibration command, the crossings, the finger merge of the extracted cells, deck assembly and the plot |
+| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the width sweep's deck, the step limiter, and block benches in `benches/blocks/` |
+| `illsrr/` | Measurements, the calibration command, the crossings, the finger merge of the extracted cells, deck assembly, the width sweep and the plots |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |
