@@ -130,19 +130,19 @@ def carrier_plot(folder, target):
         held = tank_peaks[before].max()
         late = np.argmax(np.where(before, 0, tank_peaks))
         vpp = measure.peak_to_peak(t, out, 0, fall - rise + 0.2e-9)
-        width = measure.half_maximum_width(t, out, 0, t[-1])
-        above = out_times[out_peaks >= out_peaks.max() / 2]
-        print(f"{corner}, times from the CLK edge: tank envelope up to {held * 1e3:.1f} mV before CLK falls and "
-              f"{tank_peaks[late] * 1e3:.1f} mV after it, at {tank_times[late] * 1e9:.3f} ns, "
-              f"output {vpp * 1e3:.1f} mVpp, above half maximum from {above[0] * 1e9:.3f} "
-              f"to {above[-1] * 1e9:.3f} ns, width at half maximum {width * 1e9:.3f} ns", flush=True)
+        opens, closes = measure.half_maximum_span(t, out, 0, t[-1])
+        print(f"{corner}, times from the CLK edge: tank envelope up to {held * 1e3:.1f} mV "
+              f"before CLK falls and {tank_peaks[late] * 1e3:.1f} mV after it, at "
+              f"{tank_times[late] * 1e9:.3f} ns, output {vpp * 1e3:.1f} mVpp, above half maximum "
+              f"from {opens * 1e9:.3f} to {closes * 1e9:.3f} ns ({(closes - opens) * 1e9:.3f} ns)",
+              flush=True)
 
-        # carrier of the typical corner behind the envelopes
+        # draw the typical carrier behind the envelopes
         if corner == "typical":
             top.plot(t * 1e9, diff * 1e3, color="0.8", linewidth=0.4)
             bottom.plot(t * 1e9, out * 1e3, color="0.8", linewidth=0.4)
         colour = COLOURS[corner]
-        top.plot(tank_times * 1e9, tank_peaks * 1e3, color=colour, label=corner)
+        top.plot(tank_times * 1e9, tank_peaks * 1e3, color=colour)
         bottom.plot(out_times * 1e9, out_peaks * 1e3, color=colour,
                     label=f"{corner}, {vpp * 1e3:.0f} mVpp")
     for axes in (top, bottom):

@@ -139,6 +139,12 @@ def max_step(t, start, stop):
 
 def half_maximum_width(t, v, start, stop):
     """Width at half maximum of a carrier pulse's envelope."""
+    rise, fall = half_maximum_span(t, v, start, stop)
+    return fall - rise
+
+
+def half_maximum_span(t, v, start, stop):
+    """Times at which a carrier pulse's envelope rises through and falls back below half maximum."""
     times, values = peaks(t, v, start, stop)
     if len(values) < 3:
         raise MeasureError("no pulse in the window")
@@ -149,7 +155,7 @@ def half_maximum_width(t, v, start, stop):
         raise MeasureError("the pulse is not inside the window")
     rise = np.interp(half, [values[first - 1], values[first]], [times[first - 1], times[first]])
     fall = np.interp(half, [values[last + 1], values[last]], [times[last + 1], times[last]])
-    return float(fall - rise)
+    return float(rise), float(fall)
 
 
 def is_good_pulse(vpp, freq, min_vpp=0.150, band=(22.5e9, 26.5e9)):

@@ -50,7 +50,7 @@ def sweep(corner):
     revision = crossings.commit()
     print(f"width sweep at {corner} in {folder}", flush=True)
 
-    # both runs of a corner side by side
+    # run both decks of a corner side by side
     with concurrent.futures.ThreadPoolExecutor(len(PAIRS)) as pool:
         raws = {pair: pool.submit(simulate, pair, header, cells, folder) for pair in PAIRS}
         widths = {}

@@ -122,6 +122,15 @@ def test_half_maximum_width_of_a_trapezoid():
     assert measure.half_maximum_width(t, v, 0, 2e-9) == pytest.approx(0.7e-9, abs=15e-12)
 
 
+def test_half_maximum_span_of_a_trapezoid():
+    t = np.arange(0, 2e-9, 0.1e-12)
+    ramp = 0.1e-9
+    envelope = np.clip(np.minimum((t - 0.4e-9) / ramp, (1.2e-9 - t) / ramp), 0, 1) * 0.2
+    rise, fall = measure.half_maximum_span(t, carrier(t, envelope), 0, 2e-9)
+    assert rise == pytest.approx(0.45e-9, abs=15e-12)
+    assert fall == pytest.approx(1.15e-9, abs=15e-12)
+
+
 def test_half_maximum_width_needs_the_whole_pulse():
     t = np.arange(0, 1e-9, 0.1e-12)
     with pytest.raises(measure.MeasureError):

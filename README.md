@@ -77,7 +77,7 @@ The runs were made at commits fe5ecbb (calibrate), 7322720 (carrier) and 0afc892
 | Output of the third short pulse, peak-to-peak | 266.9 mV | 188.7 mV | 313.7 mV |
 | Tank envelope, largest before CLK falls | 362 mV | 254 mV | 464 mV |
 | Tank envelope, largest after CLK falls, and its time from the edge | 422 mV, 1.28 ns | 304 mV, 1.40 ns | 547 mV, 1.21 ns |
-| Output above half maximum, WIDTH 0, from the edge | 0.38 to 0.62 ns | 0.57 to 0.82 ns | 0.29 to 0.52 ns |
+| Output above half maximum, WIDTH 0, from the edge | 0.366 to 0.626 ns | 0.553 to 0.836 ns | 0.278 to 0.530 ns |
 | Output width at half maximum, WIDTH 0, 1, 2 and 3 (ns) | 0.260, 0.326, 0.389, 0.451 | 0.284, 0.323, 0.355, 0.400 | 0.252, 0.334, 0.418, 0.492 |
 | Calibrated code | 4 | 3 | 6 |
 | Start-up of the calibrated code | 0.338 ns | 0.496 ns | 0.302 ns |
