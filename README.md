@@ -60,7 +60,7 @@ The plot is drawn by `illsrr.plot` from the calibration bench at typical in the 
 
 ## Plots
 
-The datasheet plots are drawn from runs of the current circuit at the three corners, with the oscillator and the attenuator simulated extracted with their fingers merged, as in the sign-off benches, and every other block on its schematic. `make plot-runs` makes the runs in `build/plots/`, which took about 26 minutes of wall time on this machine with at most two ngspice processes at once. `make plots` then draws every plot from those runs in a few seconds, without simulating, and prints the figures that it reads off them. Each title names the bench and the commit that the run was made at.
+The datasheet plots are drawn from runs of the current circuit at the three corners, with the oscillator and the attenuator simulated extracted with their fingers merged, as in the sign-off benches, and every other block on its schematic. `make plot-runs` makes the runs in `build/plots/`, which took 21 minutes of wall time on this machine with at most two ngspice processes at once. `make plots` then draws every plot from those runs in a few seconds, without simulating, and prints the figures that it reads off them. Each title names the bench and the commit that the run was made at.
 
 | Plot | Contents | Run |
 |---|---|---|
@@ -70,7 +70,7 @@ The datasheet plots are drawn from runs of the current circuit at the three corn
 
 The width bench of the sign-off run holds WIDTH 0 and 3 only. The width sweep runs `benches/width_sweep.sp`, the same circuit and stimulus with two WIDTH settings of your choice, once for WIDTH 0 and 1 and once for 2 and 3, and reads the second pulse at each setting with the width bench's own measurement. Its WIDTH 0 and 3 figures agree with the width rows under Results within 1 ps.
 
-The runs were made at commits fe5ecbb (calibrate), 7322720 (carrier) and 0afc892 (width sweep), which differ from one another only in the plotting code and the width sweep, not in the circuit.
+The figures below and the plots come from one `make plot-runs` at commit de8a713.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
