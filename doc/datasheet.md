@@ -96,7 +96,9 @@ Every transistor figure below comes from one sign-off run, `.ci/run` on a clean 
 | width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet | extracted, CI d7c38cb |
 | logic_bench | failures of the logic's own bench | 0 | 0 | | | RTL, logic bench at b40d0e7 |
 | logic_reset | unknown logic outputs after reset | 0 | 0 | | | RTL, logic bench at b40d0e7 |
-| setup_slack, hold_slack, routing | the logic through the stock flow | | not built | | | |
+| setup_slack | worst setup slack of the routed logic, slow and fast library | at least 0 ns | -0.631 ns, unmet | | | routed logic, flow bench at b440132 |
+| hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | | routed logic, flow bench at b440132 |
+| routing | violations after detailed routing | 0 | 0 | | | routed logic, flow bench at b440132 |
 
 The planted faults are caught: the tank inductance slip by the frequency row (18.0, 17.2 and 16.5 GHz in CI d7c38cb), the late starved inverter fed from the early bias by the output row (79, 89 and 29 mV at typical, slow_cold and fast_hot, fault run at ecdd999), the logic that keeps a code which wins either comparison by the logic bench (108 failures), and the unconnected attenuator finger by LVS.
 
@@ -184,6 +186,7 @@ The whole `.ci/run` at d7c38cb used 8686 CPU seconds and took 32.1 minutes on 8 
 
 ## What is not met
 
+- setup_slack: the calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow (128 cells, 1941 um2 of cells) and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner. The logic clock falls 0.690 ns after CLK at slow_cold, the comparator resolves a 12 mV input 104 ps before that edge, and the best hold starts to track 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge and changes track 0.71 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI). Every co-simulated bench, and so every calibration row above, runs the logic without gate delays. The kit has no slow library at -40 C, so the logic's delays at slow_cold are estimated from the one at 125 C. A decision that settles earlier at slow_cold, with a best hold that starts to track later, is the way to close it, and it has not been built.
 - width_long (stretch, at least 1.2 ns) reads 0.40 to 0.49 ns. The window must close before the clock falls, so at 50% duty the longest pulse is bounded by the clock's high time. A long-pulse mode that holds the oscillator on until the window closes and then quenches the tank is the route to it.
 - Each change of swap moves the best sample 6 to 8% of the way to live, so over 30 pulses best moves by 13.6 to 34.5 mV against a comparator offset of 12 mV at three sigma. Calibration keeps the best code at all three corners and within 1.084 under mismatch, but this is its weakest point.
 - The detector's split for a 10% later start-up is 26.5 mV at slow_cold against the plan's 30 mV, and its supply is an estimated 0.3 to 0.4 mW over its budget.
