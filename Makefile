@@ -78,7 +78,7 @@ flow: venv
 
 # the whole circuit calibrating itself at typical, each code alone, and the plot
 main: venv rtl osdi merged
-	signoff sim $(CONFIG) calibrate --corner typical
+	signoff sim $(CONFIG) calibrate --corner typical --samples 0 -j 1
 	$(PYTHON) -m illsrr.plot build/signoff/illsrr.sim.calibrate/spec/calibrate/typical/logic/calibrate.raw \
 	    doc/calibration.png "oscillator and attenuator extracted"
 

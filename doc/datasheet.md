@@ -70,6 +70,12 @@ A code wins only when it wins both ways, so the comparator's offset becomes a de
 
 A calibration, once started, runs to its end whatever CAL_EN does. With CAL_EN low after reset, the code follows CODE_IN and DONE is high. Outside a calibration, a rise of CAL_EN holds the code until the next reset starts a calibration. Keep CLK running through the calibration, because the logic steps on the falling edge of a clock derived from CLK.
 
+![Calibration and the first calibrated pulse](calibration.png)
+
+The calibration trace is from the calibration bench at typical (`make main`). The start-up of each code alone, with the code that the calibration keeps circled, is from the calibration bench at each corner (`make plot-runs`, then `make plots`):
+
+![Start-up of every skew code](startup_codes.png)
+
 The envelope detector taps each tank node through 10 fF into the base of an npn13G2. The two collectors share a 500 ohm load, and their current grows as I0 of the tap amplitude over VT, so a faster start-up gives a lower level at the sampling instant. Two matched track-and-holds keep the live sample of every pulse and the best sample so far, and a StrongARM latch with an input swap and a set-reset latch compares them.
 
 ## Results
@@ -101,6 +107,21 @@ Every transistor figure below comes from one sign-off run, `.ci/run` on a clean 
 | routing | violations after detailed routing | 0 | 0 | | | routed logic, flow bench at b440132 |
 
 The planted faults are caught: the tank inductance slip by the frequency row (18.0, 17.2 and 16.5 GHz in CI d7c38cb), the late starved inverter fed from the early bias by the output row (79, 89 and 29 mV at typical, slow_cold and fast_hot, fault run at ecdd999), the logic that keeps a code which wins either comparison by the logic bench (108 failures), and the unconnected attenuator finger by LVS.
+
+![Tank and output over one pulse](carrier_pulse.png)
+
+The envelopes above are of the carrier bench's third short pulse at code 4 and WIDTH 0, from `make plot-runs` at de8a713 with the oscillator and attenuator extracted. The output is above half its maximum from 0.366 to 0.626 ns after the edge at typical, 0.553 to 0.836 ns at slow_cold and 0.278 to 0.530 ns at fast_hot. WIDTH sets the window:
+
+| WIDTH | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 0 | 0.260 ns | 0.284 ns | 0.252 ns |
+| 1 | 0.326 ns | 0.323 ns | 0.334 ns |
+| 2 | 0.389 ns | 0.355 ns | 0.418 ns |
+| 3 | 0.451 ns | 0.400 ns | 0.492 ns |
+
+![Pulse width against WIDTH](pulse_width.png)
+
+The widths are at half maximum of the output, from the width sweep at de8a713 (extracted), which runs the width bench's circuit at each setting outside the sign-off run.
 
 Each code alone at typical starts up in 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7 (calibration bench, CI d7c38cb). The first pulse after DONE sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, and the phase row's spread is that offset.
 
