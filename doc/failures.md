@@ -114,4 +114,4 @@ The co-simulated benches run the calibration logic in Icarus without gate delays
 
 To see the effect, the calibration bench ran once at slow_cold with the drawn cells extracted and the logic's delays put into the co-simulation, the outputs 0.71 ns after the edge and the decision seen 0.55 ns late (a copy of the calibration deck, outside CI). The calibration ended on code 0, with a start-up of 0.94 ns and a ratio of 1.90 against the best code 3. The kit has no slow library at -40 C, so the delays at slow_cold are estimated from the one at 125 C. With the typical library's delays the decision would still be needed 0.46 ns before the edge.
 
-The interface has to change, not the logic alone. Writing each register's next value for both decisions so that the decision only selects between them made the slack worse (-0.728 ns), because synthesis folds the selection back into the register enables. The ways out are a decision that settles earlier at slow_cold (a faster latch, or a strobe that comes earlier relative to the logic clock) together with a best hold that starts to track later, or a fifth pulse in each group so that the logic takes a whole period for each decision, which makes DONE come about 42 periods after reset against the 36 that the function rows allow. Neither has been built.
+The interface has to change, not the logic alone. Writing each register's next value for both decisions so that the decision only selects between them made the slack worse (-0.728 ns), because synthesis folds the selection back into the register enables. A single flip-flop on the decision does fit: live_won_straight, which takes the decision straight into a register, meets setup by 0.019 ns at the slow library. The outputs are the harder part. They land 0.40 ns into the next pulse at slow_cold but before it at fast_hot, so no edge of the present analog clocks follows them at every corner and still leaves the best hold its tracking time. The interface has to be planned again with the logic's own delays in it, for example with a comparator that resolves earlier at slow_cold and a logic clock edge placed for the routed logic, and that plan needs its own review. Nothing of this has been built.
