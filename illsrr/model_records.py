@@ -91,8 +91,8 @@ def train_spectrum(t, pulse, period, phases_deg, f0):
     return frequency, np.abs(values) ** 2 / (len(train) * step)
 
 
-def corner_record(corner):
-    folder = RUNS / corner
+def corner_record(runs, corner):
+    folder = runs / corner
     vdd = corners()[corner]["vdd"]
     values, waves = model_bench.figures(folder, vdd)
     inject = model_bench.injection(model_bench.read_raw(folder / "inject/inject.raw"), vdd)
@@ -176,14 +176,16 @@ def plot_spectrum(record, path, label):
 
 def main():
     parser = argparse.ArgumentParser(description="Long model records from the model bench's runs")
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the model bench's corner runs")
     parser.add_argument("--label", default="oscillator and attenuator extracted")
     parser.add_argument("--table", default=str(ROOT / "build/model_records.md"))
     args = parser.parse_args()
+    runs = pathlib.Path(args.runs)
     records = []
     for corner in CORNERS:
-        if not (RUNS / corner).is_dir():
-            raise SystemExit(f"no model bench run at {corner} in {RUNS}: run make model-runs first")
-        records.append(corner_record(corner))
+        if not (runs / corner).is_dir():
+            raise SystemExit(f"no model bench run at {corner} in {runs}: run make model-runs first")
+        records.append(corner_record(runs, corner))
     write_table(records, pathlib.Path(args.table))
     plot_envelopes(records, ROOT / "doc/model_envelope.png", args.label)
     plot_spectrum(records[0], ROOT / "doc/model_spectrum.png", args.label)

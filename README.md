@@ -29,7 +29,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the user guide: pins, op
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit d7c38cb, with an empty home folder, with the oscillator and the attenuator simulated as extracted (capacitance only) and every other block on its schematic. Those two cells are drawn, pass DRC and LVS, and are extracted by signoff, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The run ended `SIGNOFF OPEN` for illsrr, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for the oscillator and the attenuator.
+Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit 7dd4833, with an empty home folder, with the oscillator and the attenuator simulated as extracted (capacitance only) and every other block on its schematic. Those two cells are drawn, pass DRC and LVS, and are extracted by signoff, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The run ended `SIGNOFF OPEN` for illsrr, with only setup_slack open (it stands in `signoff/pending`), and `SIGNOFF PASS` for the oscillator and the attenuator. The datasheet holds the same table with the source and run of every figure.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -47,20 +47,22 @@ Every figure below is from one run of `.ci/run` (`make check`) on a clean clone 
 | hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.03 V | 1.27 V |
 | width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns |
 | width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet |
-| model_agreement | model start-up against the transistors at code 4 (model bench at ecdd999) | at most 15% | 6.1% | 2.7% | 7.9% |
-| bandwidth (stretch) | -10 dB band of the model's shortest pulse (the same runs) | at least 1.5 GHz | 5.19 GHz | 4.48 GHz | 5.54 GHz |
-| logic_bench, logic_reset | logic bench failures, unknown logic outputs after reset | 0 each | not in this run, 0 and 0 since (RTL, no corner) | | |
-| setup_slack, hold_slack, routing | logic flow | | not built | | |
+| model_agreement | model start-up against the transistors at code 4 | at most 15% | 6.1% | 2.7% | 7.9% |
+| bandwidth (stretch) | -10 dB band of the model's shortest pulse | at least 1.5 GHz | 5.19 GHz | 4.48 GHz | 5.54 GHz |
+| logic_bench, logic_reset | logic bench failures, unknown logic outputs after reset (RTL, no corner) | 0 each | 0 and 0 | | |
+| setup_slack | worst setup slack of the routed logic, slow and fast library | at least 0 ns | -0.631 ns, unmet | | |
+| hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | |
+| routing | violations after detailed routing of the logic | 0 | 0 | | |
 
 The calibration keeps the best of the eight codes at all three corners. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold, all pass (doc/crossings.md), the worst at a ratio of 1.084.
 
-The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.91 deg at typical, 0.002 deg at slow_cold and 0.96 deg at fast_hot, each between the first and the second pulse after DONE. The planted faults are caught: the tank inductance slip by the frequency row (18.0, 17.2 and 16.5 GHz), and the unconnected attenuator finger by LVS.
+The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.91 deg at typical, 0.002 deg at slow_cold and 0.96 deg at fast_hot, each between the first and the second pulse after DONE. The planted faults are caught: the tank inductance slip by the frequency row (17.2, 16.5 and 18.0 GHz at typical, slow_cold and fast_hot), the late starved inverter fed from the early bias by the output row (79, 89 and 29 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures), and the unconnected attenuator finger by LVS. setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
 
 The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. The glitch window now closes at least 60 ps before the clock falls at every corner and range crossing, which shortens the longest window (0.71 ns before, 0.50 ns now at typical, glitch generator block bench) and the longest pulse with it (0.652 ns before at typical). The power row rose from 6.24 mW with the glitch generator's ramp detector and the envelope detector's higher bias.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
-The plot is drawn by `illsrr.plot` from the calibration bench at typical in the same run. `make main` draws it from its own run.
+The plot is drawn by `illsrr.plot` from the calibration bench at typical in the CI run at 7dd4833. `make main` draws it from a run of its own.
 
 ## Plots
 
@@ -115,7 +117,7 @@ The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator f
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| isolation_db, extracted (limit at least 25 dB), CI run at d7c38cb | 37.7 dB | 37.4 dB | 35.9 dB |
+| isolation_db, extracted (limit at least 25 dB), CI run at 7dd4833 | 37.7 dB | 37.4 dB | 35.9 dB |
 | Output with the window open, before the glitch and hold repairs | 258 mV | 185 mV | 312 mV |
 | Output with the window closed, the same run | 3.4 mV | 2.7 mV | 5.0 mV |
 
@@ -129,7 +131,7 @@ The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, wh
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Carrier, extracted (limit 22.5 to 26.5 GHz), CI run at d7c38cb | 24.16 GHz | 23.23 GHz | 25.24 GHz |
+| Carrier, extracted (limit 22.5 to 26.5 GHz), CI run at 7dd4833 | 24.16 GHz | 23.23 GHz | 25.24 GHz |
 | Carrier, schematic without wire loads, before the hold repairs | 25.33 GHz | 24.28 GHz | 26.55 GHz |
 
 | Check | Result |
@@ -268,20 +270,24 @@ CPU time, user time of one process on this machine (8 cores):
 | Calibration bench, 13 runs at typical with mismatch, one thread each (commit 0764406) | extracted, every finger its own device | 411 s a run |
 | Carrier bench at typical | extracted, every finger its own device against fingers merged | 73 s against 45 s |
 
-In the CI run at d7c38cb each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the 8 cores (so these run a little above the CPU of a bench alone), against its `minutes`:
+In the CI run at 7dd4833 each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the 8 cores (so these run a little above the CPU of a bench alone), against its `minutes`:
 
 | Bench | typical | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|
-| full | 1715 s | 1735 s | 1805 s | 110 |
-| calibrate (nominal run) | 667 s | 402 s | 398 s | 45 |
-| calibrate, each of the 4 mismatch samples at typical | 657 to 670 s | | | 45 |
-| carrier | 85 s | 85 s | 87 s | 20 |
-| width | 40 s | 42 s | 40 s | 20 |
-| oscillator (oscillator configuration) | 275 s | 269 s | 278 s | 30, signoff's default |
-| attenuator (attenuator configuration) | 172 s | 177 s | 178 s | 30, signoff's default |
-| tank inductance fault, carrier at three corners | 196 s in all | | | 20 |
+| full | 1745 s | 1746 s | 1798 s | 110 |
+| calibrate (nominal run) | 601 s | 394 s | 404 s | 45 |
+| calibrate, each of the 4 mismatch samples at typical | 593 to 607 s | | | 45 |
+| carrier | 71 s | 76 s | 70 s | 20 |
+| width | 32 s | 32 s | 31 s | 20 |
+| model | 60 s | 67 s | 55 s | 10 |
+| logic (Icarus, no corner) | about 1 s | | | signoff's default |
+| flow (OpenROAD, no corner) | 101 s of CPU, 83 s of wall time | | | 10 |
+| oscillator (oscillator configuration) | 250 s | 253 s | 247 s | 30, signoff's default |
+| attenuator (attenuator configuration) | 161 s | 151 s | 155 s | 30, signoff's default |
+| tank inductance fault, carrier at three corners | 238 s in all | | | 20 |
+| skew bias fault, carrier at three corners | 230 s in all | | | 20 |
 
-The whole `.ci/run` above (commit d7c38cb) used 8686 CPU seconds (145 minutes, user and system time) and took 32.1 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1715 to 1805 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before these changes is estimated at 302 CPU minutes from the runs in the table (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations and both faults added, takes 48% of it. A second whole run on a clean clone at commit e26b2f4, with the same circuit and the same figures, used 7536 CPU seconds and took 28.7 minutes, so the CPU of one run varies by about 15% on this machine. The previous whole run, with every finger its own device, used 13609 CPU seconds. On a machine with 2 cores CI needs at least 73 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
+The whole `.ci/run` above (commit 7dd4833) used 8995 CPU seconds (150 minutes, user and system time) and took 33.4 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1745 to 1798 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before the sign-off cost work is estimated at 302 CPU minutes from the runs in the table above (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations, the model, logic and flow benches and the three faults added, takes 50% of it. Earlier whole runs of the same circuit without the model, logic and flow used 8686 CPU seconds (commit d7c38cb) and 7536 CPU seconds (commit e26b2f4), so the CPU of one run varies by about 15% on this machine. On a machine with 2 cores CI needs at least 75 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
 

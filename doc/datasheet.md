@@ -72,7 +72,7 @@ A calibration, once started, runs to its end whatever CAL_EN does. With CAL_EN l
 
 ![Calibration and the first calibrated pulse](calibration.png)
 
-The calibration trace is from the calibration bench at typical (`make main`). The start-up of each code alone, with the code that the calibration keeps circled, is from the calibration bench at each corner (`make plot-runs`, then `make plots`):
+The calibration trace is from the calibration bench at typical in CI 7dd4833, drawn by `illsrr.plot` (`make main` draws it from a run of its own). The start-up of each code alone, with the code that the calibration keeps circled, is from the calibration bench at each corner (`make plot-runs`, then `make plots`):
 
 ![Start-up of every skew code](startup_codes.png)
 
@@ -80,33 +80,33 @@ The envelope detector taps each tank node through 10 fF into the base of an npn1
 
 ## Results
 
-Every transistor figure below comes from one sign-off run, `.ci/run` on a clean clone at commit d7c38cb, and is marked extracted: the oscillator and the attenuator are simulated as drawn and extracted (capacitance only, with their parallel MOS fingers merged into devices with a multiplier), and every other block on its schematic. signoff labels such rows "met on the schematic", because some blocks stay schematic. The model, logic and flow figures come from the runs named in the last column. Mismatch rows use four fixed-seed samples at typical.
+Every transistor figure below comes from one sign-off run, `.ci/run` on a clean clone at commit 7dd4833, and is marked extracted: the oscillator and the attenuator are simulated as drawn and extracted (capacitance only, with their parallel MOS fingers merged into devices with a multiplier), and every other block on its schematic. signoff labels such rows "met on the schematic", because some blocks stay schematic. The model, logic and flow figures come from the same run. Mismatch rows use four fixed-seed samples at typical.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source, run |
 |---|---|---|---|---|---|---|
-| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 | extracted, CI d7c38cb |
-| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.362 ns | 0.536 ns | 0.356 ns | extracted, CI d7c38cb |
-| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.340 to 0.347 ns | | | extracted, CI d7c38cb |
-| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.000 (code 6) | extracted, CI d7c38cb |
-| calibration_mismatch | the same, 4 samples | at most 1.10 | 1.000 to 1.032 | | | extracted, CI d7c38cb |
-| phase | carrier phase spread over 16 pulses | at most 10 deg | 0.92 deg | 0.009 deg | 0.96 deg | extracted, CI d7c38cb |
-| phase_step | largest time step over the 16 pulses | at most 0.1 ps | 0.099 ps | 0.099 ps | 0.099 ps | extracted, CI d7c38cb |
-| frequency | carrier | 22.5 to 26.5 GHz | 24.17 GHz | 23.24 GHz | 25.26 GHz | extracted, CI d7c38cb |
-| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 267 mV | 189 mV | 314 mV | extracted, CI d7c38cb |
-| leakage | tank forced on, attenuator off, below the pulse | at least 25 dB | 40.6 dB | 39.5 dB | 38.7 dB | extracted, CI d7c38cb |
-| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.03 V | 1.27 V | extracted, CI d7c38cb |
-| power | average at 500 MHz | at most 16 mW | 7.02 mW | | | extracted, CI d7c38cb |
-| model_agreement | model start-up against the transistors, code 4 | at most 15% | 6.1% | 2.7% | 7.9% | model and extracted, model bench at ecdd999 |
-| bandwidth (stretch) | -10 dB band of the shortest pulse | at least 1.5 GHz | 5.19 GHz | 4.48 GHz | 5.54 GHz | model, model bench at ecdd999 |
-| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns | extracted, CI d7c38cb |
-| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet | extracted, CI d7c38cb |
-| logic_bench | failures of the logic's own bench | 0 | 0 | | | RTL, logic bench at b40d0e7 |
-| logic_reset | unknown logic outputs after reset | 0 | 0 | | | RTL, logic bench at b40d0e7 |
-| setup_slack | worst setup slack of the routed logic, slow and fast library | at least 0 ns | -0.631 ns, unmet | | | routed logic, flow bench at b440132 |
-| hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | | routed logic, flow bench at b440132 |
-| routing | violations after detailed routing | 0 | 0 | | | routed logic, flow bench at b440132 |
+| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 | extracted, CI 7dd4833 |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.362 ns | 0.536 ns | 0.356 ns | extracted, CI 7dd4833 |
+| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.340 to 0.347 ns | | | extracted, CI 7dd4833 |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.000 (code 6) | extracted, CI 7dd4833 |
+| calibration_mismatch | the same, 4 samples | at most 1.10 | 1.000 to 1.032 | | | extracted, CI 7dd4833 |
+| phase | carrier phase spread over 16 pulses | at most 10 deg | 0.92 deg | 0.009 deg | 0.96 deg | extracted, CI 7dd4833 |
+| phase_step | largest time step over the 16 pulses | at most 0.1 ps | 0.099 ps | 0.099 ps | 0.099 ps | extracted, CI 7dd4833 |
+| frequency | carrier | 22.5 to 26.5 GHz | 24.17 GHz | 23.24 GHz | 25.26 GHz | extracted, CI 7dd4833 |
+| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 267 mV | 189 mV | 314 mV | extracted, CI 7dd4833 |
+| leakage | tank forced on, attenuator off, below the pulse | at least 25 dB | 40.6 dB | 39.5 dB | 38.7 dB | extracted, CI 7dd4833 |
+| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.03 V | 1.27 V | extracted, CI 7dd4833 |
+| power | average at 500 MHz | at most 16 mW | 7.02 mW | | | extracted, CI 7dd4833 |
+| model_agreement | model start-up against the transistors, code 4 | at most 15% | 6.1% | 2.7% | 7.9% | model and extracted, CI 7dd4833 |
+| bandwidth (stretch) | -10 dB band of the shortest pulse | at least 1.5 GHz | 5.19 GHz | 4.48 GHz | 5.54 GHz | model, CI 7dd4833 |
+| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns | extracted, CI 7dd4833 |
+| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet | extracted, CI 7dd4833 |
+| logic_bench | failures of the logic's own bench | 0 | 0 | | | RTL, CI 7dd4833 |
+| logic_reset | unknown logic outputs after reset | 0 | 0 | | | RTL, CI 7dd4833 |
+| setup_slack | worst setup slack of the routed logic, slow and fast library | at least 0 ns | -0.631 ns, unmet | | | routed logic, CI 7dd4833 |
+| hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | | routed logic, CI 7dd4833 |
+| routing | violations after detailed routing | 0 | 0 | | | routed logic, CI 7dd4833 |
 
-The planted faults are caught: the tank inductance slip by the frequency row (18.0, 17.2 and 16.5 GHz in CI d7c38cb), the late starved inverter fed from the early bias by the output row (79, 89 and 29 mV at typical, slow_cold and fast_hot, fault run at ecdd999), the logic that keeps a code which wins either comparison by the logic bench (108 failures), and the unconnected attenuator finger by LVS.
+The planted faults are caught: the tank inductance slip by the frequency row (17.2, 16.5 and 18.0 GHz at typical, slow_cold and fast_hot), the late starved inverter fed from the early bias by the output row (79, 89 and 29 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures), and the unconnected attenuator finger by LVS, all in CI 7dd4833.
 
 ![Tank and output over one pulse](carrier_pulse.png)
 
@@ -123,7 +123,7 @@ The envelopes above are of the carrier bench's third short pulse at code 4 and W
 
 The widths are at half maximum of the output, from the width sweep at de8a713 (extracted), which runs the width bench's circuit at each setting outside the sign-off run.
 
-Each code alone at typical starts up in 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7 (calibration bench, CI d7c38cb). The first pulse after DONE sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, and the phase row's spread is that offset.
+Each code alone at typical starts up in 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7 (calibration bench, CI 7dd4833). The first pulse after DONE sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, and the phase row's spread is that offset.
 
 ## Start-up model
 
@@ -150,7 +150,7 @@ The model bench (`signoff sim signoff/illsrr.toml model`, command `illsrr.model_
 
 The model compares code 4 at every corner. It is the middle of the range and the calibrated code at typical, and since the model reads the injected voltage at the code that it compares, one code serves every corner. The transistors' start-up at code 4 comes from the model bench's own run of the whole pulse source (one pulse at the shortest window, then a long gate).
 
-| Figure (model bench at ecdd999) | typical | slow_cold | fast_hot |
+| Figure (model bench, CI 7dd4833) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Model start-up | 0.318 ns | 0.496 ns | 0.293 ns |
 | Transistors' start-up, code 4 | 0.338 ns | 0.510 ns | 0.318 ns |
@@ -167,7 +167,7 @@ The spectrum is that of the model's carrier shaped by the window that the transi
 
 ![Model spectrum](model_spectrum.png)
 
-`make model-runs` runs the model bench at the three corners and `make model-records` writes the long records that CI does not run: 4096 pulses of the van der Pol equation with a white noise current that gives the running tank its integrated noise voltage, and the spectrum of a train of 512 such pulses. Results at ecdd999, oscillator and attenuator extracted:
+`make model-runs` runs the model bench at the three corners and `make model-records` writes the long records that CI does not run: 4096 pulses of the van der Pol equation with a white noise current that gives the running tank its integrated noise voltage, and the spectrum of a train of 512 such pulses. Results from the model bench's runs in CI 7dd4833 (`python -m illsrr.model_records --runs FOLDER`, which also drew the two plots above), with the oscillator and attenuator extracted:
 
 | Corner | Noise phase, rms, estimate | Noise phase, rms, 4096 pulses | Spread over 16 pulses, mean | Spread over 16 pulses, largest of 256 groups | Phase from 0.1, 0.3 and 1 ps rms of CLK jitter |
 |---|---|---|---|---|---|
@@ -179,7 +179,7 @@ The phase row holds 10 deg over 16 pulses without noise. Tank noise adds about 1
 
 ## Mismatch and range crossings
 
-The calibration's mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold (commit 4784301, the circuit of d7c38cb), all pass. The worst is typical sample 7, which keeps code 2 against the best code 4, a ratio of 1.084. Each block's shortest bench and the carrier bench ran once at four range crossings (slow and cold, fast and hot at low supply, slow MOS against fast passives, fast MOS against slow passives), and every block works and meets its rows at each. The crossings document (`doc/crossings.md`) lists every figure with the commit that ran it.
+The calibration's mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold (commit 4784301, whose circuit is that of 7dd4833), all pass. The worst is typical sample 7, which keeps code 2 against the best code 4, a ratio of 1.084. Each block's shortest bench and the carrier bench ran once at four range crossings (slow and cold, fast and hot at low supply, slow MOS against fast passives, fast MOS against slow passives), and every block works and meets its rows at each. The crossings document (`doc/crossings.md`) lists every figure with the commit that ran it.
 
 ## Design
 
@@ -195,7 +195,7 @@ Between pulses the tail mirror sits in triode with its drain at VSS. When the sw
 
 ## Layout
 
-The oscillator (134 um by 152 um) and the attenuator (20.7 um by 25.7 um) are drawn by one KLayout script each from the kit's PCells, pass the kit's DRC deck and match their schematics in LVS (`signoff run signoff/oscillator.toml` and `signoff/attenuator.toml`, both SIGNOFF PASS in CI d7c38cb). The tank inductor stays outside the oscillator, whose tank nodes leave on Metal3 at its top edge.
+The oscillator (134 um by 152 um) and the attenuator (20.7 um by 25.7 um) are drawn by one KLayout script each from the kit's PCells, pass the kit's DRC deck and match their schematics in LVS (`signoff run signoff/oscillator.toml` and `signoff/attenuator.toml`, both SIGNOFF PASS in CI 7dd4833). The tank inductor stays outside the oscillator, whose tank nodes leave on Metal3 at its top edge.
 
 ![Oscillator](oscillator_layout.png)
 
@@ -203,12 +203,12 @@ The oscillator (134 um by 152 um) and the attenuator (20.7 um by 25.7 um) are dr
 
 ## Sign-off run
 
-The whole `.ci/run` at d7c38cb used 8686 CPU seconds and took 32.1 minutes on 8 cores. The full bench is the longest, 1715 to 1805 s of ngspice analysis time at each corner.
+The whole `.ci/run` at 7dd4833, on a clean clone with an empty home folder, used 8995 CPU seconds (150 minutes, user and system time) and took 33.4 minutes on 8 cores. The full bench is the longest, 1745 to 1798 s of ngspice analysis time at each corner. The model bench took 55 to 67 s of analysis time a corner, the logic bench about a second and the flow 101 s of CPU. On a machine with 2 cores the run needs at least 75 minutes. It ended SIGNOFF OPEN for illsrr, with only setup_slack open, and SIGNOFF PASS for the oscillator and the attenuator.
 
 ## What is not met
 
-- setup_slack: the calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow (128 cells, 1941 um2 of cells) and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner. The logic clock falls 0.690 ns after CLK at slow_cold, the comparator resolves a 12 mV input 104 ps before that edge, and the best hold starts to track 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge and changes track 0.71 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI). Every co-simulated bench, and so every calibration row above, runs the logic without gate delays. The kit has no slow library at -40 C, so the logic's delays at slow_cold are estimated from the one at 125 C. A decision that settles earlier at slow_cold, with a best hold that starts to track later, is the way to close it, and it has not been built.
+- setup_slack: the calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow (128 cells, 1941 um2 of cells) and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner. The logic clock falls 0.690 ns after CLK at slow_cold, the comparator resolves a 12 mV input 104 ps before that edge, and the best hold starts to track 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge and changes track 0.71 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI). Every co-simulated bench, and so every calibration row above, runs the logic without gate delays. The kit has no slow library at -40 C, so the logic's delays at slow_cold are estimated from the one at 125 C. The interface between the analog blocks and the logic has to be planned again with the logic's own delays in it, with a decision that settles earlier at slow_cold and a logic clock edge placed for the routed logic, and that has not been built.
 - width_long (stretch, at least 1.2 ns) reads 0.40 to 0.49 ns. The window must close before the clock falls, so at 50% duty the longest pulse is bounded by the clock's high time. A long-pulse mode that holds the oscillator on until the window closes and then quenches the tank is the route to it.
-- Each change of swap moves the best sample 6 to 8% of the way to live, so over 30 pulses best moves by 13.6 to 34.5 mV against a comparator offset of 12 mV at three sigma. Calibration keeps the best code at all three corners and within 1.084 under mismatch, but this is its weakest point.
+- Each change of swap moves the best sample 6 to 8% of the way to live, so over 30 pulses best moves by 13.6 to 34.5 mV against a comparator offset of 12 mV at three sigma. Calibration keeps the best code at all three corners and within 1.084 under mismatch, but this is the weakest point of the detector and comparator.
 - The detector's split for a 10% later start-up is 26.5 mV at slow_cold against the plan's 30 mV, and its supply is an estimated 0.3 to 0.4 mW over its budget.
 - The comparator's margin to the logic clock at slow_cold is 104 ps for a 12 mV input and 18 ps for 5 mV.
