@@ -112,6 +112,6 @@ The model now takes the injected voltage where the second emitter comes down to 
 ## Logic that cannot keep up with the comparator at slow_cold
 The co-simulated benches run the calibration logic in Icarus without gate delays, behind bridges that switch in 20 ps, and every row passes. Through the stock flow the routed logic misses setup by 0.631 ns at the slow library corner against the circuit's own timing at slow_cold (`make flow`). There, the logic clock falls 0.690 ns after CLK, the comparator resolves a 12 mV input only 104 ps before that edge, and the best hold must track from the next rise of clk_int, 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge, because it passes four gates to reach best_code and code, and its outputs change 0.71 ns after the edge, 0.39 ns of clock tree and 0.31 ns of flip-flop. A late track is worse than a late start: it also falls late, so the best hold tracks the settling pulse of the next code before the tank has started.
 
-To see the effect, the calibration bench ran once at slow_cold with the drawn cells extracted and the logic's delays put into the co-simulation, the outputs 0.71 ns after the edge and the decision seen 0.55 ns late (a copy of the calibration deck, outside CI). The calibration ended on code 0, with a start-up of 0.94 ns and a ratio of 1.90 against the best code 3. The kit has no slow library at -40 C, so the delays at slow_cold are estimated from the one at 125 C. With the typical library's delays the decision would still be needed 0.46 ns before the edge.
+To see the effect, the calibration bench ran once at slow_cold with the drawn cells extracted and the logic's delays put into the co-simulation, the outputs 0.71 ns after the edge and the decision seen 0.55 ns late (a copy of the calibration deck, outside CI). The calibration ended on code 0, with a start-up of 0.94 ns and a ratio of 1.90 against the best code 3. The kit has no slow library at -40 C, so the routed paths were also simulated in the kit's cells at transistor level (`make block BLOCK=logic_delay`): the logic clock to track at the port takes 0.671 ns at slow_cold against 0.657 ns at the slow library's 1.08 V and 125 C, so the cold corner is no faster, and the decision's four gates take 0.572 ns against 0.563 ns. At typical they take 0.424 and 0.359 ns.
 
 The interface has to change, not the logic alone. Writing each register's next value for both decisions so that the decision only selects between them made the slack worse (-0.728 ns), because synthesis folds the selection back into the register enables. A single flip-flop on the decision does fit: live_won_straight, which takes the decision straight into a register, meets setup by 0.019 ns at the slow library. The outputs are the harder part. They land 0.40 ns into the next pulse at slow_cold but before it at fast_hot, so no edge of the present analog clocks follows them at every corner and still leaves the best hold its tracking time. The interface has to be planned again with the logic's own delays in it, for example with a comparator that resolves earlier at slow_cold and a logic clock edge placed for the routed logic, and that plan needs its own review. Nothing of this has been built.
