@@ -182,7 +182,7 @@ The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.pa
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, OpenVAF for the full bench's step limiter (`benches/step_limit.va`), and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
+The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Python 3.11 with numpy, matplotlib and pytest (installed into `.venv` from `requirements.txt` by `make venv`), KLayout 0.30 for the layout scripts, OpenVAF for the full bench's step limiter (`benches/step_limit.va`), OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys for the logic's flow, and the sign-off command `signoff`. `signoff` judges every figure of the specification at every corner. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, block and planted fault that is not met or not built yet, each with its reason.
 
 ## Pins
 
