@@ -289,7 +289,7 @@ In the CI run at 7dd4833 each bench took the following ngspice analysis time, su
 | tank inductance fault, carrier at three corners | 238 s in all | | | 20 |
 | skew bias fault, carrier at three corners | 230 s in all | | | 20 |
 
-The whole `.ci/run` above (commit 7dd4833) used 8995 CPU seconds (150 minutes, user and system time) and took 33.4 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1745 to 1798 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before the sign-off cost work is estimated at 302 CPU minutes from the runs in the table above (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations, the model, logic and flow benches and the three faults added, takes 50% of it. Earlier whole runs of the same circuit without the model, logic and flow used 8686 CPU seconds (commit d7c38cb) and 7536 CPU seconds (commit e26b2f4), so the CPU of one run varies by about 15% on this machine. On a machine with 2 cores CI needs at least 75 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
+The whole `.ci/run` above (commit 7dd4833) used 8995 CPU seconds (150 minutes, user and system time) and took 33.4 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1745 to 1798 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before the sign-off cost work is estimated at 302 CPU minutes from the runs in the table above (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations, the model, logic and flow benches and the three faults added, takes 50% of it. A second whole run on a clean clone at commit 6936baa, after documents, plots and the logic delay block bench were added, gave the same figures and verdicts in 9091 CPU seconds and 34.5 minutes. Earlier whole runs of the same circuit without the model, logic and flow used 8686 CPU seconds (commit d7c38cb) and 7536 CPU seconds (commit e26b2f4), so the CPU of one run varies by about 15% on this machine. On a machine with 2 cores CI needs at least 75 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
 
