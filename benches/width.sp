@@ -11,9 +11,11 @@ vclock clk_source 0 pulse(0 {vdd} 0.98n 40p 40p 0.96n 2n 4)
 rclock clk_source clk 50
 
 * WIDTH 0 for two pulses, then WIDTH 3
-vwidth width_source 0 pwl(0 0 4.4n 0 4.44n {vdd})
-rwidth0 width_source width0 1k
-rwidth1 width_source width1 1k
+.param early0=0 early1=0 late0=1 late1=1
+vwidth0 width0_source 0 pwl(0 {vdd*early0} 4.4n {vdd*early0} 4.44n {vdd*late0})
+vwidth1 width1_source 0 pwl(0 {vdd*early1} 4.4n {vdd*early1} 4.44n {vdd*late1})
+rwidth0 width0_source width0 1k
+rwidth1 width1_source width1 1k
 rgate_en vdd gate_en 1k
 
 * fixed code 4

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from illsrr import calibrate, measure, model, ngspice
-from illsrr.post import PERIOD, print_figures, pulse_edges
+from illsrr.post import PERIOD, print_figures, pulse_edges, settled
 from illsrr.waveform import WaveformError, read_raw, vector
 
 # Code 4 is the middle of the range and the calibrated code at typical. The model takes its
@@ -78,16 +78,15 @@ def injection(waves, vdd):
         raise measure.MeasureError("the gate never closed")
 
     # steady state over the last nanosecond, limit over the whole gate
-    steady = measure.steady_amplitude(t, diff, fall[0] - 1.2e-9, fall[0] - 0.2e-9)
-    carrier = measure.frequency(t, diff, fall[0] - 1.2e-9, fall[0] - 0.2e-9)
+    steady, carrier = settled(t, diff, (edge, fall[0]))
     _, peaks = measure.peaks(t, diff, edge, fall[0])
     envelope = np.hypot(diff, np.gradient(diff, t) / (2 * math.pi * carrier))
 
     # pair current from the end of the injection to 90% of the steady state
-    settled = measure.startup_time(t, diff, edge, fall[0], steady)
-    if settled is None or settled <= joined[0] - edge:
+    settling = measure.startup_time(t, diff, edge, fall[0], steady)
+    if settling is None or settling <= joined[0] - edge:
         raise measure.MeasureError("the injection run never settles after its injection")
-    growing = (t >= joined[0]) & (t <= edge + settled)
+    growing = (t >= joined[0]) & (t <= edge + settling)
     current = float(np.mean(-vector(waves, "i(vcentre)")[growing]))
     return {
         "delay": second[0] - edge,
@@ -202,7 +201,7 @@ def figures(folder, vdd):
         "band_low_ghz": lower * 1e-9,
         "band_high_ghz": upper * 1e-9,
     }, {"model": (t_model, v_model), "shaped": shaped, "spectrum": (f_spectrum, power),
-        "pulse": pulse, "period": PERIOD}
+        "pulse": pulse, "period": PERIOD, "inject": inject}
 
 
 def main():

@@ -15,7 +15,7 @@ from illsrr.ngspice import ROOT, corners  # noqa: E402
 from illsrr.post import PHASE_DELAY  # noqa: E402
 
 RUNS = ROOT / "build/signoff/illsrr.sim.model/spec/model"
-CORNERS = ("typical", "slow_cold", "fast_hot")
+CORNERS = tuple(corners())
 PULSES = 4096
 GROUP = 16
 SEED = 2026
@@ -95,7 +95,7 @@ def corner_record(runs, corner):
     folder = runs / corner
     vdd = corners()[corner]["vdd"]
     values, waves = model_bench.figures(folder, vdd)
-    inject = model_bench.injection(model_bench.read_raw(folder / "inject/inject.raw"), vdd)
+    inject = waves["inject"]
     f0 = values["tank_frequency_ghz"] * 1e9
     noise = values["tank_noise_uv"] * 1e-6
     print(f"  {corner}: {PULSES} pulses with tank noise", flush=True)
@@ -149,7 +149,7 @@ def plot_envelopes(records, path, label):
 def plot_spectrum(record, path, label):
     values = record["values"]
     t_model, _ = record["waves"]["model"]
-    frequency, power = model.spectrum(t_model, record["waves"]["shaped"])
+    frequency, power = record["waves"]["spectrum"]
     train_f, train_power = train_spectrum(t_model, record["waves"]["shaped"], record["waves"]["period"],
                                           record["phases"][:512], record["f0"])
     reference = power.max()

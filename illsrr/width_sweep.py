@@ -1,6 +1,7 @@
 """Pulse width at every WIDTH setting, outside signoff."""
 
 import concurrent.futures
+import re
 import sys
 
 from illsrr import crossings, ngspice
@@ -15,12 +16,14 @@ PAIRS = [(0, 1), (2, 3)]
 
 
 def deck(early, late):
-    """The sweep deck with WIDTH early for the first two pulses and late for the last two."""
-    text = (ngspice.ROOT / "benches/width_sweep.sp").read_text()
-    title, _, body = text.partition("\n")
-    bits = "".join(f" {name}{k}={(width >> k) & 1}"
-                   for name, width in (("early", early), ("late", late)) for k in range(2))
-    return f"{title}\n.param{bits}\n{body}"
+    """The width bench with WIDTH early for the first two pulses and late for the last two."""
+    text = (ngspice.ROOT / "benches/width.sp").read_text()
+    settings = re.findall(r"^\.param early0=.*$", text, re.MULTILINE)
+    if len(settings) != 1:
+        raise ValueError(f"{len(settings)} WIDTH setting lines in the width bench instead of one")
+    bits = " ".join(f"{name}{k}={(width >> k) & 1}"
+                    for name, width in (("early", early), ("late", late)) for k in range(2))
+    return text.replace(settings[0], f".param {bits}")
 
 
 def pair_widths(waves, vdd, pair):

@@ -12,7 +12,8 @@ F0 = 24e9
 def test_deck_sets_both_width_bits_of_each_pair():
     lines = width_sweep.deck(1, 2).splitlines()
     assert lines[0].startswith("*")
-    assert lines[1] == ".param early0=1 early1=0 late0=0 late1=1"
+    assert ".param early0=1 early1=0 late0=0 late1=1" in lines
+    assert not any(line.startswith(".param early0=0") for line in lines)
     assert all(len(pair) == 2 for pair in width_sweep.PAIRS)
     assert sorted(w for pair in width_sweep.PAIRS for w in pair) == list(width_sweep.WIDTHS)
 

@@ -74,7 +74,7 @@ The datasheet plots are drawn from runs of the current circuit at the three corn
 | `doc/startup_codes.png` | Start-up of each skew code alone, with the calibrated code circled | calibrate bench, `signoff sim` without the mismatch samples |
 | `doc/pulse_width.png` | Output pulse width at half maximum for WIDTH 0 to 3 | width sweep, `python -m illsrr.width_sweep CORNER` outside signoff |
 
-The width bench of the sign-off run holds WIDTH 0 and 3 only. The width sweep runs `benches/width_sweep.sp`, the same circuit and stimulus with two WIDTH settings of your choice, once for WIDTH 0 and 1 and once for 2 and 3, and reads the second pulse at each setting with the width bench's own measurement. Its WIDTH 0 and 3 figures agree with the width rows under Results within 1 ps.
+The width bench of the sign-off run holds WIDTH 0 and 3 only. The width sweep runs the width bench's own deck (`benches/width.sp`) with its two WIDTH settings replaced, once for WIDTH 0 and 1 and once for 2 and 3, and reads the second pulse at each setting with the width bench's own measurement. Its WIDTH 0 and 3 figures agree with the width rows under Results within 1 ps.
 
 The figures below and the plots come from one `make plot-runs` at commit de8a713.
 
@@ -298,7 +298,7 @@ The whole `.ci/run` above (commit 7dd4833) used 8995 CPU seconds (150 minutes, u
 | `spice/` | One hand-written subcircuit a block, and the two levels above (`pulse_source.sp`, `illsrr_top.sp`) that the benches include |
 | `rtl/cal_fsm.sv` | Calibration state machine |
 | `flow/` | Configuration, constraints and routing tracks of the logic for the stock OpenROAD flow, and its timing script |
-| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, block benches in `benches/blocks/`, the width sweep's deck, the model's block decks in `benches/model/`, and the logic's Icarus benches in `benches/logic/` |
+| `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, block benches in `benches/blocks/`, the model's block decks in `benches/model/`, and the logic's Icarus benches in `benches/logic/` |
 | `illsrr/` | Measurements, the calibration command, the start-up model with its bench and long records, the logic bench command, the logic flow's runner, the crossings, the finger merge of the extracted cells, deck assembly, the width sweep and the plots |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
