@@ -39,7 +39,7 @@ xg4 n4 zero n3 one vdd 0 sg13g2_mux2_1
 xff2 q2 clk_ff n4 rst vdd 0 sg13g2_dfrbpq_1
 vone one 0 {vdd}
 vzero zero 0 0
-cn1 n1 0 3f
+cn1 n1 0 3f  $ routed wire of each net
 cn2 n2 0 3f
 cn3 n3 0 3f
 

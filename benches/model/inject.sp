@@ -20,7 +20,7 @@ xosc clka clkb clk_int ibias ta tb bufp bufn vdd 0 oscillator
 xtank ta tb centre 0 tank_inductor
 vcentre centre 0 {vdd}
 cfsm_clk fsm_clk 0 5f
-ctrig trig 0 10f
+ctrig trig 0 10f  $ the glitch generator's input, which this run leaves out
 
 * loads: the attenuator held open into 100 ohm, and the detector with track low
 xatt bufp bufn outp outn vctrl vctrl_b 0 attenuator

@@ -176,7 +176,7 @@ The planted logic fault (`tests/faults/either_comparison.patch`) lets a code win
 
 `make bench BENCH=model CORNER=typical` runs the start-up model's bench at one corner (`illsrr/model_bench.py`). It measures the tank's Q with the core off and its admittance and noise with the core on at five tail currents (`benches/model/tank.sp`, AC and .noise), the switch instants, the injected voltage, the pair current and the limit amplitude in a 3 ns gate of the oscillator driven through the clock tree and skew delay at code 4 (`benches/model/inject.sp`), and the transistors' start-up at code 4 in the whole pulse source, then runs the model (`illsrr/model.py`) and prints `startup_error_pct`, `bandwidth_ghz` and the model's own figures. It takes about 45 s at a corner. `make model-runs` runs it at the three corners, and `make model-records` then writes the model's long records (4096 pulses with tank noise, the spectrum of a train of 512 pulses) and the plots `doc/model_envelope.png` and `doc/model_spectrum.png`. The model is described in the datasheet.
 
-The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, the transistors start in 0.97 ns at typical (schematic), and the output row fails at every corner.
+The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench, run outside signoff at typical with every block on its schematic (`python -m illsrr.model_bench typical`, circuit of 7dd4833), reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, and the transistors start in 0.97 ns. In the CI run at 7dd4833 the output row fails at every corner (79, 89 and 29 mV, extracted).
 
 `make flow` takes the calibration logic (`rtl/cal_fsm.sv`) through the stock OpenROAD flow for ihp-sg13g2 in `$FLOW_HOME` to a routed layout, on two cores, with every work folder under `build/flow/`. The flow's configuration is `flow/config.mk` and its constraints are `flow/cal_fsm.sdc`. It repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate. The routed layout is then timed again in one OpenSTA session for each corner, and the command prints the worst setup and hold slack over both corners and the violations left after detailed routing. These are the figures of the `flow` bench, which `signoff sim signoff/illsrr.toml flow` runs. The run takes about 1.5 minutes and 2 CPU-minutes. The flow's own `make lvs` fails as installed, and signoff needs no LVS of the logic.
 
@@ -216,8 +216,8 @@ These figures are from `make block BLOCK=name CORNER=corner` on the schematic of
 | skew_delay | error of the first pulse after the jump from 7 to 1 | 0.71 ps | 6.2 ps | 0.25 ps |
 | skew_delay | error of the second pulse, any change | below 0.01 ps | below 0.01 ps | below 0.01 ps |
 | comparator | margin to the logic clock, 12 mV input | 488 ps | 104 ps | 617 ps |
-| logic_delay | logic clock to track at the port, through the routed clock tree, in the kit's cells | 0.424 ns | 0.671 ns | 0.301 ns |
-| logic_delay | decision through its four routed gates to a register | 0.359 ns | 0.572 ns | 0.261 ns |
+| logic_delay | logic clock to track at the port, through the routed clock tree, in the kit's cells (commit f2af926) | 0.424 ns | 0.671 ns | 0.301 ns |
+| logic_delay | decision through its four routed gates to a register (the same runs) | 0.359 ns | 0.572 ns | 0.261 ns |
 | comparator | margin to the logic clock, 5 mV input | 464 ps | 18 ps | 601 ps |
 | comparator_hold | best move over 30 firings, swap held | 0.91 mV | 0.29 mV | 0.54 mV |
 | comparator_hold | share of the live-to-best difference that a swap moves onto best | 7.7% | 6.2% | 7.8% |
@@ -249,9 +249,9 @@ These are known from the block benches and the sign-off run, and are not rows of
 - The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row read 6.24 mW in the sign-off run before the glitch and hold repairs and 7.02 mW after them.
 - With every block on its schematic, the calibration at slow_cold still keeps code 7 over the best code 3, with a ratio of 1.059 against 1.056 for the circuit before the hold repairs. With the drawn cells extracted it keeps code 3. In the schematic run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
 - The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
-- Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
+- Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted, CI run at 7dd4833). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
-- The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (`make flow`): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
+- The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI run at 7dd4833): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
 

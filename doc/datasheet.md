@@ -42,18 +42,19 @@ The figures below are judged at three corners:
 
 ## One clock period
 
-| Event after the CLK edge | Typical |
-|---|---|
-| First emitter switch closes (clka at half supply) | about 150 ps |
-| Second emitter switch closes, code 4 | 176 ps |
-| Second emitter down to the first, both halves conducting | 218 ps |
-| Comparator samples the held envelopes | about 0.52 ns |
-| Tank at 90% of its steady state, calibrated code | 0.338 ns |
-| Window opens (trig) | about 0.3 ns |
-| CLK falls, oscillator and buffer off | 1.0 ns |
-| Logic clock falls, code and control bits step | about 1.45 ns |
+| Event after the CLK edge | Typical | Source |
+|---|---|---|
+| First emitter switch closes (clka at half supply) | 150 ps | skew delay block bench, schematic |
+| Second emitter switch closes, code 4 | 176 ps | model bench, extracted, CI 7dd4833 |
+| Second emitter down to the first, both halves conducting | 218 ps | model bench, extracted, CI 7dd4833 |
+| Window opens (trig rises) | 214 ps | clock tree block bench, schematic |
+| Tank at 90% of its steady state, calibrated code | 0.338 ns | calibration bench, extracted, CI 7dd4833 |
+| Output above half its maximum, WIDTH 0 | 0.366 to 0.626 ns | carrier bench, extracted, plot runs at de8a713 |
+| Comparator samples the held envelopes (strobe rises) | 0.523 ns | clock tree block bench, schematic |
+| CLK falls, oscillator and buffer off | 1.0 ns | |
+| Logic clock falls, code and control bits step | 1.465 ns | clock tree block bench, schematic |
 
-The switch and injection instants are from the model bench at typical, which simulates the oscillator extracted. The skew is about 4.3 ps at code 1 and 39 ps at code 7 at typical (skew delay block bench, schematic).
+The block bench figures are from `make block` at commit 2241bee. The skew is 4.3 ps at code 1, 20.6 ps at code 4 and 39.3 ps at code 7 at typical (skew delay block bench, schematic).
 
 ## Calibration
 
@@ -66,7 +67,7 @@ After RST_N rises and two flip-flops have synchronised it, each code c from 0 to
 | 2 | The same comparison with the comparator's inputs exchanged (swap high) |
 | 3 | If c is 0, or c won both comparisons, the best hold samples this pulse (track high) and c becomes the best code |
 
-A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. In group 7 the winner is known after pulse 2, so the code takes the best code before pulse 3 and DONE rises at that pulse's falling edge. Every pulse after DONE therefore follows one at the same code. Calibration takes 32 pulses, and DONE rises 34.1, 34.2 and 35.0 clock periods after RST_N at typical, slow_cold and fast_hot (limit 36 periods).
+A code wins only when it wins both ways, so the comparator's offset becomes a dead band and cannot walk the choice along the codes. In group 7 the winner is known after pulse 2, so the code takes the best code before pulse 3 and DONE rises at that pulse's falling edge. Every pulse after DONE therefore follows one at the same code. Calibration takes 32 pulses, and DONE rises 34.1, 34.2 and 35.0 clock periods after RST_N at typical, slow_cold and fast_hot (limit 36 periods; full bench, extracted, CI 7dd4833).
 
 A calibration, once started, runs to its end whatever CAL_EN does. With CAL_EN low after reset, the code follows CODE_IN and DONE is high. Outside a calibration, a rise of CAL_EN holds the code until the next reset starts a calibration. Keep CLK running through the calibration, because the logic steps on the falling edge of a clock derived from CLK.
 
@@ -123,7 +124,7 @@ The envelopes above are of the carrier bench's third short pulse at code 4 and W
 
 The widths are at half maximum of the output, from the width sweep at de8a713 (extracted), which runs the width bench's circuit at each setting outside the sign-off run.
 
-Each code alone at typical starts up in 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7 (calibration bench, CI 7dd4833). The first pulse after DONE sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, and the phase row's spread is that offset.
+Each code alone at typical starts up in 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7 (calibration bench, CI 7dd4833). The first pulse after DONE sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, and the phase row's spread is that offset (full bench, extracted, CI 7dd4833).
 
 ## Start-up model
 
@@ -185,13 +186,13 @@ The calibration's mismatch runs beyond the sign-off run, twelve samples at typic
 
 The circuit has three kinds of loop.
 
-- The oscillator is a loop by design: the cross-coupled pair's loop gain is 2.6 to 3.0 at the pair current of the start-up (model bench), so it starts at every corner, and every bench that runs a pulse shows it starting (the startup row, each code alone in the calibration bench, the model bench). Its amplitude settles in every long gate, over which the carrier and steady-state figures are measured.
-- The comparator's StrongARM latch and its set-reset latch, and the logic's registers, are regenerative by design. The StrongARM is reset between firings, and the comparator block bench shows it resolving a 12 mV input 104 ps before the logic clock falls at slow_cold. The set-reset latch has no defined state before its first firing, and none is needed: the logic reads no decision of the first group, in which code 0 always wins, and every later decision follows at least four firings. The logic's reset test shows every logic output known after RST_N.
+- The oscillator is a loop by design: the cross-coupled pair's loop gain is 2.6 to 3.0 at the pair current of the start-up (model bench, extracted, CI 7dd4833), so it starts at every corner, and every bench that runs a pulse shows it starting (the startup row, each code alone in the calibration bench, the model bench). Its amplitude settles in every long gate, over which the carrier and steady-state figures are measured.
+- The comparator's StrongARM latch and its set-reset latch, and the logic's registers, are regenerative by design. The StrongARM is reset between firings, and the comparator block bench shows it resolving a 12 mV input 104 ps before the logic clock falls at slow_cold (slow_cold range crossing run at 4784301, drawn cells extracted). The set-reset latch has no defined state before its first firing, and none is needed: the logic reads no decision of the first group, in which code 0 always wins, and every later decision follows at least four firings. The logic's reset test shows every logic output known after RST_N.
 - The bias diodes (the IBIAS diode, the stacked HBT and NMOS diodes of the core and buffer bases, the buffer's PMOS and NMOS diodes, the skew delay's two references and the detector's replica) are each one device in shunt feedback, which is stable. Each is fed from IBIAS or by a resistor from VDD, so none has a zero-current operating point and none needs a start-up circuit. Bleed resistors keep the stacked diodes conducting at slow_cold, where the stack does not fit under 1.08 V. No block is self-biased and there is no feedback amplifier.
 
-The envelope detector is a pair of npn13G2 transconductors tapped from the tank, not a diode peak rectifier. A diode rectifier behind a 14 fF tap moved its node by only 2 to 5 mV between a nominal and a 10% later start-up, because the tap cannot move a larger node within the ten carrier cycles of a start-up, and a DC-coupled diode lagged the envelope by about 100 mV on the steep part of the rise. The transconductors' collector current grows as I0 of the tap amplitude over VT, so the two start-ups are 35, 27 and 44 mV apart at typical, slow_cold and fast_hot (detector block bench, schematic).
+The envelope detector is a pair of npn13G2 transconductors tapped from the tank, not a diode peak rectifier. A diode rectifier behind a 14 fF tap moved its node by only 2 to 5 mV between a nominal and a 10% later start-up, because the tap cannot move a larger node within the ten carrier cycles of a start-up, and a DC-coupled diode lagged the envelope by about 100 mV on the steep part of the rise. The transconductors' collector current grows as I0 of the tap amplitude over VT, so the two start-ups are 35.1, 26.5 and 43.9 mV apart at typical, slow_cold and fast_hot (envelope detector block bench on the schematic at typical and fast_hot, and the slow_cold range crossing run at 4784301 with the drawn cells extracted).
 
-Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair therefore draws about 1.2 mA while the tank grows at typical, against 0.67 mA with the clock held high, and the long gate's amplitude falls from 454 mV to 327 mV as the bias recovers. Every row is measured with this behaviour, and the model takes its loop gain at the current that the pair draws.
+Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair therefore draws about 1.2 mA while the tank grows at typical, against 0.67 mA with the clock held high, and the long gate's amplitude falls from 454 mV to 327 mV as the bias recovers (model bench's injection run, extracted, CI 7dd4833). Every row is measured with this behaviour, and the model takes its loop gain at the current that the pair draws.
 
 ## Layout
 
@@ -207,8 +208,8 @@ The whole `.ci/run` at 7dd4833, on a clean clone with an empty home folder, used
 
 ## What is not met
 
-- setup_slack: the calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow (128 cells, 1941 um2 of cells) and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner. The logic clock falls 0.690 ns after CLK at slow_cold, the comparator resolves a 12 mV input 104 ps before that edge, and the best hold starts to track 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge and changes track 0.71 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI). Every co-simulated bench, and so every calibration row above, runs the logic without gate delays. The kit has no slow library at -40 C, but the routed paths simulated in the kit's cells at slow_cold (logic delay block bench) take as long as at the slow library's 125 C: 0.67 ns from the logic clock to track. The interface between the analog blocks and the logic has to be planned again with the logic's own delays in it, with a decision that settles earlier at slow_cold and a logic clock edge placed for the routed logic, and that has not been built.
+- setup_slack: the calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow (128 cells, 1941 um2 of cells) and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI 7dd4833). The logic clock falls 0.690 ns after CLK at slow_cold, the comparator resolves a 12 mV input 104 ps before that edge, and the best hold starts to track 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge and changes track 0.71 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI). Every co-simulated bench, and so every calibration row above, runs the logic without gate delays. The kit has no slow library at -40 C, but the routed paths simulated in the kit's cells at slow_cold (logic delay block bench) take as long as at the slow library's 125 C: 0.67 ns from the logic clock to track. The interface between the analog blocks and the logic has to be planned again with the logic's own delays in it, with a decision that settles earlier at slow_cold and a logic clock edge placed for the routed logic, and that has not been built.
 - width_long (stretch, at least 1.2 ns) reads 0.40 to 0.49 ns. The window must close before the clock falls, so at 50% duty the longest pulse is bounded by the clock's high time. A long-pulse mode that holds the oscillator on until the window closes and then quenches the tank is the route to it.
-- Each change of swap moves the best sample 6 to 8% of the way to live, so over 30 pulses best moves by 13.6 to 34.5 mV against a comparator offset of 12 mV at three sigma. Calibration keeps the best code at all three corners and within 1.084 under mismatch, but this is the weakest point of the detector and comparator.
-- The detector's split for a 10% later start-up is 26.5 mV at slow_cold against the plan's 30 mV, and its supply is an estimated 0.3 to 0.4 mW over its budget.
-- The comparator's margin to the logic clock at slow_cold is 104 ps for a 12 mV input and 18 ps for 5 mV.
+- Each change of swap moves the best sample 6 to 8% of the way to live, so over 30 pulses best moves by 13.6 to 34.5 mV against a comparator offset of 12 mV at three sigma (comparator hold and envelope detector block benches, schematic, with slow_cold from the range crossing run at 4784301). Calibration keeps the best code at all three corners and within 1.084 under mismatch, but this is the weakest point of the detector and comparator.
+- The detector's split for a 10% later start-up is 26.5 mV at slow_cold against the plan's 30 mV (range crossing run at 4784301, extracted), and its supply is an estimated 0.3 to 0.4 mW over its budget, worked out from its bias currents and not simulated.
+- The comparator's margin to the logic clock at slow_cold is 104 ps for a 12 mV input and 18 ps for 5 mV (range crossing run at 4784301, extracted).
