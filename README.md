@@ -272,24 +272,24 @@ CPU time, user time of one process on this machine (8 cores):
 | Calibration bench, 13 runs at typical with mismatch, one thread each (commit 0764406) | extracted, every finger its own device | 411 s a run |
 | Carrier bench at typical | extracted, every finger its own device against fingers merged | 73 s against 45 s |
 
-In the CI run at 7dd4833 each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the 8 cores (so these run a little above the CPU of a bench alone), against its `minutes`:
+In the last CI run of this change, on a clean clone at a7e92a6, each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the 8 cores (so these run a little above the CPU of a bench alone), against its `minutes`. The figures of that run equal those under Results.
 
 | Bench | typical | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|
-| full | 1745 s | 1746 s | 1798 s | 110 |
-| calibrate (nominal run) | 601 s | 394 s | 404 s | 45 |
-| calibrate, each of the 4 mismatch samples at typical | 593 to 607 s | | | 45 |
-| carrier | 71 s | 76 s | 70 s | 20 |
-| width | 32 s | 32 s | 31 s | 20 |
-| model | 60 s | 67 s | 55 s | 10 |
+| full | 1542 s | 1578 s | 1582 s | 110 |
+| calibrate (nominal run) | 550 s | 390 s | 389 s | 45 |
+| calibrate, each of the 4 mismatch samples at typical | 534 to 557 s | | | 45 |
+| carrier | 89 s | 94 s | 94 s | 20 |
+| width | 35 s | 35 s | 33 s | 20 |
+| model | 52 s | 52 s | 52 s | 10 |
 | logic (Icarus, no corner) | about 1 s | | | signoff's default |
-| flow (OpenROAD, no corner) | 101 s of CPU, 83 s of wall time | | | 10 |
-| oscillator (oscillator configuration) | 250 s | 253 s | 247 s | 30, signoff's default |
-| attenuator (attenuator configuration) | 161 s | 151 s | 155 s | 30, signoff's default |
-| tank inductance fault, carrier at three corners | 238 s in all | | | 20 |
-| skew bias fault, carrier at three corners | 230 s in all | | | 20 |
+| flow (OpenROAD, no corner) | 92 s of CPU, 75 s of wall time | | | 10 |
+| oscillator (oscillator configuration) | 197 s | 200 s | 199 s | 30, signoff's default |
+| attenuator (attenuator configuration) | 134 s | 122 s | 122 s | 30, signoff's default |
+| tank inductance fault, carrier at three corners | 171 s in all | | | 20 |
+| skew bias fault, carrier at three corners | 164 s in all | | | 20 |
 
-The whole `.ci/run` above (commit 7dd4833) used 8995 CPU seconds (150 minutes, user and system time) and took 33.4 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1745 to 1798 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before the sign-off cost work is estimated at 302 CPU minutes from the runs in the table above (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations, the model, logic and flow benches and the three faults added, takes 50% of it. A second whole run on a clean clone at commit 6936baa, after documents, plots and the logic delay block bench were added, gave the same figures and verdicts in 9091 CPU seconds and 34.5 minutes. Earlier whole runs of the same circuit without the model, logic and flow used 8686 CPU seconds (commit d7c38cb) and 7536 CPU seconds (commit e26b2f4), so the CPU of one run varies by about 15% on this machine. On a machine with 2 cores CI needs at least 75 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
+That whole `.ci/run` used 8243 CPU seconds (137 minutes, user and system time) and took 28.9 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1542 to 1582 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before the sign-off cost work is estimated at 302 CPU minutes from the runs in the table above (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations, the model, logic and flow benches and the three faults added, takes 45% of it. The two earlier whole runs of this change on a clean clone, at 7dd4833 (whose figures the Results and the datasheet quote) and at 6936baa, gave the same figures and verdicts in 8995 and 9091 CPU seconds and 33.4 and 34.5 minutes, and earlier runs of the same circuit without the model, logic and flow used 8686 CPU seconds (commit d7c38cb) and 7536 CPU seconds (commit e26b2f4), so the CPU of one run varies by about 15% on this machine. On a machine with 2 cores CI needs at least 70 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
 
 ## Files
 

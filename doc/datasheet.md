@@ -204,7 +204,7 @@ The oscillator (134 um by 152 um) and the attenuator (20.7 um by 25.7 um) are dr
 
 ## Sign-off run
 
-The whole `.ci/run` at 7dd4833, on a clean clone with an empty home folder, used 8995 CPU seconds (150 minutes, user and system time) and took 33.4 minutes on 8 cores. The full bench is the longest, 1745 to 1798 s of ngspice analysis time at each corner. The model bench took 55 to 67 s of analysis time a corner, the logic bench about a second and the flow 101 s of CPU. On a machine with 2 cores the run needs at least 75 minutes. It ended SIGNOFF OPEN for illsrr, with only setup_slack open, and SIGNOFF PASS for the oscillator and the attenuator.
+The last whole `.ci/run` of this release, on a clean clone at a7e92a6 with an empty home folder, used 8243 CPU seconds (137 minutes, user and system time) and took 28.9 minutes on 8 cores, with the same figures as the run at 7dd4833 that the tables quote (8995 CPU seconds there). The full bench is the longest, 1542 to 1582 s of ngspice analysis time at each corner. The model bench took 52 s of analysis time a corner, the logic bench about a second and the flow 92 s of CPU. On a machine with 2 cores the run needs at least 70 minutes. It ended SIGNOFF OPEN for illsrr, with only setup_slack open, and SIGNOFF PASS for the oscillator and the attenuator.
 
 ## What is not met
 
