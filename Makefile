@@ -8,7 +8,7 @@ CONFIG := signoff/illsrr.toml
 comma := ,
 
 .PHONY: all venv rtl osdi layout merged test check bench block calibrate logic crossings flow main \
-	model-runs model-records plot-runs plots signoff clean
+	model-runs model-records plot-runs plots compare signoff clean
 
 all: rtl osdi layout
 
@@ -105,6 +105,19 @@ plots: venv
 	$(PYTHON) -m illsrr.datasheet carrier build/plots/carrier doc/carrier_pulse.png
 	$(PYTHON) -m illsrr.datasheet startup build/plots/calibrate doc/startup_codes.png
 	$(PYTHON) -m illsrr.datasheet width build/plots/width doc/pulse_width.png
+
+# the model bench with the oscillator extracted with and without its wiring resistance, at every corner
+COMPARE := build/compare
+compare: venv rtl osdi merged
+	mkdir -p $(COMPARE)
+	grep -v '^parasitics' signoff/oscillator.toml > $(COMPARE)/oscillator.toml
+	signoff extract $(COMPARE)/oscillator.toml oscillator
+	$(PYTHON) -m illsrr.merge build/extracted/oscillator.spice $(COMPARE)/oscillator.spice
+	signoff extract signoff/oscillator.toml oscillator
+	sed '/name = "oscillator"/,/^$$/{s#build/merged/{cell}.spice#$(COMPARE)/oscillator.spice#;/^parasitics/d}' \
+	    signoff/illsrr.toml > $(COMPARE)/illsrr.toml
+	signoff sim $(COMPARE)/illsrr.toml model --corner $(PLOT_CORNERS) -j 2 --out $(COMPARE)/c
+	signoff sim $(CONFIG) model --corner $(PLOT_CORNERS) -j 2 --out $(COMPARE)/rc
 
 # every configuration side by side, each log printed whole when all have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

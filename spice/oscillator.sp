@@ -30,7 +30,7 @@ xcc1 ta b2 cap_cmim w=8u l=8u  $ about 100 fF, k near 0.8 against the base
 xcc2 tb b1 cap_cmim w=8u l=8u
 
 * tank capacitor
-xct ta tb cap_cmim w=6.8u l=6.8u  $ trimmed to hold the carrier against the larger buffer input capacitors
+xct ta tb cap_cmim w=6u l=6u  $ trimmed to centre the carrier with the drawn wiring's capacitance
 
 * emitter switches
 xs1 e1 clka tail vss sg13_lv_nmos w=40u l=0.13u ng=8  $ 32 ohm at slow_cold, 64 fF of gate when on
