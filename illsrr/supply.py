@@ -43,7 +43,9 @@ def deck(nodes):
     for collector, node in sorted(nodes.items()):
         lines += [f"let drop_{collector} = 1000*(v(vdd) - v(xosc.{node}))",
                   f"meas tran peak_{collector} max drop_{collector}",
-                  f"echo \"drop_{collector}_mv = $&peak_{collector}\""]
+                  f"meas tran on_{collector} avg drop_{collector} from=7n to=8.1n",
+                  f"echo \"drop_{collector}_mv = $&peak_{collector}\"",
+                  f"echo \"drop_on_{collector}_mv = $&on_{collector}\""]
     return "\n".join(lines) + "\n.endc\n.end\n"
 
 
@@ -58,7 +60,7 @@ def main():
     text = ngspice.compose(deck(nodes), ngspice.corner_header(args.corner))
     log = ngspice.run(text, folder, netlist)
     figures = crossings.figures_of(log)
-    wanted = ["drop_col1_mv", "drop_col2_mv", "buffer_on_ma", "core_on_ma", "core_avg_ma", "buffer_bias_avg_ma"]
+    wanted = ["drop_col1_mv", "drop_col2_mv", "drop_on_col1_mv", "drop_on_col2_mv", "buffer_on_ma", "core_on_ma", "core_avg_ma", "buffer_bias_avg_ma"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise SystemExit(f"supply: no {', '.join(missing)} in {folder}/run.log")

@@ -190,26 +190,23 @@ HBT_PITCH = 6.7
 HBT_HALF = 3.35
 
 
-def hbt(x, y, up, collector_to="TopMetal1", base_to="Metal5"):
-    """One HBT with its collector and base pads stacked up on cut arrays.
+def hbt(x, y, up):
+    """One HBT with its base pad stacked up to Metal5 on cut arrays.
 
     up puts the collector above the emitter; otherwise the cell is turned by a half turn.
-    Returns the emitter pad's rectangle on Metal2.
     """
     place(HBT, x, y, flip_x=not up, flip_y=not up)
     sign = 1 if up else -1
-    x0, x1 = x - 0.92, x + 0.92
+    box("Metal1", x - 0.92, y - sign * 1.02, x + 0.92, y - sign * 2.8)
+    stack(x - 0.92, y - sign * 1.1, x + 0.92, y - sign * 2.8, "Metal1", "Metal5")
 
-    # collector
-    box("Metal1", x0, y + sign * 1.01, x1, y + sign * 2.8)
-    stack(x0, y + sign * 1.08, x1, y + sign * 2.8, "Metal1", "Metal5")
-    if collector_to == "TopMetal1":
-        cuts("TopVia1", x0, y + sign * 1.08, x1, y + sign * 2.8, inset=0.1)
 
-    # base
-    box("Metal1", x0, y - sign * 1.02, x1, y - sign * 2.8)
-    stack(x0, y - sign * 1.1, x1, y - sign * 2.8, "Metal1", base_to)
-    return x - 0.745, y - 0.78 * sign, x + 0.745, y + 0.77 * sign
+def collector(x, y, up):
+    """An HBT's collector pad stacked up to TopMetal1 on cut arrays."""
+    sign = 1 if up else -1
+    box("Metal1", x - 0.92, y + sign * 1.01, x + 0.92, y + sign * 2.8)
+    stack(x - 0.92, y + sign * 1.08, x + 0.92, y + sign * 2.8, "Metal1", "Metal5")
+    cuts("TopVia1", x - 0.92, y + sign * 1.08, x + 0.92, y + sign * 2.8, inset=0.1)
 
 
 class Mos:
@@ -303,6 +300,7 @@ for side in (1, -1):
     draw, draw_stack, draw_cuts = half(side)
     for x in CORE_X:
         hbt(side * x, 0, up=side > 0)
+        collector(side * x, 0, up=side > 0)
 
     # collector bus on TopMetal1, 2.7 um wide over the row, and the link to the coupling capacitor
     draw("TopMetal1", ROW_INNER, 0.8, ROW_OUTER, 3.5)
@@ -476,8 +474,9 @@ STRAP_X = (34.0, 38.0)
 STRAP_BOTTOM = -100.0
 for side in (1, -1):
     for x in CORE_X:
-        hbt(side * x, ROW_A, up=True)
-        hbt(side * x, ROW_B, up=False)
+        for y, up in ((ROW_A, True), (ROW_B, False)):
+            hbt(side * x, y, up)
+            collector(side * x, y, up)
 
     # collector buses on TopMetal1 and the strap that joins them at the outer end
     box("TopMetal1", side * ROW_INNER, ROW_A + 0.8, side * STRAP_X[1], ROW_A + 3.5)
@@ -516,7 +515,7 @@ box("Metal5", -7.4, TIE_B[0], 7.4, TIE_B[1])
 # ---------------------------------------------------------------------------------------------
 LOAD_X = (42.0, 50.0)
 LOAD_Y = -86.0
-VDD_LOAD = (-83.0, -80.0)
+VDD_LOAD = (-83.4, -79.6)
 COL_LOAD = (-88.3, -86.3)
 for side in (1, -1):
     x0 = LOAD_X[0] if side > 0 else -LOAD_X[1]
@@ -779,9 +778,9 @@ for side in (1, -1):
 
 # supply rail on TopMetal1 3 um: 5 mA peak against 45 mA, and the pin that the centre tap meets
 box("TopMetal1", -VDD_TRUNK[1], RAIL[0], VDD_TRUNK[1], RAIL[1])
-box("TopMetal1", -3.0, 20.45, 3.0, RAIL[0])
+box("TopMetal1", -3.0, 20.45, 3.0, TOP - 0.5)
 box("TopMetal2", -2.0, 20.45, 2.0, TOP)
-cuts("TopVia2", -2.0, 20.45, 2.0, RAIL[1])
+cuts("TopVia2", -2.0, 20.45, 2.0, TOP - 0.5)
 port("vdd", "TopMetal2", -2.0, TOP - 1.0, 2.0, TOP)
 
 # fill exclusion over the tank, its capacitors, the switches and the buffer's RF lines
