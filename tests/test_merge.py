@@ -1,5 +1,6 @@
 """Parallel fingers of an extracted netlist merged into one device with a multiplier."""
 
+import numpy as np
 import pytest
 
 from illsrr.merge import count, merge, parse_device, value
@@ -75,3 +76,114 @@ def test_garbled_number_fails():
 def test_multi_finger_input_fails():
     with pytest.raises(ValueError):
         merge(EXTRACTED.replace("w=5u l=0.4u", "w=5u l=0.4u ng=2"))
+
+
+# two fingers whose drains have their own contacts on one strap, as a resistance extraction writes them
+STRAP = """* cell, extracted by Magic
+.subckt cell d g s vss
+X0 d__t0 g s vss sg13_lv_nmos ad=1p pd=5u as=2p ps=10u w=10u l=0.4u pre_layout=0
+X1 d__t1 g s vss sg13_lv_nmos ad=1p pd=5u as=2p ps=10u w=10u l=0.4u pre_layout=0
+X2 d g vss npn13g2 nx=1
+Rw0 d__t0 d__n0 {first}
+Rw1 d__t1 d__n0 {second}
+Rw2 d d__n0 1
+Cw0 d vss 1f
+Rfloat0 net_1_2 0 1e15
+.ends cell
+"""
+
+
+def wires(text):
+    return {tuple(line.split()[1:3]): value(line.split()[3]) for line in text.splitlines() if line.startswith("Rw")}
+
+
+def test_fingers_on_a_strap_become_one_device_on_one_node():
+    merged = merge(STRAP.format(first=0.4, second=0.4))
+    name, nets, model, parameters = devices(merged)["X0"]
+    assert count(merged) == 1
+    assert nets == ["d__x0d", "g", "s", "vss"]
+    assert parameters["m"] == "2"
+
+    # two 0.4 ohm contacts with half the current each, in series with the 1 ohm to the port
+    assert wires(merged) == {("d", "d__x0d"): pytest.approx(1.2)}
+
+
+def test_unequal_strap_reads_the_fingers_mean_voltage():
+    # equal currents I/2 through 0.2 and 0.6 ohm put the mean at 0.2 I, not the 0.15 I of the two in parallel
+    merged = merge(STRAP.format(first=0.2, second=0.6))
+    assert wires(merged) == {("d", "d__x0d"): pytest.approx(1.2)}
+
+
+def test_contact_with_a_capacitor_stays_and_joins_the_merged_node():
+    text = STRAP.format(first=0.5, second=1).replace("Rw0 d__t0 d__n0 0.5", "Rw0 d__t0 d 0.5")
+    text = text.replace("Rw1 d__t1 d__n0 1", "Rw1 d__t1 d__t0 1").replace("Rw2 d d__n0 1\n", "")
+    text = text.replace("Cw0 d vss 1f", "Cw0 d__t0 vss 1f")
+    merged = merge(text)
+    assert "Cw0 d__t0 vss 1f" in merged.splitlines()
+
+    # half the current enters at t0, half through 1 ohm at t1, so the mean is 0.25 ohm above t0
+    assert wires(merged) == {("d", "d__t0"): pytest.approx(0.5), ("d__t0", "d__x0d"): pytest.approx(0.25)}
+
+
+def test_loose_strap_keeps_its_fingers_apart():
+    # contacts 4 ohm apart: each finger's contact is 2 ohm off the pair's mean for its own current
+    text = STRAP.format(first="1m", second=4)
+    apart = []
+    merged = merge(text, apart)
+    assert count(merged) == 2
+    assert [group.fingers[0].name for group in apart] == ["X0"]
+    assert "2 ohm a finger" in apart[0].kept_apart
+    assert count(merge(text, spread=3)) == 1
+
+
+def test_other_elements_kept():
+    lines = merge(STRAP.format(first=0.4, second=0.4)).splitlines()
+    for line in ("X2 d g vss npn13g2 nx=1", "Cw0 d vss 1f", "Rfloat0 net_1_2 0 1e15", ".ends cell"):
+        assert line in lines
+
+
+def test_fingers_whose_contacts_all_hold_other_elements_stay_apart():
+    text = STRAP.format(first=0.4, second=0.4).replace("Cw0 d vss 1f", "Cw0 d__t0 vss 1f\nCw1 d__t1 vss 1f")
+    assert count(merge(text)) == 2
+
+
+def test_reduced_wiring_against_the_full_network():
+    """Random strap and bulk wiring, solved with equal finger currents, against the merged wiring."""
+    rng = np.random.default_rng(1)
+    lines = ["* cell", ".subckt cell d g s vss"]
+    for n in range(4):
+        lines.append(f"X{n} d__t{n} g s vss__b{n} sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=10u l=0.4u")
+    pairs = [(f"d__t{n}", f"d__t{n + 1}") for n in range(3)] + [(f"d__t{n}", "d") for n in (0, 3)]
+    pairs += [(f"vss__b{n}", "vss") for n in range(4)] + [("vss__b0", "vss__b1"), ("vss__b2", "vss__b3")]
+    lines += [f"Rw{n} {a} {b} {rng.uniform(0.05, 0.2):.6g}" for n, (a, b) in enumerate(pairs)]
+    text = "\n".join(lines + [".ends cell"]) + "\n"
+    merged = merge(text)
+    assert count(merged) == 1
+
+    # a milliampere into each terminal, shared equally among the fingers, with d and vss grounded
+    def solve(wiring, injected):
+        nodes = sorted({node for pair in wiring for node in pair} - {"d", "vss"})
+        index = {node: n for n, node in enumerate(nodes)}
+        matrix = np.zeros((len(nodes), len(nodes)))
+        for (a, b), ohms in wiring.items():
+            for x, y in ((a, b), (b, a)):
+                if x in index:
+                    matrix[index[x], index[x]] += 1 / ohms
+                    if y in index:
+                        matrix[index[x], index[y]] -= 1 / ohms
+        voltages = np.linalg.solve(matrix, [injected.get(node, 0.0) for node in nodes])
+        return dict(zip(nodes, voltages))
+
+    full = solve(wires(text), {**{f"d__t{n}": 0.25e-3 for n in range(4)}, **{f"vss__b{n}": 0.25e-3 for n in range(4)}})
+    nets = devices(merged)["X0"][1]
+    reduced = solve(wires(merged), {nets[0]: 1e-3, nets[3]: 1e-3})
+    assert reduced[nets[0]] == pytest.approx(np.mean([full[f"d__t{n}"] for n in range(4)]), rel=1e-7)
+    assert reduced[nets[3]] == pytest.approx(np.mean([full[f"vss__b{n}"] for n in range(4)]), rel=1e-7)
+
+
+def test_garbled_lines_fail():
+    text = STRAP.format(first=0.4, second=0.4)
+    for old, new in (("Rw2 d d__n0 1", "Rw2 d d__n0"), ("Rw2 d d__n0 1", "Rw2 d d__n0 1x"),
+                     ("Cw0 d vss 1f", "Q0 d g vss npn"), ("X2 d g vss npn13g2 nx=1", "X2 d=g vss npn13g2 nx=1")):
+        with pytest.raises(ValueError):
+            merge(text.replace(old, new))
