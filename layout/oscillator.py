@@ -545,7 +545,7 @@ SOURCE_Y = -106.0
 VSS_BUS = (-110.0, -107.3)
 sbuf = Mos("nmos", -2.19, SBUF_Y, 80, 0.13, 8)
 for k in range(9):
-    sbuf.strip(k, EBUF_BUS[1] if k % 2 else ETAIL_BUS[1])
+    sbuf.strip(k, EBUF_BUS[1] if k % 2 else ETAIL_BUS[1], double=True)
 left, right = sbuf.gate_bar(extend=(0, 1.3))
 stack(right - 0.8, SBUF_Y - 0.8, right, SBUF_Y, "Metal1", "Metal4")
 box("Metal4", right - 0.7, BOTTOM, right - 0.1, SBUF_Y)
@@ -628,7 +628,12 @@ for side in (1, -1):
     stack(x0 - 0.25, BASE_BUS[0], x0 + 0.75, -74.3, "Metal3", "Metal5")
     box("Metal1", x0 - 0.25, NBB_LINE[0] - 0.1, x0 + 0.75, low + 0.15)
     stack(x0 - 0.25, NBB_LINE[0], x0 + 0.75, NBB_LINE[1], "Metal1", "Metal3")
-box("Metal3", -35.75, NBB_LINE[0], 68.8, NBB_LINE[1])
+# nbb crosses the buffer's tail switch on Metal4, above its strapped strips
+box("Metal3", -35.75, NBB_LINE[0], -3.2, NBB_LINE[1])
+box("Metal3", 3.2, NBB_LINE[0], 68.8, NBB_LINE[1])
+box("Metal4", -4.0, NBB_LINE[0], 4.0, NBB_LINE[1])
+for x in (-3.6, 3.6):
+    stack(x - 0.4, NBB_LINE[0] - 0.1, x + 0.4, NBB_LINE[1] + 0.1, "Metal3", "Metal4")
 
 # ---------------------------------------------------------------------------------------------
 # Bias blocks: nbias on the left, nbb on the right, each a feed resistor from the supply, a
@@ -801,7 +806,15 @@ view = pya.LayoutView()
 view.load_layout(GDS)
 view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
 view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
+
+# show the conductors and the capacitors only, so that the wiring reads at this size
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (36, 0),
+         (31, 0), (128, 0)}
+for properties in view.each_layer():
+    source = properties.source_layer, properties.source_datatype
+    properties.visible = source in SHOWN
 view.max_hier()
 view.zoom_fit()
 view.save_image_with_options(PICTURE, 600, 640, 0, 0, 0, pya.DBox(), False)
