@@ -109,7 +109,7 @@ plots: venv
 	$(PYTHON) -m illsrr.datasheet startup build/plots/calibrate doc/startup_codes.png
 	$(PYTHON) -m illsrr.datasheet width build/plots/width doc/pulse_width.png
 
-# the model bench with the oscillator extracted with and without its wiring resistance, at every corner
+# the model and carrier benches with the oscillator extracted with and without its wiring resistance
 COMPARE := build/compare
 compare: venv rtl osdi merged
 	mkdir -p $(COMPARE)
@@ -119,8 +119,10 @@ compare: venv rtl osdi merged
 	signoff extract signoff/oscillator.toml oscillator
 	sed '/name = "oscillator"/,/^$$/{s#build/merged/{cell}.spice#$(COMPARE)/oscillator.spice#;/^parasitics/d}' \
 	    signoff/illsrr.toml > $(COMPARE)/illsrr.toml
-	signoff sim $(COMPARE)/illsrr.toml model --corner $(PLOT_CORNERS) -j 2 --out $(COMPARE)/c
-	signoff sim $(CONFIG) model --corner $(PLOT_CORNERS) -j 2 --out $(COMPARE)/rc
+	for bench in model carrier; do \
+	    signoff sim $(COMPARE)/illsrr.toml $$bench --corner $(PLOT_CORNERS) -j 2 --out $(COMPARE)/c/$$bench; \
+	    signoff sim $(CONFIG) $$bench --corner $(PLOT_CORNERS) -j 2 --out $(COMPARE)/rc/$$bench; \
+	done
 
 # every configuration side by side, each log printed whole when all have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -33,7 +33,8 @@ cfsm_clk fsm_clk 0 5f
 
 .csparam stop_time={stop_time}
 * Trapezoidal integration at 1 ps reads the start-up as gear does at 0.5 ps, in half the points.
-.options method=trap
+* The operating point of the extracted cells at slow_cold needs more Newton iterations than the default.
+.options method=trap itl1=500 itl6=500
 .control
 set num_threads=1
 save clk xdut.ta xdut.tb outp outn

@@ -44,7 +44,8 @@ abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
 * Trapezoidal integration at 2 ps gives the same decisions, code and DONE instant as gear at 0.5 ps and as trapezoidal at 1 ps, in a quarter of the points.
-.options method=trap
+* The operating point of the extracted cells at slow_cold needs more Newton iterations than the default.
+.options method=trap itl1=500 itl6=500
 .control
 set num_threads=1
 save clk done code0 code1 code2 xdut.xcore.live xdut.xcore.best xdut.xcore.ta xdut.xcore.tb

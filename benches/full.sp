@@ -54,7 +54,8 @@ bstep step 0 v = v(done) > {vdd/2} ? (v(window_age) < 33.5m ? 0.099 : 1) : 0
 nlimit step step_limiter
 .model step_limiter step_limit
 
-.options method=trap
+* The operating point of the extracted cells at slow_cold needs more Newton iterations than the default.
+.options method=trap itl1=500 itl6=500
 .control
 set num_threads=1
 save clk rst_n done code0 code1 code2 outp outn xdut.xcore.ta xdut.xcore.tb i(vsupply)

@@ -33,7 +33,8 @@ cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
 * Trapezoidal integration at 1 ps reads the carrier as gear does at 0.5 ps, in half the points.
-.options method=trap
+* The operating point of the extracted cells at slow_cold needs more Newton iterations than the default.
+.options method=trap itl1=500 itl6=500
 .control
 set num_threads=1
 save clk outp outn

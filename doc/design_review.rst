@@ -135,3 +135,31 @@ The first cut, with the next step of work (its repairs, the range crossings, and
      - serious
      - The coupling capacitors were enlarged to about 62 fF and the buffer loads raised from 80 to 115 ohm, and a 0.1 uA copy of the IBIAS mirror holds each core emitter near its in-train level while the switches are open. The three pulses give 208, 202 and 189 mV at slow_cold, extracted.
      - ``carrier.output_mvpp`` (row output) at every corner.
+   * - The capacitance-only extraction hid a tank that could not oscillate. The collectors hung on a 0.24 um Metal1 bus with the coupling capacitors at its far end behind one or two cuts a level (about 44 ohm against 66 ohm of reactance) and the tank capacitor behind 5 to 7 ohm. With resistance extracted, the oscillator bench at typical gave a 31 mV disturbance that died away, and Q with the core off fell from 12.4 to 3.1.
+     - serious
+     - Every drawn cell is extracted with resistance in every configuration. The oscillator was redrawn with every RF branch on top metal or stacked wide metal and a cut array at every change of layer. The planted layout fault narrows the tank leads to one thin line with single cuts.
+     - ``oscillator.frequency_ghz`` (row frequency) on the resistance extraction at every corner, and the fault ``tests/faults/narrow_tank_lead.patch``, caught by that row.
+   * - The first wiring rule covered only the tank side of each branch: the buffer bases kept about 34 ohm behind their input capacitors and the core bases about 35 ohm behind the coupling capacitors.
+     - serious
+     - Both sides of every RF branch (ta, tb, b1, b2, bb1, bb2, e1, e2 and the tail) are drawn low-resistance. Budget: Q with the core off and the loop gain at the start-up's pair current each at least 95% of the capacitance-only extraction's.
+     - ``make compare``: the model bench's ``tank_q`` and ``loop_gain`` for both extractions at every corner, in the README.
+   * - Averaged over the period, the buffer's collector bus carried 0.47 mA through one Via1 and Via2 and 0.94 mA through one Via3, and 1.9 mA of tail on 0.6 um Metal2, over the kit's limits at 105 C. The supply reached each buffer load through 22.5 ohm (42 mV), and the mirror's ground through single cuts lifted IBIAS in each pulse.
+     - serious
+     - Widths and cut arrays sized from the currents, with the current and the limit beside each DC wire in the layout script. At most 10 mV from the supply pin to each load. The reference and its mirrors on one ground point, apart from the buffer's current.
+     - The README's table of DC paths, with currents from ``python -m illsrr.supply fast_hot`` on the extracted cell, which also prints the drop to each load.
+   * - DRC passed only because the latch-up rule counted the HBT cells' uncontacted rings as ties.
+     - moderate
+     - Contacted ties within 20 um of every NMOS and HBT group, and a contacted ring round the core pair and the switches.
+     - ``layout/oscillator.py`` and its picture, and DRC.
+   * - No fill exclusion: chip fill would land beside ta, tb, clka and clkb unextracted, against about 6% of capacitance margin on frequency at slow_cold.
+     - moderate
+     - NoMetFiller over the core, the tank capacitor and its leads, the lines to the input capacitors and the buffer rows, and Activ.nofill and GatPoly.nofill over the capacitors and leads where no device lies (over a device Magic reads them as an obstruction that hides it).
+     - ``layout/oscillator.py`` and its picture.
+   * - The buffer's current diode sat 60 to 85 um from its 50 source fingers, with no end dummies.
+     - moderate
+     - The diode between two rows of 25 fingers with a dummy at each end. The PMOS mirror that feeds it has its diode fingers in the middle too.
+     - LVS, and ``carrier.output_mvpp`` (row output).
+   * - Resistance extraction disables the finger merge, since each finger's contacts get their own subnodes, and the benches return to every finger its own device, more than CI's 120 minutes on 2 cores.
+     - serious
+     - The merge now writes each group of equal fingers on the same nets as one device and reduces its strap exactly, assuming equal finger currents. On the carrier bench at typical the merged netlist moves the output by 3 uV in 235 mV.
+     - ``tests/test_merge.py``, and the CPU of every bench and of the whole run in the README.

@@ -40,6 +40,9 @@ def deck(nodes):
     saves = " ".join(f"v(xosc.{node})" for node in nodes.values())
     head, _, rest = text.partition("\n.control")
     lines = [head, f".save {saves}", ".control" + rest.rsplit("\n.endc", 1)[0]]
+    lines += ["let core_now = -1000*i(vcore)", "let block_now = -1000*i(vblk)",
+              "meas tran core_peak max core_now", "meas tran block_peak max block_now",
+              "echo \"core_peak_ma = $&core_peak\"", "echo \"block_peak_ma = $&block_peak\""]
     for collector, node in sorted(nodes.items()):
         lines += [f"let drop_{collector} = 1000*(v(vdd) - v(xosc.{node}))",
                   f"meas tran peak_{collector} max drop_{collector}",
@@ -60,7 +63,8 @@ def main():
     text = ngspice.compose(deck(nodes), ngspice.corner_header(args.corner))
     log = ngspice.run(text, folder, netlist)
     figures = crossings.figures_of(log)
-    wanted = ["drop_col1_mv", "drop_col2_mv", "drop_on_col1_mv", "drop_on_col2_mv", "buffer_on_ma", "core_on_ma", "core_avg_ma", "buffer_bias_avg_ma"]
+    wanted = ["drop_col1_mv", "drop_col2_mv", "drop_on_col1_mv", "drop_on_col2_mv", "buffer_on_ma", "core_on_ma", "core_avg_ma", "core_peak_ma", "idle_ma",
+              "buffer_bias_avg_ma", "block_peak_ma"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise SystemExit(f"supply: no {', '.join(missing)} in {folder}/run.log")

@@ -31,7 +31,8 @@ xdet ta tb clk_int strobe track ibias live best vdd 0 env_detector
 rtrack track 0 1k
 
 * Trapezoidal integration at 1 ps reads the start-up as gear does at 0.5 ps, in half the points.
-.options method=trap
+* The operating point of the extracted cells at slow_cold needs more Newton iterations than the default.
+.options method=trap itl1=500 itl6=500
 .control
 set num_threads=1
 save clk clkb ta tb xosc.e1 xosc.e2 i(vcentre)

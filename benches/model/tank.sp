@@ -35,6 +35,10 @@ cfsm_clk fsm_clk 0 5f
 * unit current into ta and out of tb
 iprobe tb ta dc 0 ac 1
 
+* The operating points of the extracted cells at slow_cold need more Newton iterations than the
+* default, at the higher tail currents.
+.options itl1=500 itl6=500
+
 .control
 set num_threads=1
 

@@ -109,6 +109,21 @@ The first model took its loop gain from an AC run at the operating point with CL
 
 The model now takes the injected voltage where the second emitter comes down to the first, and the loop gain from AC runs at five tail currents, interpolated at the pair current that the injection run measures from the end of the injection to 90% of its steady state. Its limit amplitude is the largest envelope of the injection run's long gate, which is the limit before the bias recovers. With the oscillator and attenuator extracted, the model is 6.1%, 2.7% and 7.9% early at typical, slow_cold and fast_hot (model bench).
 
+## Oscillator that stopped once its wiring resistance was extracted
+The first drawn oscillator read 24.16 GHz at typical on its capacitance-only extraction. Extracted with resistance, the oscillator bench at typical showed a 31 mV disturbance that died away. Its collectors hung on a 0.24 um Metal1 bus, the coupling capacitors sat at the bus's far end behind one or two cuts a via level (about 44 ohm in series with 66 ohm of reactance), the tank capacitor landed through 5 to 7 ohm, and the core and buffer bases sat about 35 ohm behind their capacitors. The tank's Q with the core off fell from 12.4 to 3.1 and the small-signal loop gain from 1.98 to 0.30. The cell was redrawn with every RF branch on top metal or stacked wide metal and a cut array at every change of layer (see the README's Layout section), and every drawn cell is now extracted with resistance in every configuration.
+
+## Fill exclusion that hid devices
+Activ.nofill and GatPoly.nofill drawn over the core made the HBTs and the emitter switches vanish from LVS: Magic reads those layers as fill obstructions on the diffusion and poly planes, where they replace the devices' own layers. On the attenuator the metal nofill layers also removed the capacitance of every edge that they touched, and its wiring capacitance fell from 55 to 9 fF while signoff still passed. The oscillator now takes NoMetFiller over its RF areas, which Magic keeps apart from the wiring (845.67 against 845.69 fF of wiring with and without it), and Activ.nofill and GatPoly.nofill only where no device lies. The attenuator keeps each nofill layer 0.5 um clear of its own drawn shapes.
+
+## HBTs joined at the wrong end of their bus
+signoff extracts no resistance in the wires to an npn13G2 and joins each HBT terminal at one point of its net. With nothing else to go by, that point was the far end of the base bus, at the base resistor's tap, so in the simulation the base current of the four core HBTs crossed about 26 ohm of bus and cut stack before it reached its coupling capacitor, against about 1 ohm in the drawing. Each HBT bus (b1, b2, e1, e2, bb1, bb2, col1, col2, ebuf) now carries a label in the middle of its row, which is where the extraction joins its HBTs. The same limit means that a collector bus narrowed to one thin line between the HBTs and the tank line is invisible to every bench: the oscillator bench still read 24.23 GHz at typical with the core collectors on one 0.24 um Metal1 line (outside CI). The planted layout fault therefore narrows the tank leads between the inductor pins, where the extraction joins the collectors, and the capacitors.
+
+## Tank line crowded through a few TopVia2 cuts
+The first redraw carried the tank leads on 4 um TopMetal2 and met the capacitors' TopMetal1 through arrays of four TopVia2 cuts, 1.1 ohm each. With resistance extracted, Q with the core off was 11.06 against 11.91 (model bench at typical, outside CI), and the same tank deck with every wiring resistor of ta and tb set to 1 mohm gave back 11.88 (a copy of the model's tank deck, outside CI), so the tank's own circulating current was crossing those cuts. The leads are now TopMetal2 6 um wide with TopMetal1 5.5 um strapped below them along their whole length, the tank capacitor sits between them and its bottom plate reaches tb over wide Metal5, and the lines to the buffer input capacitors leave the leads on 8 um TopMetal2.
+
+## Supply drop to the buffer loads
+The first drawn buffer fed each load through 22.5 ohm (42 mV, a fifth of the swing on the load). The first redraw still dropped 16.6 mV at fast_hot, most of it in two TopVia2 cuts under the supply pin and a single row of TopVia1 cuts at each load. The supply now runs on TopMetal2 strapped over the TopMetal1 rail and trunks, the pin meets the rail through six TopVia2 cuts, and each load's supply pad is 3.8 um tall with 36 TopVia1 cuts, which leaves 9.2 mV at the peak of the pulse and 5.9 mV while the buffer is on (`python -m illsrr.supply fast_hot`).
+
 ## Logic that cannot keep up with the comparator at slow_cold
 The co-simulated benches run the calibration logic in Icarus without gate delays, behind bridges that switch in 20 ps, and every row passes. Through the stock flow the routed logic misses setup by 0.631 ns at the slow library corner against the circuit's own timing at slow_cold (`make flow`). There, the logic clock falls 0.690 ns after CLK, the comparator resolves a 12 mV input only 104 ps before that edge, and the best hold must track from the next rise of clk_int, 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge, because it passes four gates to reach best_code and code, and its outputs change 0.71 ns after the edge, 0.39 ns of clock tree and 0.31 ns of flip-flop. A late track is worse than a late start: it also falls late, so the best hold tracks the settling pulse of the next code before the tank has started.
 
