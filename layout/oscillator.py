@@ -153,11 +153,12 @@ def ptap(x0, y0, x1, y1):
     box("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
 
 
-def cmim(x0, y0, size):
+def cmim(x0, y0, size, height=None):
     """MIM capacitor with its lower left corner at (x0, y0); Metal5 is the bottom plate, TopMetal1 the top."""
-    place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x0, y0)
-    return (x0 - 0.6, y0 - 0.6, x0 + size + 0.6, y0 + size + 0.6), (x0 + 0.22, y0 + 0.22, x0 + size - 0.22,
-                                                                    y0 + size - 0.22)
+    height = size if height is None else height
+    place(pcell("cmim", w=f"{size}u", l=f"{height}u"), x0, y0)
+    return (x0 - 0.6, y0 - 0.6, x0 + size + 0.6, y0 + height + 0.6), (x0 + 0.22, y0 + 0.22, x0 + size - 0.22,
+                                                                      y0 + height - 0.22)
 
 
 def resistor(kind, x, y, w, l):
@@ -193,23 +194,25 @@ HBT_HALF = 3.35
 def hbt(x, y, up):
     """One HBT with its base pad stacked up to Metal5 on cut arrays.
 
-    up puts the collector above the emitter; otherwise the cell is turned by a half turn.
+    up puts the collector above the emitter; otherwise the cell is turned by a half turn. The
+    pads above Metal1 keep 0.8 um from the emitter bus, because at the bus's own spacing they put
+    10 to 12 fF between each buffer base or collector and its emitters.
     """
     place(HBT, x, y, flip_x=not up, flip_y=not up)
     sign = 1 if up else -1
     box("Metal1", x - 0.92, y - sign * 1.02, x + 0.92, y - sign * 2.8)
-    stack(x - 0.92, y - sign * 1.1, x + 0.92, y - sign * 2.8, "Metal1", "Metal5")
+    stack(x - 0.92, y - sign * 1.6, x + 0.92, y - sign * 2.8, "Metal1", "Metal5")
 
 
 def collector(x, y, up):
     """An HBT's collector pad stacked up to TopMetal1 on cut arrays.
 
-    Its 12 cuts a via level and 4 TopVia1 take 4.8 mA, against 0.36 mA in a buffer HBT.
+    Its 12 cuts a via level and 2 TopVia1 take 2.8 mA, against 0.36 mA in a buffer HBT.
     """
     sign = 1 if up else -1
     box("Metal1", x - 0.92, y + sign * 1.01, x + 0.92, y + sign * 2.8)
-    stack(x - 0.92, y + sign * 1.08, x + 0.92, y + sign * 2.8, "Metal1", "Metal5")
-    cuts("TopVia1", x - 0.92, y + sign * 1.08, x + 0.92, y + sign * 2.8, inset=0.1)
+    stack(x - 0.92, y + sign * 1.6, x + 0.92, y + sign * 2.8, "Metal1", "Metal5")
+    cuts("TopVia1", x - 0.92, y + sign * 1.6, x + 0.92, y + sign * 2.8, inset=0.1)
 
 
 class Mos:
@@ -363,7 +366,7 @@ for side, clock in ((1, "clkb"), (-1, "clka")):
     switch = Mos("nmos", 1.0 if side > 0 else -1.0 - 4.38, SWITCH_Y, 40, 0.13, 8, flip_x=side < 0)
     switches.append(switch)
     for k in range(9):
-        switch.strip(k, DRAIN_BUS[1] if k % 2 else TAIL_BUS[1], double=True)
+        switch.strip(k, DRAIN_BUS[1] if k % 2 else TAIL_BUS[1])
     left, right = switch.gate_bar(extend=(1.3, 0) if side < 0 else (0, 1.3))
     gate_x = right - 0.4 if side > 0 else left + 0.4
     stack(gate_x - 0.4, SWITCH_Y - 0.8, gate_x + 0.4, SWITCH_Y, "Metal1", "Metal4")
@@ -507,11 +510,13 @@ label("ebuf", "Metal2", 0.0, (ROW_A + ROW_B) / 2)
 stack(-2.2, EBUF_BUS[0], 2.2, EBUF_BUS[1], "Metal2", "Metal4")
 
 # buffer input capacitors, fed from the tank on TopMetal2 6 um wide
-CIN_Y = -75.45
+# The input capacitors are 8 um tall, so that the buffer bases take half the tank's swing against
+# the buses' own capacitance.
+CIN_Y = -77.05
 for side in (1, -1):
-    cmim(40.1 if side > 0 else -46.5, CIN_Y, 6.4)
+    cmim(40.1 if side > 0 else -46.5, CIN_Y, 6.4, 8.0)
     box("TopMetal2", side * 39.5, CIN_Y + 0.2, side * 47.5, CIN_LINE[1])
-    cuts("TopVia2", side * 40.32, CIN_Y + 0.22, side * 46.0, CIN_Y + 6.18)
+    cuts("TopVia2", side * 40.32, CIN_Y + 0.22, side * 46.0, CIN_Y + 7.78)
 
 # substrate ties below the buffer rows, onto the ground line on the axis
 TIE_B = (-82.5, -81.5)
@@ -525,11 +530,11 @@ box("Metal5", -7.4, TIE_B[0], 7.4, TIE_B[1])
 # ---------------------------------------------------------------------------------------------
 LOAD_X = (42.0, 50.0)
 LOAD_Y = -86.0
-VDD_LOAD = (-83.4, -79.6)
+VDD_LOAD = (-82.95, -79.15)
 COL_LOAD = (-88.3, -86.3)
 for side in (1, -1):
     x0 = LOAD_X[0] if side > 0 else -LOAD_X[1]
-    low, high = resistor("rppd", x0, LOAD_Y, 8, 3.4)
+    low, high = resistor("rppd", x0, LOAD_Y, 8, 3.85)
     # collector end: 76 cuts a level and 9 TopVia1, 2.9 and 1.7 mA against 12.6 mA
     box("Metal1", x0, COL_LOAD[0], x0 + 8, low + 0.15)
     stack(x0, COL_LOAD[0], x0 + 8, COL_LOAD[1], "Metal1", "TopMetal1", inset=None)

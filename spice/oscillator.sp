@@ -53,8 +53,8 @@ xctail tail vss cap_cmim w=16u l=16u  $ holds the tail up while the switches ope
 
 * buffer input coupling
 * The buffer bases carry about 60 fF of HBT input and 11 fF of wiring each, so the coupling capacitor sets the division from the tank.
-xcin1 ta bb1 cap_cmim w=6.4u l=6.4u  $ about 62 fF, half the tank swing at the bases
-xcin2 tb bb2 cap_cmim w=6.4u l=6.4u
+xcin1 ta bb1 cap_cmim w=6.4u l=8u  $ about 77 fF, half the tank swing at the bases with the drawn buses
+xcin2 tb bb2 cap_cmim w=6.4u l=8u
 
 * buffer base bias
 xrfbuf vdd nbb vss rppd w=0.5u l=3.7u  $ 2 kohm
@@ -83,8 +83,8 @@ xqb2e col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2f col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2g col2 bb2 ebuf vss npn13G2 Nx=1
 xqb2h col2 bb2 ebuf vss npn13G2 Nx=1
-xrl1 vdd col1 vss rppd w=8u l=3.4u  $ about 115 ohm, the most that keeps base-collector within 0.4 V at slow_cold
-xrl2 vdd col2 vss rppd w=8u l=3.4u
+xrl1 vdd col1 vss rppd w=8u l=3.85u  $ about 130 ohm, for 150 mV at slow_cold against the drawn collector buses
+xrl2 vdd col2 vss rppd w=8u l=3.85u
 
 * buffer output coupling
 xco1 col1 bufn cap_cmim w=26u l=26u  $ 1 pF, 7 ohm at 24 GHz
