@@ -237,8 +237,8 @@ class Mos:
     def strip(self, k, to_y, double=False):
         """Widen strip k, cut it to Metal2 along its length and carry Metal2 on to to_y.
 
-        double straps Metal3 over the Metal2, for the switches' RF current. A strapped strip takes
-        1.56 mA, against 1.45 mA in the buffer's tail switch while it is on.
+        double straps Metal3 over the Metal2. A strapped strip takes 1.56 mA, against 1.45 mA in
+        the buffer's tail switch while it is on.
         """
         x = self.strips[k]
         box("Metal1", x - 0.13, self.y, x + 0.13, self.y + self.height)

@@ -231,3 +231,24 @@ def test_injection_needs_the_emitters_to_join():
     waves["xosc.e2"] = np.full_like(waves["time"], 0.6)
     with pytest.raises(measure.MeasureError, match="emitter"):
         model_bench.injection(waves, 1.2)
+
+
+def test_injection_current_stops_where_the_tank_first_reaches_its_steady_state():
+    # the envelope still falls by a third over the last nanosecond, as at slow_cold
+    waves = injection_run(skew=20e-12, join=40e-12, amplitude=0.1, limit=0.5, steady=0.45)
+    t = waves["time"]
+    fade = np.where(t > 3e-9, 1 - 0.35 * (t - 3e-9) / 1e-9, 1.0)
+    waves["ta"] = waves["ta"] * fade
+    waves["tb"] = waves["tb"] * fade
+    first = t[np.nonzero((t > 1.16e-9) & (np.abs(waves["ta"] - waves["tb"]) >= 0.3))[0][0]]
+    waves["i(vcentre)"] = np.where(t < first + 100e-12, -1.5e-3, -0.5e-3)
+    found = model_bench.injection(waves, 1.2)
+    assert found["current"] == pytest.approx(1.5e-3, rel=0.05)
+
+
+def test_injection_that_never_reaches_its_steady_state_fails():
+    waves = injection_run()
+    waves["ta"] = np.where(waves["time"] > 1.16e-9, 0.0, waves["ta"])
+    waves["tb"] = np.where(waves["time"] > 1.16e-9, 0.0, waves["tb"])
+    with pytest.raises((measure.MeasureError, model.ModelError)):
+        model_bench.injection(waves, 1.2)
