@@ -66,7 +66,7 @@ The plot is drawn by `illsrr.plot` from the calibration bench at typical in the 
 
 ## Plots
 
-The datasheet plots are drawn from runs of the current circuit at the three corners, with the oscillator and the attenuator simulated extracted with their fingers merged, as in the sign-off benches, and every other block on its schematic. `make plot-runs` makes the runs in `build/plots/`, which took 21 minutes of wall time on this machine with at most two ngspice processes at once. `make plots` then draws every plot from those runs in a few seconds, without simulating, and prints the figures that it reads off them. Each title names the bench and the commit that the run was made at.
+The datasheet plots are drawn from runs at the three corners, with the oscillator and the attenuator simulated extracted with their fingers merged, as in the sign-off benches, and every other block on its schematic. The three plots below and their figures are from the circuit before the drawn cells were redrawn for their wiring resistance (commit de8a713, extracted as capacitance only), and they have not been drawn again for the present circuit. `make plot-runs` makes the runs in `build/plots/`, which took 21 minutes of wall time on this machine with at most two ngspice processes at once. `make plots` then draws every plot from those runs in a few seconds, without simulating, and prints the figures that it reads off them. Each title names the bench and the commit that the run was made at.
 
 | Plot | Contents | Run |
 |---|---|---|
@@ -76,7 +76,7 @@ The datasheet plots are drawn from runs of the current circuit at the three corn
 
 The width bench of the sign-off run holds WIDTH 0 and 3 only. The width sweep runs the width bench's own deck (`benches/width.sp`) with its two WIDTH settings replaced, once for WIDTH 0 and 1 and once for 2 and 3, and reads the second pulse at each setting with the width bench's own measurement. Its WIDTH 0 and 3 figures agree with the width rows under Results within 1 ps.
 
-The figures below and the plots come from one `make plot-runs` at commit de8a713.
+The figures below and the plots come from one `make plot-runs` at commit de8a713, capacitance only.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -99,64 +99,104 @@ The calibration keeps the fastest code at every corner. With the drawn cells ext
 
 ## Layout
 
-The attenuator is drawn by `layout/attenuator.py` from the kit's PCells, and `make layout` writes its GDS into `build/layout/`. The two lines are mirrored about the horizontal axis. Each series switch has four fingers of 10 um. Each shunt switch is drawn as two single fingers of 8 um, and a single finger is point-symmetric about its own centre, so each line sees the same diffusion and wiring. A ptap ring is the only substrate tie (VSS). The input ports are on the left edge and the outputs on the right, with vctrl (Metal3) and vctrl_b (Metal4) entering along the axis.
+The oscillator and the attenuator are drawn by one KLayout script each (`layout/oscillator.py`, `layout/attenuator.py`) from the kit's PCells, and `make layout` writes their GDS into `build/layout/` and their pictures into `doc/`. signoff extracts both with their wiring resistance and capacitance (`parasitics = "rc"`) in every configuration, and every bench simulates them that way. Note that signoff extracts no resistance in the wires to an npn13G2 and joins each HBT terminal at one point of its net, its pin or a label, so every HBT bus of the oscillator carries a label in the middle of its row (see the design failures).
+
+### Oscillator
+
+The oscillator is one leaf cell, 156 um by 153 um, with the kit's fixed single-emitter npn13G2 cell, so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight instances in the schematic too. The core pair is point-symmetric about the centre of the cell: the left row of four HBTs is the right row turned by a half turn. Each coupling capacitor sits on the axis and takes its tank line from one side on TopMetal1 and its base bus from the other on Metal5, so no line crosses another. The emitter switches, their holds and capacitors, the buffer, its loads and output capacitors are mirrored about the axis.
+
+Every RF branch is drawn low-resistance on both of its sides, with a cut array at every change of layer:
+
+| Net | Drawn |
+|---|---|
+| ta, tb | Leads from the inductor pins at the top edge on TopMetal2 6 um wide, strapped to TopMetal1 5.5 um below them by TopVia2 arrays along their whole length. A TopMetal1 collector bus 2.7 um wide over each row, every collector on its own pad with 12 cuts a via level and 2 TopVia1 cuts. The tank capacitor between the leads, its bottom plate on Metal5 with 24 TopVia1 cuts up to tb |
+| b1, b2 | A Metal5 bus 1.8 um wide along each row into the bottom plate of its coupling capacitor, every base on its own pad with 12 cuts a level |
+| bb1, bb2 | One Metal5 bus 5.7 um wide between the two buffer rows of a side, whose bases face each other, into the bottom plate of the input capacitor (6.4 um by 8 um). The input capacitors are fed from the leads on TopMetal2 8 um wide |
+| e1, e2 | An emitter bus on Metal2 to Metal4, 1.55 um, through each row, then a Metal2 to Metal4 line 2 um wide down to the switch, whose strips are cut to Metal2 along their length |
+| tail | A Metal2 and Metal3 bus under both switches, strapped up to the tail capacitor's top plate by TopMetal1 with 11 TopVia1 cuts |
+| col1, col2 | TopMetal1 collector buses 2.7 um wide, joined at the rows' outer end by a TopMetal1 strap 4 um wide into the 1 pF output capacitor and the 130 ohm load |
+
+The inductor stays outside the cell. ta, tb and the supply pin for its centre tap leave on TopMetal2 at the top edge, and `spice/tank_inductor.sp` models each 20 um lead with its resistance and its capacitance to the substrate, each figure with its sum beside it.
+
+A contacted ptap ring 1 um wide surrounds the core pair and the switches, and the emitter and tail capacitors' bottom plates are tied to it beside the switches. Contacted ties run beside the tail mirror, both buffer rows, the buffer's source row and each bias block, so every NMOS and every HBT has one within the kit's 20 um latch-up distance without counting the HBT cells' own uncontacted rings. NoMetFiller keeps chip fill out of the core, the tank capacitor and its leads, the lines to the input capacitors and the buffer rows. Activ.nofill and GatPoly.nofill cover the capacitors and the leads only where no device lies, because Magic reads them over a device as a fill obstruction that hides it.
+
+The tail mirror row holds its fourteen tail fingers with the reference and the buffer's reference in its centre and a dummy at each end, every unit one 10 um finger on its own diffusion. The buffer's current source is two rows of 25 fingers of 10 um with its diode between them and a dummy at each end, and the PMOS mirror that feeds that diode is drawn dummy, mirror, diode, mirror, diode, mirror, dummy. The reference and its mirrors reach the ground at one point, the centre of the mirror's source bus, on a Metal5 line to the ground pin. The pin sits on the ground bus where that line lands, so the buffer's tail current shares no wire with the mirror's ground.
+
+![Drawn oscillator](doc/oscillator_layout.png)
+
+The picture shows the diffusion, poly, the metals and the capacitors, each in the kit's colour: TopMetal2 leads and lines to the input capacitors, the TopMetal1 buses, rail and trunks, and the MIM capacitors.
+
+Every wire that carries DC stays within the kit's current density at 105 C (the process specification's limits for 11 years at 105 C) both while the buffer is on and averaged over the period. The layout script gives the width, the current and the limit beside each of them. The currents are from `python -m illsrr.supply fast_hot`, which runs the oscillator block bench on the extracted cell at the corner of the largest currents: the buffer draws 5.78 mA while it is on and 3.32 mA averaged over the period, the core 0.89 mA and 0.64 mA, and the bias 0.58 mA. The largest instantaneous currents in the same run, at the switching edges, are 9.0 mA into the supply pin and 3.9 mA into the tank's centre tap.
+
+| Path | Drawn | Current on / average | Limit | Margin on |
+|---|---|---|---|---|
+| Supply pin to the rail | 6 TopVia2 cuts | 6.4 / 3.9 mA | 60 mA | 9.4 |
+| Rail to each trunk | TopMetal1 3 um, TopMetal2 3 um over it | 3.2 / 2.0 mA | 93 mA | 29 |
+| Trunk to each load | TopMetal1 and TopMetal2, 4 um and 3.8 um | 2.9 / 1.7 mA | 118 mA | 41 |
+| Load's supply pad | 36 TopVia1, 152 cuts on each via level | 2.9 / 1.7 mA | 50 mA | 17 |
+| Load's collector pad and link | 9 TopVia1, 76 cuts a level, TopMetal1 2 um | 2.9 / 1.7 mA | 12.6 mA | 4.3 |
+| Buffer collector buses and strap | TopMetal1 2.7 um and 4 um | 1.45 / 0.83 mA a bus | 40 mA | 28 |
+| Each buffer collector | 12 cuts a via level, 2 TopVia1 | 0.36 / 0.21 mA | 2.8 mA | 7.8 |
+| Buffer emitter bus, each row | Metal2 to Metal4, 1.55 um | 2.9 / 1.7 mA | 9.3 mA | 3.2 |
+| Emitter strap on the axis | Metal2 to Metal4, 3 um | 5.8 / 3.3 mA | 18 mA | 3.1 |
+| Tail switch's drain bus | Metal2 to Metal4, 1.5 um under the 3 um strap | 5.8 / 3.3 mA | 9 mA | 1.6 |
+| Tail switch's strips | 4 drain strips of Metal1, Metal2 and Metal3 0.26 um | 1.45 / 0.83 mA each | 1.56 mA | 1.08 |
+| Buffer source, etail bus | Metal2 and Metal3, 2.5 um | 5.8 / 3.3 mA | 10 mA | 1.7 |
+| Buffer source's strips | 26 drain strips of Metal1 and Metal2 0.26 um | 0.22 / 0.13 mA each | 0.96 mA | 4.3 |
+| Ground bus | Metal2 and Metal3, 2.7 um | 5.8 / 3.3 mA | 10.8 mA | 1.9 |
+| Core collectors | 12 cuts a via level, 2 TopVia1 each | 0.22 / 0.16 mA | 2.8 mA | 13 |
+| Core emitter bus and line | Metal2 to Metal4, 1.55 um and 2 um | 0.89 / 0.64 mA | 9.3 mA | 10 |
+| Emitter switches' strips | 4 drain strips of Metal1 and Metal2 | 0.22 / 0.16 mA each | 0.96 mA | 4.4 |
+| Tail bus and its line to the mirror | Metal2 and Metal3 1.7 um, Metal3 2 um | 0.89 / 0.64 mA | 4 mA | 4.5 |
+| Mirror's drain bus | Metal3 1 um | 0.89 / 0.64 mA | 2 mA | 2.2 |
+| Mirror's ground | Metal2 and Metal3 1.5 um, then Metal5 2 um | 0.94 / 0.69 mA | 4 mA | 4.3 |
+
+The supply pin to each buffer load drops 5.9 mV while the buffer is on and 9.2 mV at the peak of the pulse, against 10 mV (the same run).
+
+### Attenuator
+
+The attenuator is 23.4 um by 15.3 um (356.5 um2), its two lines mirrored about the axis along which vctrl (Metal3) and vctrl_b (Metal4) run. Each series switch is two devices of two 10 um fingers turned along its line, so the line crosses three diffusion strips, each cut to Metal2 by a row of 11 Via1 cuts. Each side of a switch is a plate of Metal2 and Metal3 strapped by Via2 arrays, and inp and outp leave at the top edge and inn and outn at the bottom. From its pin to the switch each line extracts at 0.56 ohm, which is mostly the diffusion contacts (Magic counts 17 ohm a contact). Metal4, Metal5 and top metal over the plates were tried and left off: they lowered that resistance by less than 1 mohm and added 6.6 fF, which cost 2.4 mV of output. The shunt switches keep their two single fingers of 8 um, each point-symmetric about its own centre, now with their gates closed by a bar on each side, so that each line sees the same coupling to vctrl_b (1.64 and 1.66 fF). A contacted ptap ring surrounds the cell, and every nofill layer covers it, each kept 0.5 um clear of its own drawn layer, because Magic reads a nofill layer that touches a drawn edge as an obstruction that drops that edge's capacitance.
 
 ![Drawn attenuator](doc/attenuator_layout.png)
 
-`signoff run signoff/attenuator.toml` checks the drawn attenuator on its own, and reads `SIGNOFF PASS`:
+### Sign-off of the drawn cells
 
-| Check | Result |
-|---|---|
-| DRC, the kit's KLayout deck | no errors |
-| LVS, Magic and netgen | match, 12 nmos fingers and 4 rppd in the extracted netlist |
-| Area | 530.1 um2 (20.7 um by 25.7 um) |
-| Wiring capacitance | 46.6 fF |
-| Planted fault (one finger of each series switch unconnected) | caught by LVS |
+Each drawn cell has its own configuration, `signoff/oscillator.toml` and `signoff/attenuator.toml`, which checks the cell alone on its resistance extraction. The oscillator bench (`benches/oscillator.sp`) drives the extracted oscillator from CLK through 50 ohm by the clock tree and the skew delay at code 4, loads it with the attenuator into 100 ohm and the envelope detector's taps, and measures the settled carrier over the last nanosecond of a 4.5 ns gate. The attenuator bench (`benches/attenuator.sp`) feeds the extracted attenuator from the oscillator's buffer on the schematic pulse source, with the clock held high for 3 ns while GATE_EN is low and then one pulse at the longest window with GATE_EN high.
 
-The attenuator bench (`benches/attenuator.sp`) drives the extracted attenuator from the oscillator's buffer on the schematic pulse source. The clock is held high for 3 ns with GATE_EN low, then gives one pulse at the longest window with GATE_EN high. The bench took 42 s of CPU at typical.
+| Check | Oscillator | Attenuator |
+|---|---|---|
+| DRC, the kit's KLayout deck | no errors | no errors |
+| LVS, Magic and netgen | match | match, 12 nmos fingers and 4 rppd |
+| Area | 156 um by 153 um, 23,868 um2 | 23.4 um by 15.3 um, 356.5 um2 |
+| Wiring capacitance | 824 fF | 50.7 fF |
+| Row, extracted with resistance, typical, slow_cold, fast_hot | frequency 24.05, 23.26 and 24.94 GHz (22.5 to 26.5 GHz) | leakage 33.8, 33.8 and 32.0 dB (at least 25 dB) |
+| Planted fault | the tank leads narrowed to one 0.2 um Metal2 line with single cuts: the carrier dies and the oscillator bench finds no settled carrier | one finger of each series switch left unconnected: caught by LVS |
+| Verdict | SIGNOFF PASS | SIGNOFF PASS |
 
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| isolation_db, extracted (limit at least 25 dB), CI run at 7dd4833 | 37.7 dB | 37.4 dB | 35.9 dB |
-| Output with the window open, before the glitch and hold repairs | 258 mV | 185 mV | 312 mV |
-| Output with the window closed, the same run | 3.4 mV | 2.7 mV | 5.0 mV |
+The figures are from the CI run at 8387177 (`.ci/run` on a clean clone with an empty home folder). The oscillator's narrowed-lead fault stops the carrier, so the frequency row can no longer be measured at all, and signoff counts a row that gives no value as no catch. The fault therefore names its own command, the oscillator bench at typical through `signoff sim`, which must fail and report that no carrier settled. The design failures explain why it narrows the leads and not the collector bus: signoff joins every HBT terminal at one point of its net, so a narrowed collector bus is invisible to every bench.
 
-On the schematic the same bench reads 61.8 dB at typical. The difference is the 5.4 fF that the interleaved source and drain strips of each series switch put between its input and output line. With those two capacitors removed from the extracted netlist, the bench reads 65.6 dB at typical. The illsrr configuration simulates the extracted attenuator in every bench.
+### Resistance against capacitance only
 
-The oscillator is drawn as one leaf cell by `layout/oscillator.py`, from the kit's PCells and the kit's fixed npn13G2 cell (one emitter), so each Nx 4 core HBT and each Nx 8 buffer HBT is four or eight single-emitter instances in the schematic too. The core pair, its coupling capacitors, the emitter switches, holds and capacitors, the buffer's input capacitors, the buffer pair, its loads and its output capacitors are mirrored about the tank axis. Each emitter hold is one 0.15 um by 7 um finger below its switch, from the emitter to the tail, and its gate reaches IBIAS on a Metal2 line beside the tail line, matched by a stub on the right. The tail mirror row holds the fourteen tail fingers, the reference and the buffer's reference in its centre, with a dummy at each end. Each of them is one 10 um finger on its own diffusion, because single fingers of two devices cannot share a drain strip. The buffer's current source is one row of 24 and 26 fingers of 10 um, the finger width of its diode on nbuf. The two sides of a mirror must keep the same finger width, because the kit's model gives a wider finger a lower threshold. The tank inductor stays outside the cell: ta and tb leave on Metal3 at the top edge, with the supply tap for its centre on TopMetal1 between them. Its 20 um leads are modelled as 1.5 fF a side to VSS in `spice/tank_inductor.sp`.
+`make compare` extracts the oscillator a second time without its wiring resistance and runs the model and carrier benches on both extractions at every corner, the attenuator extracted with resistance in both. The table is from `make compare` at commit bcb3f16. Q is the tank's with the core off, and the loop gain is the model's at the pair current that the injection run measures while the tank grows.
 
-![Oscillator layout](doc/oscillator_layout.png)
+| Figure | Extraction | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Carrier (carrier bench) | capacitance only | 24.095 GHz | 23.308 GHz | 24.985 GHz |
+| | with resistance | 24.092 GHz | 23.303 GHz | 24.984 GHz |
+| Output, smallest of three pulses (carrier bench) | capacitance only | 245.8 mV | 171.6 mV | 278.7 mV |
+| | with resistance | 236.3 mV | 163.9 mV | 264.3 mV |
+| Start-up at code 4, transistors (model bench) | capacitance only | 0.417 ns | 0.589 ns | 0.406 ns |
+| | with resistance | 0.438 ns | 0.612 ns | 0.430 ns |
+| Tank Q, core off (model bench) | capacitance only | 11.87 | 11.41 | 12.35 |
+| | with resistance | 11.54 (97.2%) | 11.08 (97.1%) | 12.02 (97.3%) |
+| Loop gain at the start-up's pair current (model bench) | capacitance only | 2.854 | 2.566 | 2.881 |
+| | with resistance | 2.697 (94.5%) | 2.450 (95.5%) | 2.746 (95.3%) |
+| Pair current while the tank grows (model bench) | capacitance only | 1.195 mA | 0.903 mA | 1.349 mA |
+| | with resistance | 1.159 mA | 0.887 mA | 1.328 mA |
+| Injected voltage at code 4 (model bench) | capacitance only | 66.1 mV | 28.5 mV | 62.7 mV |
+| | with resistance | 55.1 mV | 24.5 mV | 52.3 mV |
 
-The oscillator has its own sign-off configuration, `signoff/oscillator.toml`, which extracts the cell (capacitance only) and runs `benches/oscillator.sp`. That bench drives the extracted oscillator from CLK through 50 ohm by the clock tree and the skew delay at code 4, loads it with the attenuator into 100 ohm and the envelope detector, and measures the settled carrier over the last nanosecond of a 4.5 ns gate. The bench took 106 s of CPU at typical, with the three corners run side by side.
-
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Carrier, extracted (limit 22.5 to 26.5 GHz), CI run at 7dd4833 | 24.16 GHz | 23.23 GHz | 25.24 GHz |
-| Carrier, schematic without wire loads, before the hold repairs | 25.33 GHz | 24.28 GHz | 26.55 GHz |
-
-| Check | Result |
-|---|---|
-| DRC (kit's KLayout deck) | no errors |
-| LVS (Magic and netgen) | match |
-| Area | 134 um x 152 um, 20,368 um2 |
-| Extracted wiring on ta and tb | 13.5 fF and 13.8 fF, of which 8.0 fF and 8.5 fF to VSS |
-| Extracted wiring on the buffer bases bb1 and bb2 | 11.9 fF each, of which 7.8 fF and 7.6 fF to VSS |
-| Devices | 155 extracted against 153 in the schematic (MOS fingers and HBTs counted one by one), the difference being the mirror's 2 dummy fingers |
-| MOS fingers | 101 nmos and 5 pmos in the extracted netlist, simulated as 15 devices with a multiplier (`make merged`) |
-
-The oscillator's schematic no longer carries estimated wire loads, so the schematic alone runs high, as its row of the table shows. The illsrr configuration simulates the extracted cell in every bench.
-
-The carrier bench (`make bench BENCH=carrier CORNER=slow_cold`) runs both drawn cells extracted, and its output row takes the smallest of its three short pulses. The first pulse follows the operating point, so it stands for the first pulse after a pause in the clock. The table below is from the carrier bench before the glitch and hold repairs (commit 0764406); the CI run above gives 267, 189 and 314 mV for the smallest of the three pulses.
-
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Output of the first, second and third pulse (limit at least 150 mV) | 307, 289 and 269 mV | 208, 202 and 189 mV | 345, 333 and 313 mV |
-| Carrier | 24.22 GHz | 23.28 GHz | 25.32 GHz |
-| Leakage (limit at least 25 dB) | 40.4 dB | 39.3 dB | 38.5 dB |
-| Largest collector-emitter voltage (limit at most 1.5 V) | 1.16 V | 1.05 V | 1.28 V |
-| Largest base-collector forward bias of the buffer | 0.49 V | 0.39 V | 0.45 V |
-
-The bench took 137 s of CPU at typical with every finger of the drawn cells its own device, and 45 s with them merged.
+Q with resistance is at least 97% of the capacitance-only figure at every corner, and the loop gain at least 95% at slow_cold and fast_hot. At typical the loop gain is 94.5%, 0.5 points short of the 95% that the plan budgets. Part of that is the pair current, 3% lower with resistance, and part is what is left of the tank lines' resistance: a copy of the model's tank deck at typical with every wiring resistor of ta and tb set to 1 mohm reads Q 11.85 against 11.55, and 11.88 with every wiring resistor of the cell so set (outside CI). The resistance costs the output 4 to 5% and 9.5 mV at typical, and delays the start-up at code 4 by 21 to 24 ps, mostly through the injected voltage, which falls by 14 to 17%. That loss sits in the loop that the injection closes from the emitter capacitors through the switches and the tail capacitor back through the ground: a copy of the injection deck at typical with the wiring resistance of e1 and e2, the tail, clka and clkb and the ground set to 1 mohm reads 66.0 mV, and with that of the ground, the tail, the emitters or the switch gates alone 58.9, 58.1, 56.7 and 56.8 mV (outside CI).
 
 ## Commands
 
@@ -168,7 +208,7 @@ The second command runs the unit tests and `signoff run` on every configuration 
 
     make check
 
-While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`. `python -m illsrr.crossings glitch_gen` runs the named blocks only and keeps the other rows, each of which names the commit that it ran at. The same document holds the calibration's mismatch runs beyond the sign-off run, written from `signoff sim` run folders by `python -m illsrr.crossings --mismatch FOLDER`. `make plot-runs` and `make plots` make the datasheet plots (see Plots). `make merged` writes the drawn cells as signoff extracts them, with each group of equal parallel MOS fingers written as one device with a multiplier, into `build/merged/`, which the sign-off benches simulate (see Run time).
+While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow_cold` runs it through signoff, and `make block BLOCK=skew_delay CORNER=fast_hot` runs a block bench from `benches/blocks/` outside signoff. `make calibrate CORNER=typical` runs the calibration bench outside signoff on the schematic. `make layout` writes the GDS of every drawn cell into `build/layout/` and its picture into `doc/`. `make crossings` runs every block bench and the carrier bench, one at a time, at the range crossings and writes `doc/crossings.md`. `python -m illsrr.crossings glitch_gen` runs the named blocks only and keeps the other rows, each of which names the commit that it ran at. The same document holds the calibration's mismatch runs beyond the sign-off run, written from `signoff sim` run folders by `python -m illsrr.crossings --mismatch FOLDER`. `make plot-runs` and `make plots` make the datasheet plots (see Plots). `make merged` writes the drawn cells as signoff extracts them with their wiring resistance, with each group of equal parallel MOS fingers written as one device with a multiplier, into `build/merged/`, which the sign-off benches simulate (see Run time). `make compare` runs the model and carrier benches at every corner on the oscillator extracted with and without its wiring resistance, and `python -m illsrr.supply fast_hot` runs the oscillator block bench on the extracted cell and prints the drop from the supply pin to each buffer load and the cell's currents (see Layout).
 
 `make logic` runs the calibration logic's own benches in Icarus, the same command that signoff runs as the `logic` bench (rows logic_bench and logic_reset, at no analog corner). The first bench (`benches/logic/cal_bench.sv`) runs `rtl/cal_fsm.sv` beside a reference model (`cal_model.sv`) written from the calibration sequence under Calibration. Each of them has its own stand-in for the detector and comparator (`front_end.sv`), which holds an envelope sample for every code and a comparator offset, samples best on a track pulse, and exchanges the comparator's inputs while swap is high. Code, track, swap and DONE are compared in every pulse. The tables cover the best code first, last and in the middle, ties, codes that never start, leads inside the offset of either sign, a reset in the middle and in the last group of a calibration, CAL_EN changed without a reset, and bypass with CODE_IN stepped. After each calibration the code must also equal the winner that the table gives directly, and DONE must rise within 36 periods of RST_N. The second bench (`reset_test.sv`) asserts RST_N after every number of falling edges through a calibration and past DONE, in bypass, and with CAL_EN toggled around and during a calibration, and counts the outputs that are unknown (X or Z) on a 50 ps grid from the first fall of RST_N. The command prints `failures` and `unknown_outputs`, and it fails when Icarus reports an error or a summary line is missing. It takes about a second.
 
@@ -251,6 +291,9 @@ These are known from the block benches and the sign-off run, and are not rows of
 - The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
 - Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted, CI run at 7dd4833). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
+- With the oscillator's wiring resistance extracted, the loop gain at the start-up's pair current is 94.5% of the capacitance-only figure at typical, 0.5 points short of the plan's 95% (95.5% and 95.3% at slow_cold and fast_hot), and the injected voltage at code 4 falls by 14 to 17% (Layout, `make compare`). Every row is met with it.
+- signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus. Each bus is labelled at the middle of its row, which puts the resistance from the bus's middle to its capacitors and switches into every bench, and a collector bus narrowed to one thin line would not show in any of them (design failures).
+- The range crossings in `doc/crossings.md` and the calibration's twelve and four mismatch samples beyond CI ran with the drawn cells extracted as capacitance only, and have not been run again on the resistance extraction. The four mismatch samples of the sign-off run are on the resistance extraction.
 - The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI run at 7dd4833): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
@@ -299,7 +342,7 @@ That whole `.ci/run` used 8243 CPU seconds (137 minutes, user and system time) a
 | `rtl/cal_fsm.sv` | Calibration state machine |
 | `flow/` | Configuration, constraints and routing tracks of the logic for the stock OpenROAD flow, and its timing script |
 | `benches/` | Sign-off benches (`full`, `carrier`, `width`, `oscillator`, `attenuator`, and the decks of the `calibrate` command), the step limiter, block benches in `benches/blocks/`, the model's block decks in `benches/model/`, and the logic's Icarus benches in `benches/logic/` |
-| `illsrr/` | Measurements, the calibration command, the start-up model with its bench and long records, the logic bench command, the logic flow's runner, the crossings, the finger merge of the extracted cells, deck assembly, the width sweep and the plots |
+| `illsrr/` | Measurements, the calibration command, the start-up model with its bench and long records, the logic bench command, the logic flow's runner, the crossings, the finger merge of the extracted cells, the supply drop of the drawn oscillator, deck assembly, the width sweep and the plots |
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `layout/` | One KLayout script a drawn cell |

@@ -180,7 +180,7 @@ The phase row holds 10 deg over 16 pulses without noise. Tank noise adds about 1
 
 ## Mismatch and range crossings
 
-The calibration's mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold (commit 4784301, whose circuit is that of 7dd4833), all pass. The worst is typical sample 7, which keeps code 2 against the best code 4, a ratio of 1.084. Each block's shortest bench and the carrier bench ran once at four range crossings (slow and cold, fast and hot at low supply, slow MOS against fast passives, fast MOS against slow passives), and every block works and meets its rows at each. The crossings document (`doc/crossings.md`) lists every figure with the commit that ran it.
+The calibration's mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold (commit 4784301, whose circuit is that of 7dd4833, with the drawn cells extracted as capacitance only), all pass. They have not been run again on the resistance extraction; the four samples of the sign-off run are (Results). The worst is typical sample 7, which keeps code 2 against the best code 4, a ratio of 1.084. Each block's shortest bench and the carrier bench ran once, on the capacitance-only extraction, at four range crossings (slow and cold, fast and hot at low supply, slow MOS against fast passives, fast MOS against slow passives), and every block works and meets its rows at each. The crossings document (`doc/crossings.md`) lists every figure with the commit that ran it.
 
 ## Design
 
@@ -196,7 +196,7 @@ Between pulses the tail mirror sits in triode with its drain at VSS. When the sw
 
 ## Layout
 
-The oscillator (134 um by 152 um) and the attenuator (20.7 um by 25.7 um) are drawn by one KLayout script each from the kit's PCells, pass the kit's DRC deck and match their schematics in LVS (`signoff run signoff/oscillator.toml` and `signoff/attenuator.toml`, both SIGNOFF PASS in CI 7dd4833). The tank inductor stays outside the oscillator, whose tank nodes leave on Metal3 at its top edge.
+The oscillator (156 um by 153 um) and the attenuator (23.4 um by 15.3 um) are drawn by one KLayout script each from the kit's PCells, pass the kit's DRC deck and match their schematics in LVS. Every bench simulates them as signoff extracts them, with their wiring resistance and capacitance. Every RF branch of the oscillator runs on top metal or stacked wide metal with a cut array at every change of layer, and the core pair is point-symmetric, so that no line crosses another. The tank inductor stays outside the oscillator: ta, tb and the supply pin for its centre tap leave on TopMetal2 at the top edge. With its wiring resistance the tank's Q with the core off is 97% of the capacitance-only figure at every corner, and the loop gain 94.5%, 95.5% and 95.3% at typical, slow_cold and fast_hot (`make compare` at bcb3f16). The supply pin to each buffer load drops at most 9.2 mV at fast_hot, and every DC wire stays within the kit's current density at 105 C (README, Layout).
 
 ![Oscillator](oscillator_layout.png)
 

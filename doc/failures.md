@@ -124,6 +124,9 @@ The first redraw carried the tank leads on 4 um TopMetal2 and met the capacitors
 ## Supply drop to the buffer loads
 The first drawn buffer fed each load through 22.5 ohm (42 mV, a fifth of the swing on the load). The first redraw still dropped 16.6 mV at fast_hot, most of it in two TopVia2 cuts under the supply pin and a single row of TopVia1 cuts at each load. The supply now runs on TopMetal2 strapped over the TopMetal1 rail and trunks, the pin meets the rail through six TopVia2 cuts, and each load's supply pad is 3.8 um tall with 36 TopVia1 cuts, which leaves 9.2 mV at the peak of the pulse and 5.9 mV while the buffer is on (`python -m illsrr.supply fast_hot`).
 
+## Output below 150 mV in a train of pulses at slow_cold
+With the redrawn oscillator extracted with resistance, the full bench at slow_cold counted no good pulse: every pulse after DONE, at the calibrated code 7, gave 144.5 mV into 100 ohm (CI run at bcb3f16), while the carrier bench passed with 163.9 mV. The carrier bench's three pulses follow the operating point and fall from 178 to 164 mV, and a long train settles lower. The redraw had doubled the wiring on the buffer's bases and collectors (24 and 39 fF against 12 and 16 fF), most of it between the base and collector pads and the emitter buses beside them, and the resistance cost another 4 to 5%. The pads above Metal1 now keep 0.8 um from the emitter buses (20.5 and 35 fF), the input capacitors are 8 um tall (77 against 62 fF), and the loads are 130 ohm against 115 ohm. A train of 15 pulses at code 7 at slow_cold (a copy of the carrier bench, outside CI) then settled at 151.0 mV, against 149.3 mV with the first two changes alone. The output at slow_cold is set by the tank's envelope when the shortest window closes, not by the buffer's gain, so a larger load gains little.
+
 ## Logic that cannot keep up with the comparator at slow_cold
 The co-simulated benches run the calibration logic in Icarus without gate delays, behind bridges that switch in 20 ps, and every row passes. Through the stock flow the routed logic misses setup by 0.631 ns at the slow library corner against the circuit's own timing at slow_cold (`make flow`). There, the logic clock falls 0.690 ns after CLK, the comparator resolves a 12 mV input only 104 ps before that edge, and the best hold must track from the next rise of clk_int, 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge, because it passes four gates to reach best_code and code, and its outputs change 0.71 ns after the edge, 0.39 ns of clock tree and 0.31 ns of flip-flop. A late track is worse than a late start: it also falls late, so the best hold tracks the settling pulse of the next code before the tank has started.
 
