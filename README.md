@@ -29,40 +29,40 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the user guide: pins, op
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit 7dd4833, with an empty home folder, with the oscillator and the attenuator simulated as extracted (capacitance only) and every other block on its schematic. Those two cells are drawn, pass DRC and LVS, and are extracted by signoff, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The run ended `SIGNOFF OPEN` for illsrr, with only setup_slack open (it stands in `signoff/pending`), and `SIGNOFF PASS` for the oscillator and the attenuator. The datasheet holds the same table with the source and run of every figure.
+Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit 8387177, with an empty home folder, except the model rows, which are from the run at abd95cb: the model bench of the first run failed at slow_cold, because the slower recovery of the tail mirror there left its injection run unsettled, and 03d63bc mended the model bench alone. Both runs simulate the oscillator and the attenuator as drawn and extracted with their wiring resistance and every other block on its schematic. signoff extracts both cells with resistance and capacitance, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The oscillator and the attenuator ended `SIGNOFF PASS` in both runs. In the run at 8387177 every row of illsrr but setup_slack (it stands in `signoff/pending`) was met at every corner, except the two model rows at slow_cold, which it could not measure; that run was stopped once its benches had ended, before its planted faults ran. The datasheet holds the same table with the source and run of every figure.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 |
-| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.362 ns | 0.536 ns | 0.356 ns |
-| phase | carrier phase spread over the 16 pulses | at most 10 deg | 0.92 deg | 0.009 deg | 0.96 deg |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.522 ns | 0.697 ns | 0.546 ns |
+| phase | carrier phase spread over the 16 pulses | at most 10 deg | 0.10 deg | 0.03 deg | 1.39 deg |
 | phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.099 ps | 0.099 ps | 0.099 ps |
-| power | average at 500 MHz | at most 16 mW | 7.02 mW | | |
-| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.000 (code 6) |
-| calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.000 to 1.032 | | |
-| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.340 to 0.347 ns | | |
-| frequency | carrier | 22.5 to 26.5 GHz | 24.17 GHz | 23.24 GHz | 25.26 GHz |
-| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 267 mV | 189 mV | 314 mV |
-| leakage | attenuator off, below the pulse peak | at least 25 dB | 40.6 dB | 39.5 dB | 38.7 dB |
-| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.03 V | 1.27 V |
-| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.260 ns | 0.284 ns | 0.252 ns |
-| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.451 ns, unmet | 0.400 ns, unmet | 0.492 ns, unmet |
-| model_agreement | model start-up against the transistors at code 4 | at most 15% | 6.1% | 2.7% | 7.9% |
-| bandwidth (stretch) | -10 dB band of the model's shortest pulse | at least 1.5 GHz | 5.19 GHz | 4.48 GHz | 5.54 GHz |
+| power | average at 500 MHz | at most 16 mW | 7.00 mW | | |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 | 1.000 | 1.003 |
+| calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.000 to 1.061 | | |
+| startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.422 to 0.454 ns | | |
+| frequency | carrier | 22.5 to 26.5 GHz | 24.05 GHz | 23.27 GHz | 24.94 GHz |
+| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 247 mV | 172 mV | 279 mV |
+| leakage | attenuator off, below the pulse peak | at least 25 dB | 37.0 dB | 35.7 dB | 35.0 dB |
+| hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.14 V | 1.02 V | 1.26 V |
+| width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.258 ns | 0.281 ns | 0.246 ns |
+| width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.448 ns, unmet | 0.394 ns, unmet | 0.486 ns, unmet |
+| model_agreement | model start-up against the transistors at code 4 | at most 15% | 7.4% | 2.7% | 12.0% |
+| bandwidth (stretch) | -10 dB band of the model's shortest pulse | at least 1.5 GHz | 5.31 GHz | 4.54 GHz | 5.82 GHz |
 | logic_bench, logic_reset | logic bench failures, unknown logic outputs after reset (RTL, no corner) | 0 each | 0 and 0 | | |
 | setup_slack | worst setup slack of the routed logic, slow and fast library | at least 0 ns | -0.631 ns, unmet | | |
 | hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | |
 | routing | violations after detailed routing of the logic | 0 | 0 | | |
 
-The calibration keeps the best of the eight codes at all three corners. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361 and 0.381 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold, all pass (doc/crossings.md), the worst at a ratio of 1.084.
+The calibration keeps the best of the eight codes at typical and slow_cold, and code 7 against the best code 6 at fast_hot, a ratio of 1.003. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.731, 0.511, 0.453, 0.429, 0.424, 0.432, 0.450 and 0.465 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold, ran on the capacitance-only extraction (doc/crossings.md) and have not been run again.
 
-The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.91 deg at typical, 0.002 deg at slow_cold and 0.96 deg at fast_hot, each between the first and the second pulse after DONE. The planted faults are caught: the tank inductance slip by the frequency row (17.2, 16.5 and 18.0 GHz at typical, slow_cold and fast_hot), the late starved inverter fed from the early bias by the output row (79, 89 and 29 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures), and the unconnected attenuator finger by LVS. setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
+The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.06, 0.02 and 1.39 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.2, 16.6 and 17.8 GHz at typical, slow_cold and fast_hot, CI run at bcb3f16), the late starved inverter fed from the early bias by the output row (71, 49 and 75 mV, the same run), the logic that keeps a code which wins either comparison by the logic bench (108 failures), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
 
-The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states. The glitch window now closes at least 60 ps before the clock falls at every corner and range crossing, which shortens the longest window (0.71 ns before, 0.50 ns now at typical, glitch generator block bench) and the longest pulse with it (0.652 ns before at typical). The power row rose from 6.24 mW with the glitch generator's ramp detector and the envelope detector's higher bias.
+The output at slow_cold (172 mV on the carrier bench) is the row with the least margin, and the pulses after DONE in the full bench, at the calibrated code in a long train, sit lower than the carrier bench's three pulses, which follow the operating point (see the design failures). The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
-The plot is drawn by `illsrr.plot` from the calibration bench at typical in the CI run at 7dd4833. `make main` draws it from a run of its own.
+The plot is drawn by `illsrr.plot` from the calibration bench at typical in the CI run at 8387177. `make main` draws it from a run of its own.
 
 ## Plots
 
@@ -177,26 +177,26 @@ The figures are from the CI run at 8387177 (`.ci/run` on a clean clone with an e
 
 ### Resistance against capacitance only
 
-`make compare` extracts the oscillator a second time without its wiring resistance and runs the model and carrier benches on both extractions at every corner, the attenuator extracted with resistance in both. The table is from `make compare` at commit bcb3f16. Q is the tank's with the core off, and the loop gain is the model's at the pair current that the injection run measures while the tank grows.
+`make compare` extracts the oscillator a second time without its wiring resistance and runs the model and carrier benches on both extractions at every corner, the attenuator extracted with resistance in both. The table is from `make compare` at commit 03d63bc. Q is the tank's with the core off, and the loop gain is the model's at the pair current that the injection run measures while the tank grows.
 
 | Figure | Extraction | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Carrier (carrier bench) | capacitance only | 24.095 GHz | 23.308 GHz | 24.985 GHz |
-| | with resistance | 24.092 GHz | 23.303 GHz | 24.984 GHz |
-| Output, smallest of three pulses (carrier bench) | capacitance only | 245.8 mV | 171.6 mV | 278.7 mV |
-| | with resistance | 236.3 mV | 163.9 mV | 264.3 mV |
-| Start-up at code 4, transistors (model bench) | capacitance only | 0.417 ns | 0.589 ns | 0.406 ns |
-| | with resistance | 0.438 ns | 0.612 ns | 0.430 ns |
-| Tank Q, core off (model bench) | capacitance only | 11.87 | 11.41 | 12.35 |
-| | with resistance | 11.54 (97.2%) | 11.08 (97.1%) | 12.02 (97.3%) |
-| Loop gain at the start-up's pair current (model bench) | capacitance only | 2.854 | 2.566 | 2.881 |
-| | with resistance | 2.697 (94.5%) | 2.450 (95.5%) | 2.746 (95.3%) |
-| Pair current while the tank grows (model bench) | capacitance only | 1.195 mA | 0.903 mA | 1.349 mA |
-| | with resistance | 1.159 mA | 0.887 mA | 1.328 mA |
-| Injected voltage at code 4 (model bench) | capacitance only | 66.1 mV | 28.5 mV | 62.7 mV |
-| | with resistance | 55.1 mV | 24.5 mV | 52.3 mV |
+| Carrier (carrier bench) | capacitance only | 24.058 GHz | 23.271 GHz | 24.947 GHz |
+| | with resistance | 24.053 GHz | 23.265 GHz | 24.945 GHz |
+| Output, smallest of three pulses (carrier bench) | capacitance only | 256.7 mV | 180.2 mV | 293.7 mV |
+| | with resistance | 247.4 mV | 172.3 mV | 278.9 mV |
+| Start-up at code 4, transistors (model bench) | capacitance only | 0.402 ns | 0.573 ns | 0.396 ns |
+| | with resistance | 0.424 ns | 0.597 ns | 0.422 ns |
+| Tank Q, core off (model bench) | capacitance only | 11.63 | 11.18 | 12.05 |
+| | with resistance | 11.30 (97.2%) | 10.86 (97.1%) | 11.73 (97.4%) |
+| Loop gain at the start-up's pair current (model bench) | capacitance only | 2.721 | 2.472 | 2.768 |
+| | with resistance | 2.596 (95.4%) | 2.360 (95.5%) | 2.624 (94.8%) |
+| Pair current while the tank grows (model bench) | capacitance only | 1.183 mA | 0.911 mA | 1.355 mA |
+| | with resistance | 1.166 mA | 0.895 mA | 1.325 mA |
+| Injected voltage at code 4 (model bench) | capacitance only | 72.2 mV | 31.6 mV | 68.6 mV |
+| | with resistance | 60.9 mV | 27.3 mV | 57.6 mV |
 
-Q with resistance is at least 97% of the capacitance-only figure at every corner, and the loop gain at least 95% at slow_cold and fast_hot. At typical the loop gain is 94.5%, 0.5 points short of the 95% that the plan budgets. Part of that is the pair current, 3% lower with resistance, and part is what is left of the tank lines' resistance: a copy of the model's tank deck at typical with every wiring resistor of ta and tb set to 1 mohm reads Q 11.85 against 11.55, and 11.88 with every wiring resistor of the cell so set (outside CI). The resistance costs the output 4 to 5% and 9.5 mV at typical, and delays the start-up at code 4 by 21 to 24 ps, mostly through the injected voltage, which falls by 14 to 17%. That loss sits in the loop that the injection closes from the emitter capacitors through the switches and the tail capacitor back through the ground: a copy of the injection deck at typical with the wiring resistance of e1 and e2, the tail, clka and clkb and the ground set to 1 mohm reads 66.0 mV, and with that of the ground, the tail, the emitters or the switch gates alone 58.9, 58.1, 56.7 and 56.8 mV (outside CI).
+Q with resistance is at least 97% of the capacitance-only figure at every corner, and the loop gain at least 95% at typical and slow_cold. At fast_hot the loop gain is 94.8%, 0.2 points short of the 95% that the plan budgets, partly because the pair current is 2% lower with resistance. What is left of the tank lines' resistance costs most of the rest: on the cell as drawn at bcb3f16, a copy of the model's tank deck at typical with every wiring resistor of ta and tb set to 1 mohm read Q 11.85 against 11.55, and 11.88 with every wiring resistor of the cell so set (outside CI). The resistance costs the output 4 to 5% and delays the start-up at code 4 by 22 to 25 ps, mostly through the injected voltage, which falls by 14 to 16%. That loss sits in the loop that the injection closes from the emitter capacitors through the switches and the tail capacitor back through the ground: on the cell at bcb3f16, a copy of the injection deck at typical with the wiring resistance of e1 and e2, the tail, clka and clkb and the ground set to 1 mohm read 66.0 mV against 55.1 mV, and with that of the ground, the tail, the emitters or the switch gates alone 58.9, 58.1, 56.7 and 56.8 mV (outside CI).
 
 ## Commands
 
@@ -291,7 +291,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
 - Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted, CI run at 7dd4833). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
-- With the oscillator's wiring resistance extracted, the loop gain at the start-up's pair current is 94.5% of the capacitance-only figure at typical, 0.5 points short of the plan's 95% (95.5% and 95.3% at slow_cold and fast_hot), and the injected voltage at code 4 falls by 14 to 17% (Layout, `make compare`). Every row is met with it.
+- With the oscillator's wiring resistance extracted, the loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold), and the injected voltage at code 4 falls by 14 to 16% (Layout, `make compare`).
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus. Each bus is labelled at the middle of its row, which puts the resistance from the bus's middle to its capacitors and switches into every bench, and a collector bus narrowed to one thin line would not show in any of them (design failures).
 - The range crossings in `doc/crossings.md` and the calibration's twelve and four mismatch samples beyond CI ran with the drawn cells extracted as capacitance only, and have not been run again on the resistance extraction. The four mismatch samples of the sign-off run are on the resistance extraction.
 - The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI run at 7dd4833): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
