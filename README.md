@@ -216,7 +216,7 @@ The planted logic fault (`tests/faults/either_comparison.patch`) lets a code win
 
 `make bench BENCH=model CORNER=typical` runs the start-up model's bench at one corner (`illsrr/model_bench.py`). It measures the tank's Q with the core off and its admittance and noise with the core on at five tail currents (`benches/model/tank.sp`, AC and .noise), the switch instants, the injected voltage, the pair current and the limit amplitude in a 3 ns gate of the oscillator driven through the clock tree and skew delay at code 4 (`benches/model/inject.sp`), and the transistors' start-up at code 4 in the whole pulse source, then runs the model (`illsrr/model.py`) and prints `startup_error_pct`, `bandwidth_ghz` and the model's own figures. It takes about 45 s at a corner. `make model-runs` runs it at the three corners, and `make model-records` then writes the model's long records (4096 pulses with tank noise, the spectrum of a train of 512 pulses) and the plots `doc/model_envelope.png` and `doc/model_spectrum.png`. The model is described in the datasheet.
 
-The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench, run outside signoff at typical with every block on its schematic (`python -m illsrr.model_bench typical`, circuit of 7dd4833), reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, and the transistors start in 0.97 ns. In the CI run at 7dd4833 the output row fails at every corner (79, 89 and 29 mV, extracted).
+The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench, run outside signoff at typical with every block on its schematic (`python -m illsrr.model_bench typical`, circuit of 7dd4833), reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, and the transistors start in 0.97 ns. In the CI run at bcb3f16 the output row fails at every corner (71, 49 and 75 mV, drawn cells extracted with their wiring resistance).
 
 `make flow` takes the calibration logic (`rtl/cal_fsm.sv`) through the stock OpenROAD flow for ihp-sg13g2 in `$FLOW_HOME` to a routed layout, on two cores, with every work folder under `build/flow/`. The flow's configuration is `flow/config.mk` and its constraints are `flow/cal_fsm.sdc`. It repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate. The routed layout is then timed again in one OpenSTA session for each corner, and the command prints the worst setup and hold slack over both corners and the violations left after detailed routing. These are the figures of the `flow` bench, which `signoff sim signoff/illsrr.toml flow` runs. The run takes about 1.5 minutes and 2 CPU-minutes. The flow's own `make lvs` fails as installed, and signoff needs no LVS of the logic.
 
@@ -288,51 +288,38 @@ These are known from the block benches and the sign-off run, and are not rows of
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
 - The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row read 6.24 mW in the sign-off run before the glitch and hold repairs and 7.02 mW after them.
 - With every block on its schematic, the calibration at slow_cold still keeps code 7 over the best code 3, with a ratio of 1.059 against 1.056 for the circuit before the hold repairs. With the drawn cells extracted it keeps code 3. In the schematic run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
-- The first pulse after DONE still sits 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse holds, in the sign-off run above (0.26 and 1.46 deg before the hold repairs). It is the second pulse at the final code, and the cause of its offset has not been traced.
-- Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 454 mV to 327 mV as the bias recovers (model bench, extracted, CI run at 7dd4833). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
+- In the capacitance-only run at 7dd4833 the first pulse after DONE sat 0.91 deg (typical) and 0.96 deg (fast_hot) from the phase that every later pulse held, and its cause was not traced. In the run at 8387177, with the wiring resistance extracted, the phase spread over the 16 pulses is 0.10 deg at typical and 1.39 deg at fast_hot, where the largest change between consecutive pulses is also 1.39 deg; which pulse it is at fast_hot has not been read from the waveform.
+- Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 455 mV to 323 mV as the bias recovers (model bench at typical, pair current 1.17 mA, oscillator extracted with its wiring resistance, CI run at abd95cb; 341 to 246 mV at slow_cold, 565 to 412 mV at fast_hot). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 - With the oscillator's wiring resistance extracted, the loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold), and the injected voltage at code 4 falls by 14 to 16% (Layout, `make compare`).
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus. Each bus is labelled at the middle of its row, which puts the resistance from the bus's middle to its capacitors and switches into every bench, and a collector bus narrowed to one thin line would not show in any of them (design failures).
 - The range crossings in `doc/crossings.md` and the calibration's twelve and four mismatch samples beyond CI ran with the drawn cells extracted as capacitance only, and have not been run again on the resistance extraction. The four mismatch samples of the sign-off run are on the resistance extraction.
-- The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI run at 7dd4833): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
+- The sign-off run's CPU rose by half with the wiring resistance extracted (Run time): 210.5 CPU minutes in the first run on it, which needs at least 105 minutes on a machine with 2 cores, close to CI's 120. The full bench is over half of it.
+- The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI runs at 7dd4833 and 8387177): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
 
 The sign-off benches integrate by the trapezoidal rule. The full bench takes the calibration at a 2 ps step, the 16 pulses after DONE at 0.099 ps and the long gate at 1 ps. A Verilog-A device compiled by OpenVAF bounds the step through $bound_step, from a bound that the deck sets as a node voltage, so the window costs no breakpoints. The calibration bench takes its co-simulated run at 2 ps, one pulse of each code at 1 ps, and the long gate only at the calibrated code. At 2 ps the calibration gives the same comparator decisions, code and DONE instant as at 1 ps (typical, extracted, all 39 decisions), and at 1 ps the same as gear at 0.5 ps.
 
-The drawn cells are simulated as signoff extracts them, with one change. Magic writes every MOS finger as its own device, so the extracted circuit had 266 MOS instances against 166 on the schematic, and device evaluation is most of the CPU. `make merged` (`illsrr/merge.py`) writes each group of equal fingers on the same four nets as one device with the multiplier m and the group's mean junction areas and perimeters, which ngspice simulates as the separate fingers (the same waveform to seven digits on a test deck of one four-finger switch). The capacitances are untouched, and every HBT stays its own instance for mismatch. The circuit then has 167 MOS and 29 HBT instances. On the carrier bench at typical the merged netlist gives the figures of Magic's to the last printed digit (output 269.13 mV, leakage 40.444 dB, carrier 24.221 GHz) in 45 s of CPU against 73 s. PSP's nf was not used for the merge, because it models one device with shared diffusions: with nf the attenuator's off-state coupling halved and the output rose by 2 to 3%.
+The drawn cells are simulated as signoff extracts them, with their wiring resistance and capacitance, with one change. Magic writes every MOS finger as its own device, and with the resistance extracted each finger's terminals become their own nodes, so device evaluation and the matrix are most of the CPU. `make merged` (`illsrr/merge.py`) writes each group of equal fingers as one device with the multiplier m and the group's mean junction areas and perimeters. Each terminal's contact nodes are joined in one node, and the wiring between them is reduced exactly for the fingers' currents held equal, so the joined node reads the fingers' mean voltage. A group whose contacts on one terminal spread by more than 10 ohm a finger (`MERGE_SPREAD := 10` in the Makefile) stays apart, because the fingers' currents then differ. The capacitances are untouched, and every HBT stays its own instance for mismatch. On the carrier bench at typical, on the same extraction, the merged netlist gives the figures of Magic's to the fourth digit (carrier 24.101 GHz in both, output 235.335 against 235.332 mV, leakage 37.102 dB in both, largest HBT collector-emitter voltage 1.14 V in both) in 110 s of ngspice analysis time against 162 s. PSP's nf was not used for the merge, because it models one device with shared diffusions: with nf the attenuator's off-state coupling halved and the output rose by 2 to 3% (capacitance-only extraction).
 
-CPU time, user time of one process on this machine (8 cores):
+Before the wiring resistance was extracted, the deck's own changes (the bound-step limiter, trapezoidal integration at 1 ps, the calibration at 2 ps and one pulse a code) had brought the full bench at typical from 3746 s of CPU on the schematic (commit 24b73bd) to 1807 s on the drawn cells extracted with capacitance alone and merged (commit fca3fae), and a whole CI run to 8243 CPU seconds (commit a7e92a6).
 
-| Run | Circuit | CPU |
-|---|---|---|
-| Full bench at typical, the deck before these changes (commit 24b73bd) | schematic | 3746 s |
-| Full bench at typical, bound-step limiter, trapezoidal at 1 ps | schematic | 1537 s (41%) |
-| Full bench at typical, with the calibration at 2 ps | drawn cells extracted, every finger its own device | 2730 s (73%) |
-| Full bench at typical (commit fca3fae) | drawn cells extracted, fingers merged | 1807 s (48%) |
-| Calibration bench at typical, the deck before these changes | schematic | 894 s |
-| Calibration bench at typical, one pulse a code, trapezoidal at 1 ps | schematic | 489 s (55%) |
-| Calibration bench, 13 runs at typical with mismatch, one thread each (commit 0764406) | extracted, every finger its own device | 411 s a run |
-| Carrier bench at typical | extracted, every finger its own device against fingers merged | 73 s against 45 s |
-
-In the last CI run of this change, on a clean clone at a7e92a6, each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the 8 cores (so these run a little above the CPU of a bench alone), against its `minutes`. The figures of that run equal those under Results.
+In the CI run on a clean clone at 8387177 (the run of the Results), each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the machine's 8 cores, so these run above the CPU of a bench alone, against its `minutes`. That run was stopped once its benches had ended, so it has no total.
 
 | Bench | typical | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|
-| full | 1542 s | 1578 s | 1582 s | 110 |
-| calibrate (nominal run) | 550 s | 390 s | 389 s | 45 |
-| calibrate, each of the 4 mismatch samples at typical | 534 to 557 s | | | 45 |
-| carrier | 89 s | 94 s | 94 s | 20 |
-| width | 35 s | 35 s | 33 s | 20 |
-| model | 52 s | 52 s | 52 s | 10 |
-| logic (Icarus, no corner) | about 1 s | | | signoff's default |
-| flow (OpenROAD, no corner) | 92 s of CPU, 75 s of wall time | | | 10 |
-| oscillator (oscillator configuration) | 197 s | 200 s | 199 s | 30, signoff's default |
-| attenuator (attenuator configuration) | 134 s | 122 s | 122 s | 30, signoff's default |
-| tank inductance fault, carrier at three corners | 171 s in all | | | 20 |
-| skew bias fault, carrier at three corners | 164 s in all | | | 20 |
+| full | 3266 s | 3274 s | 3297 s | 110 |
+| calibrate (co-simulated run) | 553 s | 539 s | 488 s | 45 |
+| calibrate, each of the 4 mismatch samples at typical | 551 to 592 s | | | 45 |
+| calibrate, one pulse of each code, 8 runs | 313 s in all | 154 s in all | 151 s in all | 45 |
+| carrier | 135 s | 143 s | 128 s | 20 |
+| width | 80 s | 96 s | 93 s | 20 |
+| model (gate and whole source) | 121 s | 143 s | 142 s | 10 |
+| oscillator (oscillator configuration) | 354 s | 356 s | 349 s | 30, signoff's default |
+| attenuator (attenuator configuration) | 138 s | 131 s | 146 s | 30, signoff's default |
 
-That whole `.ci/run` used 8243 CPU seconds (137 minutes, user and system time) and took 28.9 minutes on this machine's 8 cores. The full bench's three corners were the longest runs, 1542 to 1582 s of ngspice analysis time each, with the other benches sharing the cores. The same run on the deck before the sign-off cost work is estimated at 302 CPU minutes from the runs in the table above (three full benches, seven calibration benches, and the carrier and width benches at three corners), so the whole run, with the drawn cells, their two configurations, the model, logic and flow benches and the three faults added, takes 45% of it. The two earlier whole runs of this change on a clean clone, at 7dd4833 (whose figures the Results and the datasheet quote) and at 6936baa, gave the same figures and verdicts in 8995 and 9091 CPU seconds and 33.4 and 34.5 minutes, and earlier runs of the same circuit without the model, logic and flow used 8686 CPU seconds (commit d7c38cb) and 7536 CPU seconds (commit e26b2f4), so the CPU of one run varies by about 15% on this machine. On a machine with 2 cores CI needs at least 70 minutes for the same work, and more on a slower machine. The full bench's `minutes` is 110 and the calibration command's 45.
+The whole CI run at bcb3f16, the first on the resistance-extracted cells, used 210.5 CPU minutes of user time and took 49.3 minutes on the 8 cores, with other jobs sharing the machine; its full bench took 2581 to 2675 s a corner. That is 1.5 times the 137 CPU minutes of the last run on the capacitance-only extraction, and the full bench alone is over half of it. On a machine with 2 cores the same work needs at least 105 minutes, close to CI's 120, and more on a slower machine. This is the sign-off run's largest open cost (see Open design issues). The full bench's `minutes` is 110 and the calibration command's 45; the longest full bench above, 3297 s under contention, is half of its 110 minutes.
 
 ## Files
 
