@@ -292,9 +292,9 @@ These are known from the block benches and the sign-off run, and are not rows of
 - Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS by about 60 mV through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws about 1.24 mA while the tank grows at typical, against 0.67 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 455 mV to 323 mV as the bias recovers (model bench at typical, pair current 1.17 mA, oscillator extracted with its wiring resistance, CI run at abd95cb; 341 to 246 mV at slow_cold, 565 to 412 mV at fast_hot). The rows are measured with it, and the model takes its loop gain at the pair current of the start-up. Holding the tail near its running voltage between pulses is one way to keep the current near the plan's 0.7 mA, and it has not been tried.
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 - With the oscillator's wiring resistance extracted, the loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold), and the injected voltage at code 4 falls by 14 to 16% (Layout, `make compare`).
-- signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus. Each bus is labelled at the middle of its row, which puts the resistance from the bus's middle to its capacitors and switches into every bench, and a collector bus narrowed to one thin line would not show in any of them (design failures).
+- signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus. Each bus is labelled at the middle of its row, which puts the resistance from the bus's middle to its capacitors and switches into every bench, and a collector bus narrowed to one thin line would not show in any of them (design failures). signoff/pending carries this as a tool row, with the narrowed tank leads as the planted fault that stands in.
 - The range crossings in `doc/crossings.md` and the calibration's twelve and four mismatch samples beyond CI ran with the drawn cells extracted as capacitance only, and have not been run again on the resistance extraction. The four mismatch samples of the sign-off run are on the resistance extraction.
-- The sign-off run's CPU rose by half with the wiring resistance extracted (Run time): 210.5 CPU minutes in the first run on it, which needs at least 105 minutes on a machine with 2 cores, close to CI's 120. The full bench is over half of it.
+- The sign-off run's CPU rose by half with the wiring resistance extracted (Run time): 210.5 CPU minutes in the first run on it against the plan's 180, which needs at least 105 minutes on a machine with 2 cores, close to CI's 120. The full bench is over half of it, and at 43 to 55 minutes of analysis a corner it misses the plan's 30. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
 - The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI runs at 7dd4833 and 8387177): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
@@ -319,7 +319,7 @@ In the CI run on a clean clone at 8387177 (the run of the Results), each bench t
 | oscillator (oscillator configuration) | 354 s | 356 s | 349 s | 30, signoff's default |
 | attenuator (attenuator configuration) | 138 s | 131 s | 146 s | 30, signoff's default |
 
-The whole CI run at bcb3f16, the first on the resistance-extracted cells, used 210.5 CPU minutes of user time and took 49.3 minutes on the 8 cores, with other jobs sharing the machine; its full bench took 2581 to 2675 s a corner. That is 1.5 times the 137 CPU minutes of the last run on the capacitance-only extraction, and the full bench alone is over half of it. On a machine with 2 cores the same work needs at least 105 minutes, close to CI's 120, and more on a slower machine. This is the sign-off run's largest open cost (see Open design issues). The full bench's `minutes` is 110 and the calibration command's 45; the longest full bench above, 3297 s under contention, is half of its 110 minutes.
+The whole CI run at bcb3f16, the first on the resistance-extracted cells, used 210.5 CPU minutes of user time and took 49.3 minutes on the 8 cores, with other jobs sharing the machine; its full bench took 2581 to 2675 s a corner. That is 1.5 times the 137 CPU minutes of the last run on the capacitance-only extraction, and the full bench alone is over half of it. On a machine with 2 cores the same work needs at least 105 minutes, close to CI's 120, and more on a slower machine. The plan's budgets (Pulse source architecture, Layout) are at most 180 CPU minutes for the whole run and 30 for the full bench at a corner: the first run on the resistance extraction is 30 minutes over the first, and the full bench, at 43 to 55 minutes of analysis a corner in these runs, misses the second. Both stand open (see Open design issues). The full bench's `minutes` is 110 and the calibration command's 45; the longest full bench above, 3297 s under contention, is half of its 110 minutes.
 
 ## Files
 

@@ -215,6 +215,6 @@ The first whole `.ci/run` on the resistance extraction, on a clean clone at bcb3
 - The comparator's margin to the logic clock at slow_cold is 104 ps for a 12 mV input and 18 ps for 5 mV (range crossing run at 4784301, extracted).
 - With the oscillator's wiring resistance extracted, its loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold, `make compare` at 03d63bc). It still starts at every corner with a loop gain of 2.36 to 2.62.
 - The output at slow_cold is the row with the least margin: 172 mV on the carrier bench against 150 mV, and lower in the full bench's train at the calibrated code (extracted RC, CI 8387177).
-- The sign-off run's CPU rose by half with the wiring resistance extracted (Sign-off run), and on 2 cores it needs at least 105 of CI's 120 minutes.
+- The sign-off run's CPU rose by half with the wiring resistance extracted (Sign-off run): 210.5 CPU minutes against the plan's 180, and the full bench 43 to 55 minutes of analysis a corner against its 30. On 2 cores the run needs at least 105 of CI's 120 minutes.
 - Not run again on the resistance extraction: the range crossings, the calibration's twelve and four mismatch samples beyond CI, the long model records, the width sweep and the datasheet's plots other than the calibration trace. Their figures above name the capacitance-only runs that made them.
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus, and a collector bus narrowed to one thin line shows in no bench (design failures).
