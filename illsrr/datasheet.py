@@ -18,7 +18,7 @@ from illsrr.width_sweep import WIDTHS  # noqa: E402
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 CODES = range(8)
-EXTRACTED = "oscillator and attenuator extracted"
+EXTRACTED = "oscillator and attenuator extracted with resistance"
 
 # the carrier bench's last short pulse, which follows one at the same settings
 PULSE = 2
@@ -185,7 +185,7 @@ def startup_plot(folder, target):
     axes.set_ylabel("start-up to 90% at the tank (ns)")
     axes.legend(loc="upper right", fontsize="small")
     axes.grid(alpha=0.3)
-    axes.set_title(f"Start-up of each code alone, calibrate bench at {commit_of(folder)}, {EXTRACTED}",
+    axes.set_title(f"Start-up of each code alone, calibrate bench at {commit_of(folder)},\n{EXTRACTED}",
                    fontsize="medium")
     save(figure, target)
 
@@ -206,7 +206,7 @@ def width_plot(folder, target):
     axes.set_ylabel("output pulse width at half maximum (ns)")
     axes.legend(loc="lower right", fontsize="small")
     axes.grid(alpha=0.3)
-    axes.set_title(f"Pulse width, width sweep at {' and '.join(sorted(revisions))}, {EXTRACTED}",
+    axes.set_title(f"Pulse width, width sweep at {' and '.join(sorted(revisions))},\n{EXTRACTED}",
                    fontsize="medium")
     save(figure, target)
 

@@ -66,7 +66,7 @@ The plot is drawn by `illsrr.plot` from the calibration bench at typical in the 
 
 ## Plots
 
-The datasheet plots are drawn from runs at the three corners, with the oscillator and the attenuator simulated extracted with their fingers merged, as in the sign-off benches, and every other block on its schematic. The three plots below and their figures are from the circuit before the drawn cells were redrawn for their wiring resistance (commit de8a713, extracted as capacitance only), and they have not been drawn again for the present circuit. `make plot-runs` makes the runs in `build/plots/`, which took 21 minutes of wall time on this machine with at most two ngspice processes at once. `make plots` then draws every plot from those runs in a few seconds, without simulating, and prints the figures that it reads off them. Each title names the bench and the commit that the run was made at.
+The datasheet plots are drawn from runs at the three corners, with the oscillator and the attenuator extracted with their wiring resistance and their fingers merged, as in the sign-off benches, and every other block on its schematic. `make plot-runs` makes the runs in `build/plots/`, with at most two ngspice processes at once, and `make plots` then draws every plot from those runs in a few seconds, without simulating, and prints the figures that it reads off them. Each title names the bench and the commit that the run was made at. The present plots were drawn by the same commands (`python -m illsrr.datasheet carrier FOLDER` and `startup FOLDER`) from the carrier and calibrate runs of the CI run at 8387177, which are the runs of `make plot-runs` with the mismatch samples left out, and from one width sweep at 76f8ea0, whose circuit is that of 8387177 (its uncommitted changes were to the documents and the plot titles), which took about 4 minutes of wall time. The calibration trace (`doc/calibration.png`) is from the calibration bench at typical in the CI run at 8387177, and the model plots (`doc/model_envelope.png`, `doc/model_spectrum.png`) are from the model bench runs of the CI run at abd95cb, by `python -m illsrr.model_records --runs FOLDER`.
 
 | Plot | Contents | Run |
 |---|---|---|
@@ -76,20 +76,20 @@ The datasheet plots are drawn from runs at the three corners, with the oscillato
 
 The width bench of the sign-off run holds WIDTH 0 and 3 only. The width sweep runs the width bench's own deck (`benches/width.sp`) with its two WIDTH settings replaced, once for WIDTH 0 and 1 and once for 2 and 3, and reads the second pulse at each setting with the width bench's own measurement. Its WIDTH 0 and 3 figures agree with the width rows under Results within 1 ps.
 
-The figures below and the plots come from one `make plot-runs` at commit de8a713, capacitance only.
+The figures below are those that `illsrr.datasheet` printed while drawing the plots (carrier and calibrate benches at 8387177, width sweep at 76f8ea0), all with the drawn cells extracted with their wiring resistance.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Output of the third short pulse, peak-to-peak | 266.9 mV | 188.7 mV | 313.7 mV |
-| Tank envelope, largest before CLK falls | 362 mV | 254 mV | 464 mV |
-| Tank envelope, largest after CLK falls, and its time from the edge | 422 mV, 1.28 ns | 304 mV, 1.40 ns | 547 mV, 1.21 ns |
-| Output above half maximum, WIDTH 0, from the edge | 0.366 to 0.626 ns | 0.553 to 0.836 ns | 0.278 to 0.530 ns |
-| Output width at half maximum, WIDTH 0, 1, 2 and 3 (ns) | 0.260, 0.326, 0.389, 0.451 | 0.284, 0.323, 0.355, 0.400 | 0.252, 0.334, 0.418, 0.492 |
-| Calibrated code | 4 | 3 | 6 |
-| Start-up of the calibrated code | 0.338 ns | 0.496 ns | 0.302 ns |
-| Start-up of codes 0 to 7 (ns) | 0.783, 0.412, 0.361, 0.342, 0.338, 0.345, 0.361, 0.381 | 0.940, 0.557, 0.507, 0.496, 0.510, 0.533, 0.533, 0.532 | 0.783, 0.440, 0.374, 0.338, 0.318, 0.306, 0.302, 0.303 |
+| Output of the third short pulse, peak-to-peak | 247.4 mV | 172.3 mV | 278.9 mV |
+| Tank envelope, largest before CLK falls | 382 mV | 242 mV | 491 mV |
+| Tank envelope, largest after CLK falls, and its time from the edge | 462 mV, 1.29 ns | 333 mV, 1.40 ns | 604 mV, 1.22 ns |
+| Output above half maximum, WIDTH 0, from the edge | 0.371 to 0.627 ns | 0.559 to 0.839 ns | 0.286 to 0.534 ns |
+| Output width at half maximum, WIDTH 0, 1, 2 and 3 (ns) | 0.258, 0.323, 0.387, 0.448 | 0.281, 0.320, 0.351, 0.394 | 0.246, 0.328, 0.409, 0.486 |
+| Calibrated code | 4 | 3 | 7 (best 6) |
+| Start-up of the calibrated code | 0.424 ns | 0.582 ns | 0.404 ns |
+| Start-up of codes 0 to 7 (ns) | 0.731, 0.511, 0.453, 0.429, 0.424, 0.432, 0.450, 0.465 | 0.925, 0.677, 0.602, 0.582, 0.597, 0.625, 0.608, 0.598 | 0.694, 0.541, 0.476, 0.442, 0.422, 0.409, 0.403, 0.404 |
 
-The calibration keeps the fastest code at every corner. With the drawn cells extracted, code 0 starts at slow_cold too, where on the schematic it never reaches 90% (see Block benches). The tank envelope grows by another 17 to 20% in the 0.2 to 0.4 ns after CLK falls, before the oscillator is off, and is largest there. The attenuator's window has closed by then at every corner, so the output does not show it.
+The calibration keeps the fastest code at typical and slow_cold, and at fast_hot code 7, 1.2 ps slower than the best code 6 (ratio 1.003). The tank envelope grows by another 21 to 37% in the 0.2 to 0.4 ns after CLK falls, before the oscillator is off, and is largest there. The attenuator's window has closed by then at every corner, so the output does not show it.
 
 ![Tank and output over one pulse](doc/carrier_pulse.png)
 
@@ -214,7 +214,7 @@ While you work on one bench at one corner, `make bench BENCH=carrier CORNER=slow
 
 The planted logic fault (`tests/faults/either_comparison.patch`) lets a code win when it wins either comparison instead of both, so a lead inside the offset displaces the best code. With it applied the logic bench reports 108 failures.
 
-`make bench BENCH=model CORNER=typical` runs the start-up model's bench at one corner (`illsrr/model_bench.py`). It measures the tank's Q with the core off and its admittance and noise with the core on at five tail currents (`benches/model/tank.sp`, AC and .noise), the switch instants, the injected voltage, the pair current and the limit amplitude in a 3 ns gate of the oscillator driven through the clock tree and skew delay at code 4 (`benches/model/inject.sp`), and the transistors' start-up at code 4 in the whole pulse source, then runs the model (`illsrr/model.py`) and prints `startup_error_pct`, `bandwidth_ghz` and the model's own figures. It takes about 45 s at a corner. `make model-runs` runs it at the three corners, and `make model-records` then writes the model's long records (4096 pulses with tank noise, the spectrum of a train of 512 pulses) and the plots `doc/model_envelope.png` and `doc/model_spectrum.png`. The model is described in the datasheet.
+`make bench BENCH=model CORNER=typical` runs the start-up model's bench at one corner (`illsrr/model_bench.py`). It measures the tank's Q with the core off and its admittance and noise with the core on at five tail currents (`benches/model/tank.sp`, AC and .noise), the switch instants, the injected voltage, the pair current and the limit amplitude in a 3 ns gate of the oscillator driven through the clock tree and skew delay at code 4 (`benches/model/inject.sp`), and the transistors' start-up at code 4 in the whole pulse source, then runs the model (`illsrr/model.py`) and prints `startup_error_pct`, `bandwidth_ghz` and the model's own figures. It took 121 to 143 s of analysis a corner in the CI run at 8387177, with other benches sharing the cores. `make model-runs` runs it at the three corners, and `make model-records` then writes the model's long records (4096 pulses with tank noise, the spectrum of a train of 512 pulses) and the plots `doc/model_envelope.png` and `doc/model_spectrum.png`. The model is described in the datasheet.
 
 The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench, run outside signoff at typical with every block on its schematic (`python -m illsrr.model_bench typical`, circuit of 7dd4833), reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, and the transistors start in 0.97 ns. In the CI run at bcb3f16 the output row fails at every corner (71, 49 and 75 mV, drawn cells extracted with their wiring resistance).
 

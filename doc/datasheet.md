@@ -49,7 +49,7 @@ The figures below are judged at three corners:
 | Second emitter down to the first, both halves conducting | 221 ps | model bench, extracted with wiring resistance, CI abd95cb |
 | Window opens (trig rises) | 214 ps | clock tree block bench, schematic |
 | Tank at 90% of its steady state, calibrated code | 0.424 ns | calibration bench, extracted with wiring resistance, CI 8387177 |
-| Output above half its maximum, WIDTH 0 | 0.366 to 0.626 ns | carrier bench, extracted as capacitance only, plot runs at de8a713, not run again |
+| Output above half its maximum, WIDTH 0 | 0.371 to 0.627 ns | carrier bench, extracted with wiring resistance, CI 8387177 |
 | Comparator samples the held envelopes (strobe rises) | 0.523 ns | clock tree block bench, schematic |
 | CLK falls, oscillator and buffer off | 1.0 ns | |
 | Logic clock falls, code and control bits step | 1.465 ns | clock tree block bench, schematic |
@@ -73,7 +73,7 @@ A calibration, once started, runs to its end whatever CAL_EN does. With CAL_EN l
 
 ![Calibration and the first calibrated pulse](calibration.png)
 
-The calibration trace is from the calibration bench at typical in CI 8387177 (oscillator and attenuator extracted with their wiring resistance), drawn by `illsrr.plot` (`make main` draws it from a run of its own). The start-up of each code alone, with the code that the calibration keeps circled, is from the calibration bench at each corner (`make plot-runs`, then `make plots`), drawn from the capacitance-only extraction and not drawn again:
+The calibration trace is from the calibration bench at typical in CI 8387177 (oscillator and attenuator extracted with their wiring resistance), drawn by `illsrr.plot` (`make main` draws it from a run of its own). The start-up of each code alone, with the code that the calibration keeps circled, is from the calibration bench at each corner (the calibrate bench of CI 8387177, drawn as by `make plots`):
 
 ![Start-up of every skew code](startup_codes.png)
 
@@ -111,18 +111,18 @@ DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fas
 
 ![Tank and output over one pulse](carrier_pulse.png)
 
-The envelopes above are of the carrier bench's third short pulse at code 4 and WIDTH 0, from `make plot-runs` at de8a713 with the oscillator and attenuator extracted as capacitance only; the plot and the figures of this paragraph and the WIDTH table have not been made again on the resistance extraction, whose WIDTH 0 and WIDTH 3 widths are the width rows above. The output is above half its maximum from 0.366 to 0.626 ns after the edge at typical, 0.553 to 0.836 ns at slow_cold and 0.278 to 0.530 ns at fast_hot. WIDTH sets the window:
+The envelopes above are of the carrier bench's third short pulse at code 4 and WIDTH 0, from the carrier bench of CI 8387177 with the oscillator and attenuator extracted with their wiring resistance. The output is above half its maximum from 0.371 to 0.627 ns after the edge at typical, 0.559 to 0.839 ns at slow_cold and 0.286 to 0.534 ns at fast_hot. WIDTH sets the window:
 
 | WIDTH | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| 0 | 0.260 ns | 0.284 ns | 0.252 ns |
-| 1 | 0.326 ns | 0.323 ns | 0.334 ns |
-| 2 | 0.389 ns | 0.355 ns | 0.418 ns |
-| 3 | 0.451 ns | 0.400 ns | 0.492 ns |
+| 0 | 0.258 ns | 0.281 ns | 0.246 ns |
+| 1 | 0.323 ns | 0.320 ns | 0.328 ns |
+| 2 | 0.387 ns | 0.351 ns | 0.409 ns |
+| 3 | 0.448 ns | 0.394 ns | 0.486 ns |
 
 ![Pulse width against WIDTH](pulse_width.png)
 
-The widths are at half maximum of the output, from the width sweep at de8a713 (extracted as capacitance only), which runs the width bench's circuit at each setting outside the sign-off run.
+The widths are at half maximum of the output, from the width sweep at 76f8ea0, whose circuit is that of 8387177 (extracted with wiring resistance), which runs the width bench's circuit at each setting outside the sign-off run.
 
 Each code alone at typical starts up in 0.731, 0.511, 0.453, 0.429, 0.424, 0.432, 0.450 and 0.465 ns for codes 0 to 7 (calibration bench, extracted RC, CI 8387177). The phase spread over the 16 pulses is 0.10 deg at typical and 1.39 deg at fast_hot, where the largest change between consecutive pulses is also 1.39 deg (full bench, extracted RC, CI 8387177); which pulse makes it has not been read from the waveform.
 
@@ -164,19 +164,19 @@ The model compares code 4 at every corner. It is the middle of the range and the
 
 The tank's noise is an estimate from .noise at the running operating point: ngspice has no periodic noise analysis and its devices are silent in transient. The poly resistors and the PSP MOS devices of the kit were checked to make thermal noise in .noise. Noise that the growing tank integrates adds a quadrature part of v_n rms to the injected phasor, so the phase spread from tank noise scales as v_n / v(0). A larger injected voltage is what keeps the carrier's phase on the edge. Clock jitter moves the whole pulse with the edge, so its phase is the carrier's 360 f0 times the jitter. The jitter of your clock source is not part of the IP, and the added jitter of the clock tree and skew delay is not estimated, because a DC .noise of an inverter chain at one bias point does not describe an edge.
 
-The spectrum is that of the model's carrier shaped by the window that the transistors measured: the transmission from the tank to the load over one pulse at WIDTH 0. Its -10 dB band runs from 21.23 to 26.54 GHz at typical (CI abd95cb). The two model plots above were drawn from the capacitance-only extraction (CI 7dd4833) and have not been drawn again.
+The spectrum is that of the model's carrier shaped by the window that the transistors measured: the transmission from the tank to the load over one pulse at WIDTH 0. Its -10 dB band runs from 21.23 to 26.54 GHz at typical (CI abd95cb).
 
 ![Model spectrum](model_spectrum.png)
 
-`make model-runs` runs the model bench at the three corners and `make model-records` writes the long records that CI does not run: 4096 pulses of the van der Pol equation with a white noise current that gives the running tank its integrated noise voltage, and the spectrum of a train of 512 such pulses. Results from the model bench's runs in CI 7dd4833 (`python -m illsrr.model_records --runs FOLDER`, which also drew the two plots above), with the oscillator and attenuator extracted as capacitance only. They have not been run again on the resistance extraction, whose injected voltage is about half as large, so the noise phase there is about twice these figures (0.31, 0.64 and 0.37 deg by the estimate, CI abd95cb):
+`make model-runs` runs the model bench at the three corners and `make model-records` writes the long records that CI does not run: 4096 pulses of the van der Pol equation with a white noise current that gives the running tank its integrated noise voltage, and the spectrum of a train of 512 such pulses. Results from the model bench's runs in CI abd95cb (`python -m illsrr.model_records --runs FOLDER`, which also drew the two plots above), with the oscillator and attenuator extracted with their wiring resistance:
 
 | Corner | Noise phase, rms, estimate | Noise phase, rms, 4096 pulses | Spread over 16 pulses, mean | Spread over 16 pulses, largest of 256 groups | Phase from 0.1, 0.3 and 1 ps rms of CLK jitter |
 |---|---|---|---|---|---|
-| typical | 0.162 deg | 0.192 deg | 0.69 deg | 1.04 deg | 0.87, 2.61 and 8.70 deg rms |
-| slow_cold | 0.353 deg | 0.365 deg | 1.30 deg | 2.14 deg | 0.84, 2.52 and 8.41 deg rms |
-| fast_hot | 0.188 deg | 0.213 deg | 0.77 deg | 1.19 deg | 0.91, 2.72 and 9.06 deg rms |
+| typical | 0.309 deg | 0.323 deg | 1.15 deg | 1.84 deg | 0.86, 2.58 and 8.60 deg rms |
+| slow_cold | 0.636 deg | 0.643 deg | 2.29 deg | 3.75 deg | 0.84, 2.51 and 8.36 deg rms |
+| fast_hot | 0.366 deg | 0.379 deg | 1.36 deg | 2.17 deg | 0.89, 2.67 and 8.90 deg rms |
 
-The phase row holds 10 deg over 16 pulses without noise. Tank noise adds about 1 to 2 deg to that spread, and a clock with 0.3 ps rms of jitter would add about 9 deg peak-to-peak over 16 pulses, so the clock source sets the phase coherence that you get.
+The phase row holds 10 deg over 16 pulses without noise. Tank noise adds about 1 to 4 deg to that spread: the injected voltage is about half of that in the capacitance-only run at 7dd4833 (0.69 to 2.14 deg there), so the noise phase has about doubled. The wiring resistance accounts for 14 to 16% of that fall (`make compare` at 03d63bc); the rest came with the changes to the drawn core between the two runs, which were not separated. A clock with 0.3 ps rms of jitter would add about 9 deg peak-to-peak over 16 pulses, so the clock source sets the phase coherence that you get.
 
 ## Mismatch and range crossings
 
@@ -216,5 +216,5 @@ The first whole `.ci/run` on the resistance extraction, on a clean clone at bcb3
 - With the oscillator's wiring resistance extracted, its loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold, `make compare` at 03d63bc). It still starts at every corner with a loop gain of 2.36 to 2.62.
 - The output at slow_cold is the row with the least margin: 172 mV on the carrier bench against 150 mV, and lower in the full bench's train at the calibrated code (extracted RC, CI 8387177).
 - The sign-off run's CPU rose by half with the wiring resistance extracted (Sign-off run): 210.5 CPU minutes against the plan's 180, and the full bench 43 to 55 minutes of analysis a corner against its 30. On 2 cores the run needs at least 105 of CI's 120 minutes.
-- Not run again on the resistance extraction: the range crossings, the calibration's twelve and four mismatch samples beyond CI, the long model records, the width sweep and the datasheet's plots other than the calibration trace. Their figures above name the capacitance-only runs that made them.
+- Not run again on the resistance extraction: the range crossings and the calibration's twelve and four mismatch samples beyond CI. Their figures above name the capacitance-only runs that made them.
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus, and a collector bus narrowed to one thin line shows in no bench (design failures).
