@@ -29,7 +29,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the user guide: pins, op
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit 8387177, with an empty home folder, except the model rows, which are from the run at abd95cb: the model bench of the first run failed at slow_cold, because the slower recovery of the tail mirror there left its injection run unsettled, and 03d63bc mended the model bench alone. Both runs simulate the oscillator and the attenuator as drawn and extracted with their wiring resistance and every other block on its schematic. signoff extracts both cells with resistance and capacitance, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The oscillator and the attenuator ended `SIGNOFF PASS` in both runs. In the run at 8387177 every row of illsrr but setup_slack (it stands in `signoff/pending`) was met at every corner, except the two model rows at slow_cold, which it could not measure; that run was stopped once its benches had ended, before its planted faults ran. The datasheet holds the same table with the source and run of every figure.
+Every figure below is from one run of `.ci/run` (`make check`) on a clean clone at commit 8387177, with an empty home folder, except the model rows, which are from the run at abd95cb: the model bench of the first run failed at slow_cold, because the slower recovery of the tail mirror there left its injection run unsettled, and 03d63bc mended the model bench alone. The whole run at abd95cb then ended green: it repeated all 199 figures of the run at 8387177 to the last printed digit, measured the model rows at every corner, caught every planted fault, and ended `SIGNOFF OPEN` for illsrr with setup_slack alone open and `SIGNOFF PASS` for the oscillator and the attenuator. Both runs simulate the oscillator and the attenuator as drawn and extracted with their wiring resistance and every other block on its schematic. signoff extracts both cells with resistance and capacitance, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The datasheet holds the same table with the source and run of every figure.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below is from one run of `.ci/run` (`make check`) on a clean clone 
 
 The calibration keeps the best of the eight codes at typical and slow_cold, and code 7 against the best code 6 at fast_hot, a ratio of 1.003. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.731, 0.511, 0.453, 0.429, 0.424, 0.432, 0.450 and 0.465 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold, ran on the capacitance-only extraction (doc/crossings.md) and have not been run again.
 
-The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.06, 0.02 and 1.39 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.2, 16.6 and 17.8 GHz at typical, slow_cold and fast_hot, CI run at bcb3f16), the late starved inverter fed from the early bias by the output row (71, 49 and 75 mV, the same run), the logic that keeps a code which wins either comparison by the logic bench (108 failures), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
+The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.06, 0.02 and 1.39 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.2, 16.6 and 17.8 GHz at typical, slow_cold and fast_hot, CI run at abd95cb), the late starved inverter fed from the early bias by the output row (77, 25 and 69 mV, the same run), the logic that keeps a code which wins either comparison by the logic bench (108 failures), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
 
 The output at slow_cold (172 mV on the carrier bench) is the row with the least margin, and the pulses after DONE in the full bench, at the calibrated code in a long train, sit lower than the carrier bench's three pulses, which follow the operating point (see the design failures). The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states.
 
@@ -216,7 +216,7 @@ The planted logic fault (`tests/faults/either_comparison.patch`) lets a code win
 
 `make bench BENCH=model CORNER=typical` runs the start-up model's bench at one corner (`illsrr/model_bench.py`). It measures the tank's Q with the core off and its admittance and noise with the core on at five tail currents (`benches/model/tank.sp`, AC and .noise), the switch instants, the injected voltage, the pair current and the limit amplitude in a 3 ns gate of the oscillator driven through the clock tree and skew delay at code 4 (`benches/model/inject.sp`), and the transistors' start-up at code 4 in the whole pulse source, then runs the model (`illsrr/model.py`) and prints `startup_error_pct`, `bandwidth_ghz` and the model's own figures. It took 121 to 143 s of analysis a corner in the CI run at 8387177, with other benches sharing the cores. `make model-runs` runs it at the three corners, and `make model-records` then writes the model's long records (4096 pulses with tank noise, the spectrum of a train of 512 pulses) and the plots `doc/model_envelope.png` and `doc/model_spectrum.png`. The model is described in the datasheet.
 
-The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench, run outside signoff at typical with every block on its schematic (`python -m illsrr.model_bench typical`, circuit of 7dd4833), reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, and the transistors start in 0.97 ns. In the CI run at bcb3f16 the output row fails at every corner (71, 49 and 75 mV, drawn cells extracted with their wiring resistance).
+The planted circuit fault that the model sees (`tests/faults/skew_shared_bias.patch`) feeds the late starved inverter from the early bias, as if copied from the early path. No code then injects a current impulse: the model bench, run outside signoff at typical with every block on its schematic (`python -m illsrr.model_bench typical`, circuit of 7dd4833), reads an injected voltage of 0.02 mV against 104 mV and a noise phase of several hundred degrees, and the transistors start in 0.97 ns. In the CI run at abd95cb the output row fails at every corner (77, 25 and 69 mV, drawn cells extracted with their wiring resistance).
 
 `make flow` takes the calibration logic (`rtl/cal_fsm.sv`) through the stock OpenROAD flow for ihp-sg13g2 in `$FLOW_HOME` to a routed layout, on two cores, with every work folder under `build/flow/`. The flow's configuration is `flow/config.mk` and its constraints are `flow/cal_fsm.sdc`. It repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners with a 5% derate. The routed layout is then timed again in one OpenSTA session for each corner, and the command prints the worst setup and hold slack over both corners and the violations left after detailed routing. These are the figures of the `flow` bench, which `signoff sim signoff/illsrr.toml flow` runs. The run takes about 1.5 minutes and 2 CPU-minutes. The flow's own `make lvs` fails as installed, and signoff needs no LVS of the logic.
 
@@ -294,7 +294,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - With the oscillator's wiring resistance extracted, the loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold), and the injected voltage at code 4 falls by 14 to 16% (Layout, `make compare`).
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus. Each bus is labelled at the middle of its row, which puts the resistance from the bus's middle to its capacitors and switches into every bench, and a collector bus narrowed to one thin line would not show in any of them (design failures). signoff/pending carries this as a tool row, with the narrowed tank leads as the planted fault that stands in.
 - The range crossings in `doc/crossings.md` and the calibration's twelve and four mismatch samples beyond CI ran with the drawn cells extracted as capacitance only, and have not been run again on the resistance extraction. The four mismatch samples of the sign-off run are on the resistance extraction.
-- The sign-off run's CPU rose by half with the wiring resistance extracted (Run time): 210.5 CPU minutes in the first run on it against the plan's 180, which needs at least 105 minutes on a machine with 2 cores, close to CI's 120. The full bench is over half of it, and at 43 to 55 minutes of analysis a corner it misses the plan's 30. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
+- The sign-off run's CPU rose by half with the wiring resistance extracted (Run time): 210.5 and 218.5 CPU minutes in the two whole runs on it against the plan's 180, which needs at least 109 minutes on a machine with 2 cores, close to CI's 120. The full bench is over half of it, and at 43 to 55 minutes of analysis a corner it misses the plan's 30. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
 - The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI runs at 7dd4833 and 8387177): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
@@ -305,7 +305,7 @@ The drawn cells are simulated as signoff extracts them, with their wiring resist
 
 Before the wiring resistance was extracted, the deck's own changes (the bound-step limiter, trapezoidal integration at 1 ps, the calibration at 2 ps and one pulse a code) had brought the full bench at typical from 3746 s of CPU on the schematic (commit 24b73bd) to 1807 s on the drawn cells extracted with capacitance alone and merged (commit fca3fae), and a whole CI run to 8243 CPU seconds (commit a7e92a6).
 
-In the CI run on a clean clone at 8387177 (the run of the Results), each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the machine's 8 cores, so these run above the CPU of a bench alone, against its `minutes`. That run was stopped once its benches had ended, so it has no total.
+In the CI run on a clean clone at 8387177 (the run of the Results), each bench took the following ngspice analysis time, summed over its simulations, with the benches of all three configurations sharing the machine's 8 cores, so these run above the CPU of a bench alone, against its `minutes`. That run was stopped once its benches had ended, so it has no total. The whole run at abd95cb took 2714, 2735 and 2720 s for the full bench at the three corners.
 
 | Bench | typical | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|
@@ -319,7 +319,7 @@ In the CI run on a clean clone at 8387177 (the run of the Results), each bench t
 | oscillator (oscillator configuration) | 354 s | 356 s | 349 s | 30, signoff's default |
 | attenuator (attenuator configuration) | 138 s | 131 s | 146 s | 30, signoff's default |
 
-The whole CI run at bcb3f16, the first on the resistance-extracted cells, used 210.5 CPU minutes of user time and took 49.3 minutes on the 8 cores, with other jobs sharing the machine; its full bench took 2581 to 2675 s a corner. That is 1.5 times the 137 CPU minutes of the last run on the capacitance-only extraction, and the full bench alone is over half of it. On a machine with 2 cores the same work needs at least 105 minutes, close to CI's 120, and more on a slower machine. The plan's budgets (Pulse source architecture, Layout) are at most 180 CPU minutes for the whole run and 30 for the full bench at a corner: the first run on the resistance extraction is 30 minutes over the first, and the full bench, at 43 to 55 minutes of analysis a corner in these runs, misses the second. Both stand open (see Open design issues). The full bench's `minutes` is 110 and the calibration command's 45; the longest full bench above, 3297 s under contention, is half of its 110 minutes.
+The whole CI run at bcb3f16, the first on the resistance-extracted cells, used 210.5 CPU minutes of user time and took 49.3 minutes on the 8 cores, with other jobs sharing the machine; its full bench took 2581 to 2675 s a corner. That is 1.5 times the 137 CPU minutes of the last run on the capacitance-only extraction, and the full bench alone is over half of it. The whole green run at abd95cb used 218.5 CPU minutes of user time and took 50.2 minutes, with a width sweep and a mismatch run of the calibration sharing the machine for part of it. On a machine with 2 cores the same work needs at least 109 minutes, close to CI's 120, and more on a slower machine. The plan's budgets (Pulse source architecture, Layout) are at most 180 CPU minutes for the whole run and 30 for the full bench at a corner: the runs on the resistance extraction are 30 to 38 minutes over the first, and the full bench, at 43 to 55 minutes of analysis a corner in these runs, misses the second. Both stand open (see Open design issues). The full bench's `minutes` is 110 and the calibration command's 45; the longest full bench above, 3297 s under contention, is half of its 110 minutes.
 
 ## Files
 

@@ -81,7 +81,7 @@ The envelope detector taps each tank node through 10 fF into the base of an npn1
 
 ## Results
 
-Every transistor figure below comes from one sign-off run, `.ci/run` on a clean clone at commit 8387177, and is marked extracted RC: the oscillator and the attenuator are simulated as drawn and extracted with their wiring resistance and capacitance (with their parallel MOS fingers merged into devices with a multiplier), and every other block on its schematic. signoff labels such rows "met on the schematic", because some blocks stay schematic. That run was stopped once its benches had ended, before its planted faults ran. Its model bench could not measure slow_cold, so the model rows come from the run at abd95cb, which mended the model bench alone. The logic and flow figures come from the run at 8387177. Mismatch rows use four fixed-seed samples at typical.
+Every transistor figure below comes from one sign-off run, `.ci/run` on a clean clone at commit 8387177, and is marked extracted RC: the oscillator and the attenuator are simulated as drawn and extracted with their wiring resistance and capacitance (with their parallel MOS fingers merged into devices with a multiplier), and every other block on its schematic. signoff labels such rows "met on the schematic", because some blocks stay schematic. That run was stopped once its benches had ended, before its planted faults ran. Its model bench could not measure slow_cold, so the model rows come from the whole run at abd95cb, which mended the model bench alone, repeated all 199 figures of the run at 8387177 to the last printed digit, and ended green: SIGNOFF OPEN for illsrr with setup_slack alone open, SIGNOFF PASS for the oscillator and the attenuator. The logic and flow figures come from the run at 8387177. Mismatch rows use four fixed-seed samples at typical.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source, run |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Every transistor figure below comes from one sign-off run, `.ci/run` on a clean 
 | hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | | routed logic, CI 8387177 |
 | routing | violations after detailed routing | 0 | 0 | | | routed logic, CI 8387177 |
 
-DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The planted faults are caught in the CI run at bcb3f16, the first on the resistance extraction: the tank inductance slip by the frequency row (17.2, 16.6 and 17.8 GHz at typical, slow_cold and fast_hot), the late starved inverter fed from the early bias by the output row (71, 49 and 75 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. That run failed the function row at slow_cold (144.5 mV at code 7 in the pulse train), which the buffer change at 8387177 mended (design failures).
+DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The planted faults are caught in the CI run at abd95cb: the tank inductance slip by the frequency row (17.2, 16.6 and 17.8 GHz at typical, slow_cold and fast_hot), the late starved inverter fed from the early bias by the output row (77, 25 and 69 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. The first run on the resistance extraction, at bcb3f16, failed the function row at slow_cold (144.5 mV at code 7 in the pulse train), which the buffer change at 8387177 mended (design failures).
 
 ![Tank and output over one pulse](carrier_pulse.png)
 
@@ -204,7 +204,7 @@ The oscillator (156 um by 153 um) and the attenuator (23.4 um by 15.3 um) are dr
 
 ## Sign-off run
 
-The first whole `.ci/run` on the resistance extraction, on a clean clone at bcb3f16 with an empty home folder, used 210.5 CPU minutes of user time and took 49.3 minutes on 8 cores with other jobs sharing the machine, 1.5 times the 137 CPU minutes of the last run on the capacitance-only extraction. It failed the function row at slow_cold, which 8387177 mended. The run at 8387177 was stopped once its benches had ended; its full bench took 3266 to 3297 s of ngspice analysis time a corner under contention (110 minutes allowed), the calibration's co-simulated run 488 to 592 s, the oscillator configuration's bench about 350 s and the attenuator's about 140 s a corner. On a machine with 2 cores the run needs at least 105 minutes, close to CI's 120. Both runs ended SIGNOFF PASS for the oscillator and the attenuator, and in the run at 8387177 every row of illsrr but setup_slack was met except the model rows at slow_cold, which the run at abd95cb measured.
+The first whole `.ci/run` on the resistance extraction, on a clean clone at bcb3f16 with an empty home folder, used 210.5 CPU minutes of user time and took 49.3 minutes on 8 cores with other jobs sharing the machine, 1.5 times the 137 CPU minutes of the last run on the capacitance-only extraction. It failed the function row at slow_cold, which 8387177 mended. The run at 8387177 was stopped once its benches had ended; its full bench took 3266 to 3297 s of ngspice analysis time a corner under contention (110 minutes allowed), the calibration's co-simulated run 488 to 592 s, the oscillator configuration's bench about 350 s and the attenuator's about 140 s a corner. The whole run at abd95cb, on a clean clone with an empty home folder, used 218.5 CPU minutes of user time and took 50.2 minutes with other runs sharing the machine for part of it; its full bench took 2714 to 2735 s a corner, and it ended green. On a machine with 2 cores the run needs at least 109 minutes, close to CI's 120. Both runs ended SIGNOFF PASS for the oscillator and the attenuator, and in the run at 8387177 every row of illsrr but setup_slack was met except the model rows at slow_cold, which the run at abd95cb measured.
 
 ## What is not met
 
@@ -215,6 +215,6 @@ The first whole `.ci/run` on the resistance extraction, on a clean clone at bcb3
 - The comparator's margin to the logic clock at slow_cold is 104 ps for a 12 mV input and 18 ps for 5 mV (range crossing run at 4784301, extracted).
 - With the oscillator's wiring resistance extracted, its loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold, `make compare` at 03d63bc). It still starts at every corner with a loop gain of 2.36 to 2.62.
 - The output at slow_cold is the row with the least margin: 172 mV on the carrier bench against 150 mV, and lower in the full bench's train at the calibrated code (extracted RC, CI 8387177).
-- The sign-off run's CPU rose by half with the wiring resistance extracted (Sign-off run): 210.5 CPU minutes against the plan's 180, and the full bench 43 to 55 minutes of analysis a corner against its 30. On 2 cores the run needs at least 105 of CI's 120 minutes.
+- The sign-off run's CPU rose by half with the wiring resistance extracted (Sign-off run): 210.5 and 218.5 CPU minutes in the two whole runs against the plan's 180, and the full bench 43 to 55 minutes of analysis a corner against its 30. On 2 cores the run needs at least 109 of CI's 120 minutes.
 - Not run again on the resistance extraction: the range crossings and the calibration's twelve and four mismatch samples beyond CI. Their figures above name the capacitance-only runs that made them.
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus, and a collector bus narrowed to one thin line shows in no bench (design failures).
