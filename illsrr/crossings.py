@@ -237,7 +237,9 @@ def write_document(crossing_rows, mismatch_rows, pending=()):
         "The seeds are fixed, so the first four samples at typical are those of the sign-off run. "
         "A sample is judged against the specification's bounds on the calibrated code's start-up "
         f"over the best code's (at most {RATIO_MAX}) and on its start-up (at most {STARTUP_MAX_NS} ns). "
-        "The rows are written by `python -m illsrr.crossings --mismatch FOLDER`.",
+        "The rows are written by `python -m illsrr.crossings --mismatch FOLDER`. Rows at 4784301 "
+        "ran on the drawn cells extracted as capacitance only, and later rows on the cells extracted "
+        "with their wiring resistance.",
         "",
         MISMATCH_HEADER,
         "|---|---|---|---|---|---|---|---|",

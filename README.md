@@ -54,7 +54,7 @@ Every figure below is from one run of `.ci/run` (`make check`) on a clean clone 
 | hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | |
 | routing | violations after detailed routing of the logic | 0 | 0 | | |
 
-The calibration keeps the best of the eight codes at typical and slow_cold, and code 7 against the best code 6 at fast_hot, a ratio of 1.003. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.731, 0.511, 0.453, 0.429, 0.424, 0.432, 0.450 and 0.465 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold, ran on the capacitance-only extraction (doc/crossings.md) and have not been run again.
+The calibration keeps the best of the eight codes at typical and slow_cold, and code 7 against the best code 6 at fast_hot, a ratio of 1.003. Each code's start-up alone at typical, from the calibration bench in the same run, is 0.731, 0.511, 0.453, 0.429, 0.424, 0.432, 0.450 and 0.465 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). Of the mismatch runs beyond the sign-off run (doc/crossings.md), the four samples at slow_cold were run again on the resistance extraction at 6f32bcc (circuit of 8387177) and pass with a worst ratio of 1.023; the twelve at typical ran on the capacitance-only extraction and have not been run again.
 
 The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.06, 0.02 and 1.39 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.2, 16.6 and 17.8 GHz at typical, slow_cold and fast_hot, CI run at abd95cb), the late starved inverter fed from the early bias by the output row (77, 25 and 69 mV, the same run), the logic that keeps a code which wins either comparison by the logic bench (108 failures), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
 
@@ -284,7 +284,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - Each change of swap still moves best 6 to 8% of the way to live (comparator_hold block bench), because best is connected to the comparator's input node, which held live. With 108 fF holds and 1 um swap switches this is half of what it was. Over a hold of 30 pulses against the live samples of a start-up 10% later, best moves by 24.2 mV at typical, 13.6 mV at slow_cold and 34.5 mV at fast_hot (envelope detector block bench, Block benches above), against a comparator offset at three sigma of 12 mV (the design review's estimate). The move favours later codes, because a losing code's level is higher than best. A source follower between each hold and the swap was tried and dropped. At slow_cold its output sits about 0.45 V above VSS, where neither an NMOS nor a PMOS latch input has drive at 1.08 V, and its offset would sit outside the swap, where the two-way comparison does not cancel it. Shorting the two inputs during the swap made the share worse (9.8%).
 - The detector's rectifier pair now runs at 80 uA into a 500 ohm level load, so that the 8 um hold switches and 108 fF holds settle within the sampling window. This raises the detector's supply by an estimated 0.3 to 0.4 mW (from its bias currents, not measured), over the plan's 0.3 mW budget for the whole detector. Its split for a 10% later start-up is 35.1, 26.5 and 43.9 mV at typical, slow_cold and fast_hot, short of the plan's 30 mV at slow_cold.
 - The comparator now fires after the hold switches have opened, which costs margin at slow_cold: 104 ps for a 12 mV input and 18 ps for 5 mV to the logic clock's falling edge (comparator block bench).
-- Under mismatch at typical, eight of the twelve samples keep a code below the best (2 or 3 against 4), the worst with a ratio of 1.084 against the limit of 1.10 (sample 7, doc/crossings.md). Before the hold repairs the worst of twelve was 1.050. A code must beat best both ways, so two codes whose levels differ by less than the comparator's offset cannot displace each other, and the ratio under mismatch is set by the detector's split against that offset.
+- Under mismatch at typical, on the capacitance-only extraction (4784301), eight of the twelve samples keep a code below the best (2 or 3 against 4), the worst with a ratio of 1.084 against the limit of 1.10 (sample 7, doc/crossings.md). Before the hold repairs the worst of twelve was 1.050. A code must beat best both ways, so two codes whose levels differ by less than the comparator's offset cannot displace each other, and the ratio under mismatch is set by the detector's split against that offset.
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
 - The skew delay's new reference moved the code range: code 7 gives 39.3, 63.8 and 23.2 ps at typical, slow_cold and fast_hot, against 39.9, 55.1 and 27.4 ps before, and at fast_hot only code 7 lies above the best code 6. Its two 300 uA references raise the clock tree and skew delay supply from 1.09 mW to 1.74 mW at typical (skew delay block bench), and the power row read 6.24 mW in the sign-off run before the glitch and hold repairs and 7.02 mW after them.
 - With every block on its schematic, the calibration at slow_cold still keeps code 7 over the best code 3, with a ratio of 1.059 against 1.056 for the circuit before the hold repairs. With the drawn cells extracted it keeps code 3. In the schematic run codes 4 and 5 each beat the stored best although their held levels were 5.6 and 3.8 mV worse, so something still favours live by a few millivolts there, and it has not been traced.
@@ -293,7 +293,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 - clka rises about 150 ps after the CLK edge at typical instead of the planned 100 ps, and the clka and clkb drivers fall about 0.25 ns after the clock, which leaves about 1.1% of the tank amplitude at the next edge against the plan's 1%.
 - With the oscillator's wiring resistance extracted, the loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold), and the injected voltage at code 4 falls by 14 to 16% (Layout, `make compare`).
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus. Each bus is labelled at the middle of its row, which puts the resistance from the bus's middle to its capacitors and switches into every bench, and a collector bus narrowed to one thin line would not show in any of them (design failures). signoff/pending carries this as a tool row, with the narrowed tank leads as the planted fault that stands in.
-- The range crossings in `doc/crossings.md` and the calibration's twelve and four mismatch samples beyond CI ran with the drawn cells extracted as capacitance only, and have not been run again on the resistance extraction. The four mismatch samples of the sign-off run are on the resistance extraction.
+- The range crossings in `doc/crossings.md` and the calibration's twelve mismatch samples at typical beyond CI ran with the drawn cells extracted as capacitance only, and have not been run again on the resistance extraction. The four mismatch samples of the sign-off run are on the resistance extraction. The four samples at slow_cold were run again at 6f32bcc, whose circuit is that of 8387177, with the drawn cells extracted with their wiring resistance, through `signoff sim` outside CI: all pass, the nominal run and samples 1 and 3 keep the best code, sample 2 keeps code 7 against the best 4 and sample 4 code 2 against the best 3, each a ratio of 1.023, and the longest start-up at the calibrated code is 0.602 ns.
 - The sign-off run's CPU rose by half with the wiring resistance extracted (Run time): 210.5 and 218.5 CPU minutes in the two whole runs on it against the plan's 180, which needs at least 109 minutes on a machine with 2 cores, close to CI's 120. The full bench is over half of it, and at 43 to 55 minutes of analysis a corner it misses the plan's 30. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
 - The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.631 ns at the slow library corner (flow bench, CI runs at 7dd4833 and 8387177): the decision settles 104 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With those delays put into the co-simulation, the calibration at slow_cold ends on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 

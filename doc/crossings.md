@@ -138,7 +138,7 @@ Each block bench from benches/blocks/ and the carrier bench runs once at each cr
 
 ## Mismatch
 
-Each row is one run of the calibration bench with mismatch on, through `signoff sim signoff/illsrr.toml calibrate --corner CORNER --samples N`, with the drawn cells extracted. The seeds are fixed, so the first four samples at typical are those of the sign-off run. A sample is judged against the specification's bounds on the calibrated code's start-up over the best code's (at most 1.1) and on its start-up (at most 0.8 ns). The rows are written by `python -m illsrr.crossings --mismatch FOLDER`.
+Each row is one run of the calibration bench with mismatch on, through `signoff sim signoff/illsrr.toml calibrate --corner CORNER --samples N`, with the drawn cells extracted. The seeds are fixed, so the first four samples at typical are those of the sign-off run. A sample is judged against the specification's bounds on the calibrated code's start-up over the best code's (at most 1.1) and on its start-up (at most 0.8 ns). The rows are written by `python -m illsrr.crossings --mismatch FOLDER`. Rows at 4784301 ran on the drawn cells extracted as capacitance only, and later rows on the cells extracted with their wiring resistance.
 
 | Corner | Sample | Calibrated code | Best code | Ratio | Start-up (ns) | Result | Commit |
 |---|---|---|---|---|---|---|---|
@@ -155,8 +155,8 @@ Each row is one run of the calibration bench with mismatch on, through `signoff 
 | typical | 10 | 4 | 4 | 1.000 | 0.333 | pass | 4784301 |
 | typical | 11 | 3 | 4 | 1.002 | 0.339 | pass | 4784301 |
 | typical | 12 | 3 | 3 | 1.000 | 0.337 | pass | 4784301 |
-| slow_cold | nominal | 3 | 3 | 1.000 | 0.496 | pass | 4784301 |
-| slow_cold | 1 | 4 | 3 | 1.005 | 0.501 | pass | 4784301 |
-| slow_cold | 2 | 3 | 3 | 1.000 | 0.497 | pass | 4784301 |
-| slow_cold | 3 | 3 | 3 | 1.000 | 0.499 | pass | 4784301 |
-| slow_cold | 4 | 2 | 3 | 1.008 | 0.500 | pass | 4784301 |
+| slow_cold | nominal | 3 | 3 | 1.000 | 0.582 | pass | 6f32bcc |
+| slow_cold | 1 | 4 | 4 | 1.000 | 0.588 | pass | 6f32bcc |
+| slow_cold | 2 | 7 | 4 | 1.023 | 0.600 | pass | 6f32bcc |
+| slow_cold | 3 | 3 | 3 | 1.000 | 0.591 | pass | 6f32bcc |
+| slow_cold | 4 | 2 | 3 | 1.023 | 0.602 | pass | 6f32bcc |

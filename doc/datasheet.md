@@ -180,7 +180,7 @@ The phase row holds 10 deg over 16 pulses without noise. Tank noise adds about 1
 
 ## Mismatch and range crossings
 
-The calibration's mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold (commit 4784301, whose circuit is that of 7dd4833, with the drawn cells extracted as capacitance only), all pass. They have not been run again on the resistance extraction; the four samples of the sign-off run are (Results). The worst is typical sample 7, which keeps code 2 against the best code 4, a ratio of 1.084. Each block's shortest bench and the carrier bench ran once, on the capacitance-only extraction, at four range crossings (slow and cold, fast and hot at low supply, slow MOS against fast passives, fast MOS against slow passives), and every block works and meets its rows at each. The crossings document (`doc/crossings.md`) lists every figure with the commit that ran it.
+The calibration's mismatch runs beyond the sign-off run, twelve samples at typical and four at slow_cold (commit 4784301, whose circuit is that of 7dd4833, with the drawn cells extracted as capacitance only), all passed. The worst was typical sample 7, which kept code 2 against the best code 4, a ratio of 1.084. The twelve at typical have not been run again on the resistance extraction; the first four of them are the samples of the sign-off run (Results). The four samples at slow_cold were run again at 6f32bcc, whose circuit is that of 8387177, with the drawn cells extracted with their wiring resistance, through `signoff sim` outside CI: all pass, the nominal run and samples 1 and 3 keep the best code, sample 2 keeps code 7 against the best 4 and sample 4 code 2 against the best 3, each a ratio of 1.023, and the longest start-up at the calibrated code is 0.602 ns. Each block's shortest bench and the carrier bench ran once, on the capacitance-only extraction, at four range crossings (slow and cold, fast and hot at low supply, slow MOS against fast passives, fast MOS against slow passives), and every block works and meets its rows at each. The crossings document (`doc/crossings.md`) lists every figure with the commit that ran it.
 
 ## Design
 
@@ -216,5 +216,5 @@ The first whole `.ci/run` on the resistance extraction, on a clean clone at bcb3
 - With the oscillator's wiring resistance extracted, its loop gain at the start-up's pair current is 94.8% of the capacitance-only figure at fast_hot, 0.2 points short of the plan's 95% (95.4% and 95.5% at typical and slow_cold, `make compare` at 03d63bc). It still starts at every corner with a loop gain of 2.36 to 2.62.
 - The output at slow_cold is the row with the least margin: 172 mV on the carrier bench against 150 mV, and lower in the full bench's train at the calibrated code (extracted RC, CI 8387177).
 - The sign-off run's CPU rose by half with the wiring resistance extracted (Sign-off run): 210.5 and 218.5 CPU minutes in the two whole runs against the plan's 180, and the full bench 43 to 55 minutes of analysis a corner against its 30. On 2 cores the run needs at least 109 of CI's 120 minutes.
-- Not run again on the resistance extraction: the range crossings and the calibration's twelve and four mismatch samples beyond CI. Their figures above name the capacitance-only runs that made them.
+- Not run again on the resistance extraction: the range crossings and the calibration's twelve mismatch samples at typical beyond CI. Their figures above name the capacitance-only runs that made them.
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus, and a collector bus narrowed to one thin line shows in no bench (design failures).
