@@ -43,14 +43,11 @@ build/layout/%.gds: layout/%.py
 	    klayout -zz -r $<
 
 # drawn cells as signoff extracts them, each group of parallel MOS fingers merged into one device
-# A spread of 10 ohm a finger merges every group of the drawn cells. On the carrier bench it moves
-# the output by 3 uV in 235 mV, and it takes a third of the CPU off every bench.
-MERGE_SPREAD := 10
 MERGED := $(patsubst build/layout/%.gds,build/merged/%.spice,$(LAYOUTS))
 merged: $(MERGED)
 build/merged/%.spice: build/layout/%.gds illsrr/merge.py | venv
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) -m illsrr.merge --spread $(MERGE_SPREAD) build/extracted/$*.spice $@
+	$(PYTHON) -m illsrr.merge build/extracted/$*.spice $@
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
@@ -115,7 +112,7 @@ compare: venv rtl osdi merged
 	mkdir -p $(COMPARE)
 	grep -v '^parasitics' signoff/oscillator.toml > $(COMPARE)/oscillator.toml
 	signoff extract $(COMPARE)/oscillator.toml oscillator
-	$(PYTHON) -m illsrr.merge --spread $(MERGE_SPREAD) build/extracted/oscillator.spice $(COMPARE)/oscillator.spice
+	$(PYTHON) -m illsrr.merge build/extracted/oscillator.spice $(COMPARE)/oscillator.spice
 	signoff extract signoff/oscillator.toml oscillator
 	sed '/name = "oscillator"/,/^$$/{s#build/merged/{cell}.spice#$(COMPARE)/oscillator.spice#;/^parasitics/d}' \
 	    signoff/illsrr.toml > $(COMPARE)/illsrr.toml

@@ -16,9 +16,10 @@ ROLES = ("d", "g", "s", "b")
 
 # Largest spread of one terminal's contacts, in ohms a finger, for a group to be merged.
 # A finger of conductance g strays from the group's mean current by about g times the spread,
-# and the merged device errs by about the square of that. A 10 um switch that is on (76 ohm a
-# finger) over 2 ohm of spread carries 3e-5 too little, which the sixth printed digit shows.
-SPREAD = 1.0
+# and the merged device errs by about the square of that. 10 ohm merges every group of the drawn
+# cells: on the carrier bench it moves the output by 3 uV in 235 mV, and it takes a third of the
+# CPU off every bench.
+SPREAD = 10.0
 
 
 def value(text):

@@ -85,12 +85,11 @@ def injection(waves, vdd):
     # pair current from the end of the injection until the tank first reaches 90% of its steady
     # state, since at slow_cold the bias still lowers the amplitude after that
     times, values = measure.peaks(t, diff, edge, fall[0])
-    above = np.nonzero((times > joined[0]) & (values >= 0.9 * steady))[0]
-    if len(above) == 0 or above[0] == 0:
+    reached = measure.crossings(times, values, 0.9 * steady)
+    reached = reached[reached > joined[0]]
+    if len(reached) == 0:
         raise measure.MeasureError("the injection run never reaches 90% of its steady state")
-    k = above[0]
-    reached = times[k - 1] + (0.9 * steady - values[k - 1]) * (times[k] - times[k - 1]) / (values[k] - values[k - 1])
-    growing = (t >= joined[0]) & (t <= reached)
+    growing = (t >= joined[0]) & (t <= reached[0])
     current = float(np.mean(-vector(waves, "i(vcentre)")[growing]))
     return {
         "delay": second[0] - edge,

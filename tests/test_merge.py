@@ -129,7 +129,7 @@ def test_loose_strap_keeps_its_fingers_apart():
     # contacts 4 ohm apart: each finger's contact is 2 ohm off the pair's mean for its own current
     text = STRAP.format(first="1m", second=4)
     apart = []
-    merged = merge(text, apart)
+    merged = merge(text, apart, spread=1)
     assert count(merged) == 2
     assert [group.fingers[0].name for group in apart] == ["X0"]
     assert "2 ohm a finger" in apart[0].kept_apart

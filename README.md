@@ -301,7 +301,7 @@ These are known from the block benches and the sign-off run, and are not rows of
 
 The sign-off benches integrate by the trapezoidal rule. The full bench takes the calibration at a 2 ps step, the 16 pulses after DONE at 0.099 ps and the long gate at 1 ps. A Verilog-A device compiled by OpenVAF bounds the step through $bound_step, from a bound that the deck sets as a node voltage, so the window costs no breakpoints. The calibration bench takes its co-simulated run at 2 ps, one pulse of each code at 1 ps, and the long gate only at the calibrated code. At 2 ps the calibration gives the same comparator decisions, code and DONE instant as at 1 ps (typical, extracted, all 39 decisions), and at 1 ps the same as gear at 0.5 ps.
 
-The drawn cells are simulated as signoff extracts them, with their wiring resistance and capacitance, with one change. Magic writes every MOS finger as its own device, and with the resistance extracted each finger's terminals become their own nodes, so device evaluation and the matrix are most of the CPU. `make merged` (`illsrr/merge.py`) writes each group of equal fingers as one device with the multiplier m and the group's mean junction areas and perimeters. Each terminal's contact nodes are joined in one node, and the wiring between them is reduced exactly for the fingers' currents held equal, so the joined node reads the fingers' mean voltage. A group whose contacts on one terminal spread by more than 10 ohm a finger (`MERGE_SPREAD := 10` in the Makefile) stays apart, because the fingers' currents then differ. The capacitances are untouched, and every HBT stays its own instance for mismatch. On the carrier bench at typical, on the same extraction, the merged netlist gives the figures of Magic's to the fourth digit (carrier 24.101 GHz in both, output 235.335 against 235.332 mV, leakage 37.102 dB in both, largest HBT collector-emitter voltage 1.14 V in both) in 110 s of ngspice analysis time against 162 s. PSP's nf was not used for the merge, because it models one device with shared diffusions: with nf the attenuator's off-state coupling halved and the output rose by 2 to 3% (capacitance-only extraction).
+The drawn cells are simulated as signoff extracts them, with their wiring resistance and capacitance, with one change. Magic writes every MOS finger as its own device, and with the resistance extracted each finger's terminals become their own nodes, so device evaluation and the matrix are most of the CPU. `make merged` (`illsrr/merge.py`) writes each group of equal fingers as one device with the multiplier m and the group's mean junction areas and perimeters. Each terminal's contact nodes are joined in one node, and the wiring between them is reduced exactly for the fingers' currents held equal, so the joined node reads the fingers' mean voltage. A group whose contacts on one terminal spread by more than 10 ohm a finger (`SPREAD` in `illsrr/merge.py`) stays apart, because the fingers' currents then differ. The capacitances are untouched, and every HBT stays its own instance for mismatch. On the carrier bench at typical, on the same extraction, the merged netlist gives the figures of Magic's to the fourth digit (carrier 24.101 GHz in both, output 235.335 against 235.332 mV, leakage 37.102 dB in both, largest HBT collector-emitter voltage 1.14 V in both) in 110 s of ngspice analysis time against 162 s. PSP's nf was not used for the merge, because it models one device with shared diffusions: with nf the attenuator's off-state coupling halved and the output rose by 2 to 3% (capacitance-only extraction).
 
 Before the wiring resistance was extracted, the deck's own changes (the bound-step limiter, trapezoidal integration at 1 ps, the calibration at 2 ps and one pulse a code) had brought the full bench at typical from 3746 s of CPU on the schematic (commit 24b73bd) to 1807 s on the drawn cells extracted with capacitance alone and merged (commit fca3fae), and a whole CI run to 8243 CPU seconds (commit a7e92a6).
 

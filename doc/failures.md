@@ -133,3 +133,6 @@ The co-simulated benches run the calibration logic in Icarus without gate delays
 To see the effect, the calibration bench ran once at slow_cold with the drawn cells extracted and the logic's delays put into the co-simulation, the outputs 0.71 ns after the edge and the decision seen 0.55 ns late (a copy of the calibration deck, outside CI). The calibration ended on code 0, with a start-up of 0.94 ns and a ratio of 1.90 against the best code 3. The kit has no slow library at -40 C, so the routed paths were also simulated in the kit's cells at transistor level (`make block BLOCK=logic_delay`): the logic clock to track at the port takes 0.671 ns at slow_cold against 0.657 ns at the slow library's 1.08 V and 125 C, so the cold corner is no faster, and the decision's four gates take 0.572 ns against 0.563 ns. At typical they take 0.424 and 0.359 ns.
 
 The interface has to change, not the logic alone. Writing each register's next value for both decisions so that the decision only selects between them made the slack worse (-0.728 ns), because synthesis folds the selection back into the register enables. A single flip-flop on the decision does fit: live_won_straight, which takes the decision straight into a register, meets setup by 0.019 ns at the slow library. The outputs are the harder part. They land 0.40 ns into the next pulse at slow_cold but before it at fast_hot, so no edge of the present analog clocks follows them at every corner and still leaves the best hold its tracking time. The interface has to be planned again with the logic's own delays in it, and that plan needs its own review. One candidate keeps the decision out of the logic's loop: the logic would arm the update a pulse ahead, a register clocked by the fall of clk_int would hold the arm through the update pulse (the logic's outputs settle before that edge at every corner), and a gate beside the best hold would combine the arm with the comparator's held decision, which stays valid until the next firing. The logic would then take the swapped decision into one register and move best_code a pulse later, which costs the last group one pulse unless group 0, whose code always wins, drops its two comparisons. Nothing of this has been built or simulated.
+
+## Model bench unmeasured at slow_cold
+In the CI run at 8387177 the model bench failed at slow_cold with "the injection run never settles after its injection", so model_agreement and bandwidth had no value there. The pair current was averaged from the end of the injection until the tank stayed above 90% of its long-gate steady state. With the wiring resistance extracted, the tail's bias at slow_cold still lowers the amplitude after the tank first reaches 90% of the steady state, and the measure of the instant after which the envelope stays above 90% found no window after the injection. The window now ends where the tank first reaches 90% of its steady state (03d63bc, with a test of an envelope that still falls over the gate's last nanosecond); the run at abd95cb measured every corner.
