@@ -126,7 +126,7 @@ The tail mirror row holds its fourteen tail fingers with the reference and the b
 
 The picture shows the diffusion, poly, the metals and the capacitors, each in the kit's colour: TopMetal2 leads and lines to the input capacitors, the TopMetal1 buses, rail and trunks, and the MIM capacitors.
 
-Every wire that carries DC stays within the kit's current density at 105 C (the process specification's limits for 11 years at 105 C) both while the buffer is on and averaged over the period. The layout script gives the width, the current and the limit beside each of them. The currents are from `python -m illsrr.supply fast_hot`, which runs the oscillator block bench on the extracted cell at the corner of the largest currents: the buffer draws 5.78 mA while it is on and 3.32 mA averaged over the period, the core 0.89 mA and 0.64 mA, and the bias 0.58 mA. The largest instantaneous currents in the same run, at the switching edges, are 9.0 mA into the supply pin and 3.9 mA into the tank's centre tap.
+Every wire that carries DC stays within the kit's current density at 105 C (the process specification's limits for 11 years at 105 C) both while the buffer is on and averaged over the period. The layout script gives the width, the current and the limit beside each of them. The currents are from `python -m illsrr.supply fast_hot`, which runs the oscillator block bench on the extracted cell at the corner of the largest currents: the buffer draws 5.78 mA while it is on and 3.32 mA averaged over the period, the core 0.89 mA and 0.64 mA, and the bias 0.58 mA. The largest instantaneous currents in the same run, at the switching edges, are 9.0 mA into the supply pin and 3.9 mA into the tank's centre tap. Those figures, the table and the layout script's comments are from a run of that command during the redraw whose commit was not recorded. The same command at 6b0c85d, whose circuit is that of the CI run at 8387177, gives 5.78 and 3.32 mA for the buffer, 0.88 and 0.63 mA for the core, 0.60 mA for the bias, 8.9 and 3.8 mA at the edges, and a drop of 5.9 mV while the buffer is on and 9.0 mV at the peak, from its idle_ma figure for the bias. The table keeps the earlier figures.
 
 | Path | Drawn | Current on / average | Limit | Margin on |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ Every wire that carries DC stays within the kit's current density at 105 C (the 
 | Mirror's drain bus | Metal3 1 um | 0.89 / 0.64 mA | 2 mA | 2.2 |
 | Mirror's ground | Metal2 and Metal3 1.5 um, then Metal5 2 um | 0.94 / 0.69 mA | 4 mA | 4.3 |
 
-The supply pin to each buffer load drops 5.9 mV while the buffer is on and 9.2 mV at the peak of the pulse, against 10 mV (the same run).
+The supply pin to each buffer load drops 5.9 mV while the buffer is on and 9.2 mV at the peak of the pulse, against 10 mV (the same earlier run; 9.0 mV at 6b0c85d).
 
 ### Attenuator
 

@@ -196,7 +196,7 @@ Between pulses the tail mirror sits in triode with its drain at VSS. When the sw
 
 ## Layout
 
-The oscillator (156 um by 153 um) and the attenuator (23.4 um by 15.3 um) are drawn by one KLayout script each from the kit's PCells, pass the kit's DRC deck and match their schematics in LVS. Every bench simulates them as signoff extracts them, with their wiring resistance and capacitance. Every RF branch of the oscillator runs on top metal or stacked wide metal with a cut array at every change of layer, and the core pair is point-symmetric, so that no line crosses another. The tank inductor stays outside the oscillator: ta, tb and the supply pin for its centre tap leave on TopMetal2 at the top edge. With its wiring resistance the tank's Q with the core off is 97% of the capacitance-only figure at every corner, and the loop gain 95.4%, 95.5% and 94.8% at typical, slow_cold and fast_hot (`make compare` at 03d63bc). The supply pin to each buffer load drops at most 9.2 mV at fast_hot, and every DC wire stays within the kit's current density at 105 C (README, Layout).
+The oscillator (156 um by 153 um) and the attenuator (23.4 um by 15.3 um) are drawn by one KLayout script each from the kit's PCells, pass the kit's DRC deck and match their schematics in LVS. Every bench simulates them as signoff extracts them, with their wiring resistance and capacitance. Every RF branch of the oscillator runs on top metal or stacked wide metal with a cut array at every change of layer, and the core pair is point-symmetric, so that no line crosses another. The tank inductor stays outside the oscillator: ta, tb and the supply pin for its centre tap leave on TopMetal2 at the top edge. With its wiring resistance the tank's Q with the core off is 97% of the capacitance-only figure at every corner, and the loop gain 95.4%, 95.5% and 94.8% at typical, slow_cold and fast_hot (`make compare` at 03d63bc). The supply pin to each buffer load drops at most 9.0 mV at fast_hot (`python -m illsrr.supply fast_hot` at 6b0c85d, extracted with wiring resistance; 9.2 mV in an earlier run during the redraw), and every DC wire stays within the kit's current density at 105 C (README, Layout).
 
 ![Oscillator](oscillator_layout.png)
 
