@@ -46,11 +46,13 @@ abridge_out [d_code2 d_code1 d_code0 d_track d_swap d_done]
 + [logic_code2 logic_code1 logic_code0 logic_track logic_swap logic_done] to_analog
 
 * time-step limit
-* The limiter bounds the step through the truncation check, with no breakpoint and no order reset. Its bound is the voltage of node step in picoseconds: 0.099 ps from DONE for 33.5 ns, then 1 ps for the long gate. DONE can rise just after a CLK edge, as it does at slow_cold, so the window allows a whole period before the first of the 16 pulses after DONE and the ringing after the last one. Before DONE the step is the transient's 2 ps, where the trapezoidal rule gives the same comparator decisions, code and DONE instant as at 1 ps.
+* The limiter bounds the step through the truncation check, with no breakpoint and no order reset. Its bound is the voltage of node step in picoseconds: window_ps (0.099 ps) from DONE for 33.5 ns, then 1 ps for the long gate. DONE can rise just after a CLK edge, as it does at slow_cold, so the window allows a whole period before the first of the 16 pulses after DONE and the ringing after the last one. Before DONE the step is the transient's 2 ps, where the trapezoidal rule gives the same comparator decisions, code and DONE instant as at 1 ps.
+* The rows at 1.08 V and 105 C judge no phase, so their at table sets window_ps to the carrier bench's 1 ps.
+.param window_ps=0.099
 bwindow_age 0 window_age i = v(done) > {vdd/2} ? 1u : 0
 cwindow_age window_age 0 1p
 rwindow_age window_age 0 1e12
-bstep step 0 v = v(done) > {vdd/2} ? (v(window_age) < 33.5m ? 0.099 : 1) : 0
+bstep step 0 v = v(done) > {vdd/2} ? (v(window_age) < 33.5m ? {window_ps} : 1) : 0
 nlimit step step_limiter
 .model step_limiter step_limit
 

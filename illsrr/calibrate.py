@@ -6,7 +6,8 @@ import pathlib
 import sys
 
 from illsrr import measure, ngspice
-from illsrr.post import LONG_GATE, PERIOD, long_gate, print_figures, pulse_edges, settled
+from illsrr.post import (LONG_GATE, calibrated_code, long_gate, print_figures, pulse_edges,
+                         settled)
 from illsrr.waveform import read_raw, vector
 
 CODES = range(8)
@@ -32,19 +33,6 @@ def simulate(name, text, folder, header, netlist):
         raise RuntimeError(f"{name}: {error}") from None
     print(f"  {name} done", flush=True)
     return name
-
-
-def calibrated_code(waves, vdd):
-    """Code on the CODE pins one period after DONE rose."""
-    t = vector(waves, "time")
-    done = measure.crossings(t, vector(waves, "done"), vdd / 2)
-    if len(done) == 0:
-        raise measure.MeasureError("DONE never rose")
-    at = done[0] + PERIOD / 2
-    if at > t[-1]:
-        raise measure.MeasureError("the run ends too soon after DONE")
-    bits = [float(measure.np.interp(at, t, vector(waves, f"code{k}"))) > vdd / 2 for k in range(3)]
-    return sum(bit << k for k, bit in enumerate(bits)), done[0]
 
 
 def code_startup(waves, vdd, steady):

@@ -61,6 +61,19 @@ def settled(t, v, gate):
     return measure.steady_amplitude(t, v, start, stop), measure.frequency(t, v, start, stop)
 
 
+def calibrated_code(waves, vdd):
+    """Code on the CODE pins half a period after DONE rose, and when DONE rose."""
+    t = vector(waves, "time")
+    done = measure.crossings(t, vector(waves, "done"), vdd / 2)
+    if len(done) == 0:
+        raise measure.MeasureError("DONE never rose")
+    at = done[0] + PERIOD / 2
+    if at > t[-1]:
+        raise measure.MeasureError("the run ends too soon after DONE")
+    bits = [float(np.interp(at, t, vector(waves, f"code{k}"))) > vdd / 2 for k in range(3)]
+    return sum(bit << k for k, bit in enumerate(bits)), done[0]
+
+
 def full_figures(waves, vdd):
     t = vector(waves, "time")
     clk = vector(waves, "clk")
@@ -82,15 +95,17 @@ def full_figures(waves, vdd):
     if len(reset_rises) == 0:
         raise measure.MeasureError("RST_N never rose")
     done_periods = (done_at - reset_rises[0]) / PERIOD
+    code, _ = calibrated_code(waves, vdd)
     done_in_time = done_periods <= DONE_PERIODS
     after = [pair for pair in pairs if pair[0] > done_at and pair != gate][:CALIBRATED_PULSES]
     if len(after) < CALIBRATED_PULSES:
         raise measure.MeasureError(f"{len(after)} pulses after DONE, not {CALIBRATED_PULSES}")
 
     good = 0
-    startups, phases = [], []
+    startups, phases, outputs = [], [], []
     for rise, fall in after:
         vpp = measure.peak_to_peak(t, out, rise, fall + 0.2e-9)
+        outputs.append(vpp)
         try:
             freq = measure.frequency(t, diff, rise + 0.3e-9, fall)
         except measure.MeasureError:
@@ -109,7 +124,9 @@ def full_figures(waves, vdd):
     return {
         "good_pulses": good if done_in_time else 0,
         "done_periods": done_periods,
+        "calibrated_code": code,
         "startup_ns": None if None in startups else max(startups) * 1e9,
+        "output_min_mvpp": min(outputs) * 1e3,
         "phase_spread_deg": measure.phase_spread(phases),
         "phase_max_change_deg": measure.largest_phase_change(phases),
         "phase_max_step_ps": step * 1e12,

@@ -18,8 +18,11 @@ def clock(t, rises, highs):
     return clk
 
 
-def synthetic_full(phase_steps_deg, tau=0.1e-9, done_pulse=20, amplitude=0.2):
-    """Calibration-like run: pulses, DONE, 16 pulses and a long gate."""
+def synthetic_full(phase_steps_deg, tau=0.1e-9, done_pulse=20, amplitude=0.2, code=5, scale=None):
+    """Calibration-like run: pulses, DONE, 16 pulses and a long gate.
+
+    scale maps the index of a pulse after DONE to a factor on its output.
+    """
     rises = [1e-9 + 2e-9 * k for k in range(done_pulse + 17)]
     highs = [1e-9] * len(rises)
     rises.append(rises[-1] + 2e-9)
@@ -38,15 +41,22 @@ def synthetic_full(phase_steps_deg, tau=0.1e-9, done_pulse=20, amplitude=0.2):
             after += 1
         envelope = amplitude * (1 - np.exp(-(t[on] - rise) / tau))
         tank[on] = envelope * np.sin(2 * np.pi * F0 * (t[on] - rise) + shift)
+    out = 0.5 * tank
+    for index, factor in (scale or {}).items():
+        rise = rises[done_pulse + 1 + index]
+        out[(t >= rise) & (t < rise + 2e-9)] *= factor
     return {
         "time": t,
         "clk": clk,
         "done": done,
+        "code0": np.full_like(t, VDD * (code & 1)),
+        "code1": np.full_like(t, VDD * (code >> 1 & 1)),
+        "code2": np.full_like(t, VDD * (code >> 2 & 1)),
         "rst_n": np.where(t > 4.5e-9, VDD, 0.0),
         "xdut.xcore.ta": tank / 2 + 1.2,
         "xdut.xcore.tb": -tank / 2 + 1.2,
-        "outp": 0.5 * tank / 2,
-        "outn": -0.5 * tank / 2,
+        "outp": out / 2,
+        "outn": -out / 2,
         "i(vsupply)": np.full_like(t, -5e-3),
     }
 
@@ -61,6 +71,23 @@ def test_full_figures_known_answers():
     assert figures["phase_max_step_ps"] == pytest.approx(0.2, rel=1e-6)
     assert figures["power_mw"] == pytest.approx(6.0, rel=1e-3)
     assert figures["frequency_ghz"] == pytest.approx(24.0, rel=1e-3)
+    # 0.2 V of tank through half the gain: 200 mV peak to peak at the load
+    assert figures["output_min_mvpp"] == pytest.approx(200.0, rel=0.01)
+    assert figures["calibrated_code"] == 5
+
+
+@pytest.mark.parametrize("index", [0, 15])
+def test_full_least_output_is_the_smallest_pulse(index):
+    other = 15 - index
+    waves = synthetic_full([0.0] * 16, scale={index: 0.6, other: 0.8})
+    figures = post.full_figures(waves, VDD)
+    assert figures["output_min_mvpp"] == pytest.approx(120.0, rel=0.01)
+    assert figures["good_pulses"] == 15
+
+
+@pytest.mark.parametrize("code", [1, 4, 6])
+def test_full_reads_the_code_after_done(code):
+    assert post.full_figures(synthetic_full([0.0] * 16, code=code), VDD)["calibrated_code"] == code
 
 
 def test_full_small_output_is_not_good():
