@@ -1,5 +1,6 @@
 """Range crossings: every block bench and the carrier bench beyond the three corners."""
 
+import concurrent.futures
 import os
 import pathlib
 import subprocess
@@ -8,16 +9,32 @@ import tomllib
 
 from illsrr import ngspice
 
-# slow and cold is the slow_cold corner of the sign-off run; IBIAS follows the MOS corner
-CROSSINGS = {
-    "slow_cold": ngspice.corners()["slow_cold"],
-    "fast_hot_low_supply": {"process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs",
-                            "hbt": "bcs", "params": {"ibias": 55e-6}},
-    "slow_mos_fast_passives": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs",
-                               "hbt": "bcs", "params": {"ibias": 45e-6}},
-    "fast_mos_slow_passives": {"process": "ff", "vdd": 1.32, "temp": 105, "res": "wcs", "cap": "wcs",
-                               "hbt": "wcs", "params": {"ibias": 55e-6}},
-}
+# Every crossing of the supply and temperature limits at each MOS corner, with the passives and
+# IBIAS that the corners tie to it, and the passives against the transistors. The two crossings
+# that are sign-off corners keep their names.
+MOS_CORNERS = {"typical": ("tt", "typ", 50e-6), "slow": ("ss", "wcs", 45e-6), "fast": ("ff", "bcs", 55e-6)}
+SUPPLIES = {"low": 1.08, "high": 1.32}
+TEMPERATURES = {"cold": -40, "hot": 105}
+CORNER_NAMES = {"slow_low_cold": "slow_cold", "fast_high_hot": "fast_hot"}
+
+
+def range_crossings():
+    table = {}
+    for mos, (process, passives, ibias) in MOS_CORNERS.items():
+        for supply, vdd in SUPPLIES.items():
+            for temperature, temp in TEMPERATURES.items():
+                name = f"{mos}_{supply}_{temperature}"
+                table[CORNER_NAMES.get(name, name)] = {
+                    "process": process, "vdd": vdd, "temp": temp, "res": passives, "cap": passives,
+                    "hbt": passives, "params": {"ibias": ibias}}
+    table["slow_mos_fast_passives"] = {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs",
+                                       "cap": "bcs", "hbt": "bcs", "params": {"ibias": 45e-6}}
+    table["fast_mos_slow_passives"] = {"process": "ff", "vdd": 1.32, "temp": 105, "res": "wcs",
+                                       "cap": "wcs", "hbt": "wcs", "params": {"ibias": 55e-6}}
+    return table
+
+
+CROSSINGS = range_crossings()
 
 
 def within(low=None, high=None):
@@ -210,9 +227,9 @@ def write_document(crossing_rows, mismatch_rows, pending=()):
     lines = [
         "# Range crossings",
         "",
-        "Each block bench from benches/blocks/ and the carrier bench runs once at each crossing below, "
-        "one at a time, through `make crossings` (`python -m illsrr.crossings`, or with block names "
-        "and `--at CROSSING` for a few runs). The drawn cells are simulated as the sign-off benches simulate them, "
+        "Each block bench from benches/blocks/ and the carrier bench runs once at each crossing below "
+        "through `make crossings` (`python -m illsrr.crossings`, with `-j N` for N runs side by side, "
+        "or with block names and `--at CROSSING` for a few runs). The drawn cells are simulated as the sign-off benches simulate them, "
         "extracted by signoff with their parallel fingers merged, and every other block on its "
         "schematic. A bound is a row of the specification or what the block needs to work. A figure "
         "marked measured has no bound and is recorded. Each row names the commit at which it ran.",
@@ -290,7 +307,11 @@ def main():
         print(f"wrote {target}")
         return
     arguments = sys.argv[1:]
-    crossings = list(CROSSINGS)
+    crossings, workers = list(CROSSINGS), 1
+    if "-j" in arguments:
+        where = arguments.index("-j")
+        workers = int(arguments[where + 1])
+        del arguments[where:where + 2]
     if "--at" in arguments:
         where = arguments.index("--at")
         crossings = arguments[where + 1:where + 2]
@@ -304,10 +325,16 @@ def main():
     cells = netlist()
     here = commit()
     table = []
-    for bench in benches:
-        for crossing in crossings:
+
+    # one ngspice run a worker, each in its own folder; the document is written here alone
+    jobs = [(bench, crossing) for bench in benches for crossing in crossings]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(run_one, bench, crossing, cells): (bench, crossing)
+                   for bench, crossing in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            bench, crossing = futures[future]
+            rows = [(bench, crossing) + row + (here,) for row in future.result()]
             print(f"{bench} at {crossing}", flush=True)
-            rows = [(bench, crossing) + row + (here,) for row in run_one(bench, crossing, cells)]
             for row in rows:
                 print("  " + " | ".join(row[2:6]), flush=True)
             table += rows

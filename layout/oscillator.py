@@ -207,7 +207,7 @@ def hbt(x, y, up):
 def collector(x, y, up):
     """An HBT's collector pad stacked up to TopMetal1 on cut arrays.
 
-    Its 12 cuts a via level and 2 TopVia1 take 2.8 mA, against 0.36 mA in a buffer HBT.
+    Its 12 cuts a via level and 2 TopVia1 take 2.8 mA, against 0.38 mA in a buffer HBT.
     """
     sign = 1 if up else -1
     box("Metal1", x - 0.92, y + sign * 1.01, x + 0.92, y + sign * 2.8)
@@ -237,7 +237,7 @@ class Mos:
     def strip(self, k, to_y, double=False):
         """Widen strip k, cut it to Metal2 along its length and carry Metal2 on to to_y.
 
-        double straps Metal3 over the Metal2. A strapped strip takes 1.56 mA, against 1.45 mA in
+        double straps Metal3 over the Metal2. A strapped strip takes 1.56 mA, against 1.53 mA in
         the buffer's tail switch while it is on.
         """
         x = self.strips[k]
@@ -324,7 +324,7 @@ for side in (1, -1):
     # Currents beside the DC wires are at fast_hot, while on and over the period, against the
     # kit's limits at 105 C.
 
-    # emitter bus, Metal2 to Metal4 1.55 um: 0.89 and 0.64 mA against 9.3 mA
+    # emitter bus, Metal2 to Metal4 1.55 um: 1.34 and 1.03 mA against 9.3 mA
     draw_stack(5.6, -0.78, ROW_OUTER, 0.77, "Metal2", "Metal4")
 
 # coupling capacitors on the axis, the upper one from tb to b1, the lower one from ta to b2
@@ -373,7 +373,7 @@ for side, clock in ((1, "clkb"), (-1, "clka")):
     box("Metal4", gate_x, SWITCH_Y - 1.8, side * EDGE_X, SWITCH_Y)
     port(clock, "Metal4", side * (EDGE_X - 1.0), SWITCH_Y - 1.8, side * EDGE_X, SWITCH_Y)
 
-    # emitter line down to the drains, Metal2 to Metal4 2 um: 0.89 mA against 12 mA
+    # emitter line down to the drains, Metal2 to Metal4 2 um: 1.34 mA against 12 mA
     stack(side * 5.6, DRAIN_BUS[0], side * 7.6, 0.77, "Metal2", "Metal4")
     stack(side * 1.4, DRAIN_BUS[0], side * 7.6, DRAIN_BUS[1], "Metal2", "Metal4")
     stack(side * 5.6, -11.6, side * 7.6, -7.8, "Metal3", "Metal5")
@@ -384,7 +384,7 @@ for side, clock in ((1, "clkb"), (-1, "clka")):
     cuts("TopVia1", side * 5.6, -11.6, side * 8.0, -7.8)
     cmim(9.6 if side > 0 else -18.6, -17.6, 9)
 
-# tail bus under both switches, Metal2 and Metal3 1.7 um: 0.89 mA against 6.8 mA
+# tail bus under both switches, Metal2 and Metal3 1.7 um: 1.34 mA against 6.8 mA
 stack(-7.4, TAIL_BUS[0], 7.4, TAIL_BUS[1], "Metal2", "Metal3")
 
 # emitter holds below the tail, sources on the tail, drains on the emitter lines, gates on ibias
@@ -412,19 +412,18 @@ box("Metal4", -10.9, IBIAS_Y[0], 10.9, IBIAS_Y[1])
 # tail capacitor on the axis, top plate on the tail through a TopMetal1 strap
 stack(-5.2, TAIL_BUS[0], 5.2, TAIL_BUS[1], "Metal3", "TopMetal1")
 box("TopMetal1", -7.0, -27.0, 7.0, TAIL_BUS[1])
-CTAIL_Y = -42.5
-tail_plate, _ = cmim(-8.0, CTAIL_Y, 16)
+tail_plate, _ = cmim(-19.0, -44.1, 38, 17.6)
 
-# tail line down to the mirror, Metal3 2 um: 0.89 mA against 4 mA
+# tail line down to the mirror, Metal3 2 um: 1.34 mA against 4 mA
 TAIL_X = (3.5, 5.5)
 
 # ---------------------------------------------------------------------------------------------
-# Tail mirror: dummy, seven tails, reference, buffer reference, seven tails, dummy
+# Tail mirror: dummy, ten tails, reference, buffer reference, ten tails, dummy
 # Every unit is one 10 um finger on its own diffusion, all turned the same way.
 # ---------------------------------------------------------------------------------------------
 MIRROR_Y = -56.0
 UNIT_PITCH = 2.76
-ORDER = "DTTTTTTTRPTTTTTTTD"
+ORDER = "D" + "T" * 10 + "RP" + "T" * 10 + "D"
 SOURCE_BUS = (-58.8, -57.3)
 T_BUS = (-45.2, -44.2)
 RISER_Y = (-43.8, -43.0)
@@ -446,7 +445,7 @@ reference = units[ORDER.index("R")]
 buffer_reference = units[ORDER.index("P")]
 # reference drain onto the gate bar
 box("Metal1", reference.strips[1] - 0.08, MIRROR_Y - 0.51, reference.strips[1] + 0.08, MIRROR_Y)
-# source bus, Metal2 and Metal3 1.5 um: 0.94 mA against 6 mA, and drain bus, Metal3 1 um: 0.89 mA
+# source bus, Metal2 and Metal3 1.5 um: 1.39 mA against 6 mA, and drain bus, Metal3 1 um: 1.34 mA
 # against 2 mA
 stack(mirror_left - 0.3, SOURCE_BUS[0], -mirror_left + 0.3, SOURCE_BUS[1], "Metal2", "Metal3")
 box("Metal3", units[1].strips[1] - 0.25, T_BUS[0], units[-2].strips[1] + 0.25, T_BUS[1])
@@ -467,12 +466,12 @@ box("Metal4", PBIAS_X - 0.3, RISER_Y[0], 57.0, RISER_Y[0] + 0.6)
 
 # The mirror's sources reach the ground at one point, its centre, on a Metal5 line that also
 # takes the tail and emitter capacitors' bottom plates down to the ground bus.
-VSS_LINE = (-1.0, 1.0)  # Metal5 2 um: 0.94 mA against 4 mA
+VSS_LINE = (-1.0, 1.0)  # Metal5 2 um: 1.39 mA against 4 mA
 stack(VSS_LINE[0], SOURCE_BUS[0], VSS_LINE[1], SOURCE_BUS[1], "Metal3", "Metal5")
 
 # substrate tie between the mirror and the buffer
 TIE_Y = (-61.5, -60.5)
-ptap(-33.0, TIE_Y[0], 33.0, TIE_Y[1])
+ptap(-34.5, TIE_Y[0], 34.5, TIE_Y[1])
 for x in (-12.0, 12.0):
     box("Metal1", x - 0.5, TIE_Y[0], x + 0.5, SOURCE_BUS[1])
     cuts("Via1", x - 0.5, SOURCE_BUS[0], x + 0.5, SOURCE_BUS[1])
@@ -500,8 +499,8 @@ for side in (1, -1):
     label("bb2" if side > 0 else "bb1", "Metal5", side * 19.55, (BASE_BUS[0] + BASE_BUS[1]) / 2)
     label("col2" if side > 0 else "col1", "TopMetal1", side * 19.55, ROW_A + 2.15)
 
-# emitter buses across the axis, Metal2 to Metal4 1.55 um: 2.9 and 1.7 mA a row against 9.3 mA,
-# joined on the axis by a strap 3 um wide: 5.8 and 3.3 mA against 18 mA
+# emitter buses across the axis, Metal2 to Metal4 1.55 um: 3.1 and 1.8 mA a row against 9.3 mA,
+# joined on the axis by a strap 3 um wide: 6.1 and 3.6 mA against 18 mA
 for y0, y1 in ((ROW_A - 0.78, ROW_A + 0.77), (ROW_B - 0.77, ROW_B + 0.78)):
     stack(-ROW_OUTER, y0, ROW_OUTER, y1, "Metal2", "Metal4")
 EBUF_BUS = (-81.7, -80.2)
@@ -535,7 +534,7 @@ COL_LOAD = (-88.3, -86.3)
 for side in (1, -1):
     x0 = LOAD_X[0] if side > 0 else -LOAD_X[1]
     low, high = resistor("rppd", x0, LOAD_Y, 8, 3.85)
-    # collector end: 76 cuts a level and 9 TopVia1, 2.9 and 1.7 mA against 12.6 mA
+    # collector end: 76 cuts a level and 9 TopVia1, 3.1 and 1.8 mA against 12.6 mA
     box("Metal1", x0, COL_LOAD[0], x0 + 8, low + 0.15)
     stack(x0, COL_LOAD[0], x0 + 8, COL_LOAD[1], "Metal1", "TopMetal1", inset=None)
     box("TopMetal1", side * STRAP_X[1], COL_LOAD[0], side * LOAD_X[0], COL_LOAD[1])
@@ -567,7 +566,7 @@ stack(right - 0.8, SBUF_Y - 0.8, right, SBUF_Y, "Metal1", "Metal4")
 box("Metal4", right - 0.7, BOTTOM, right - 0.1, SBUF_Y)
 port("clk_int", "Metal4", right - 0.7, BOTTOM, right - 0.1, BOTTOM + 1.0)
 
-# etail bus, Metal2 and Metal3 2.5 um: 5.8 and 3.3 mA against 10 mA
+# etail bus, Metal2 and Metal3 2.5 um: 6.1 and 3.6 mA against 10 mA
 stack(-22.0, ETAIL_BUS[0], 22.0, ETAIL_BUS[1], "Metal2", "Metal3")
 
 diode = Mos("nmos", -0.54, SOURCE_Y, 10, 0.4, 1)
@@ -588,7 +587,7 @@ for side in (1, -1):
     dummy.strip(1, VSS_BUS[1])
     dummy.tie_gate(0)
 
-# ground bus under the source, Metal2 and Metal3 2.7 um: 5.8 and 3.3 mA against 10.8 mA
+# ground bus under the source, Metal2 and Metal3 2.7 um: 6.1 and 3.6 mA against 10.8 mA
 stack(-EDGE_X + 6.0, VSS_BUS[0], EDGE_X - 6.0, VSS_BUS[1], "Metal2", "Metal3")
 stack(VSS_LINE[0], VSS_BUS[0], VSS_LINE[1], VSS_BUS[1], "Metal3", "Metal5")
 box("Metal5", VSS_LINE[0], VSS_BUS[0], VSS_LINE[1], SOURCE_BUS[1])
@@ -790,7 +789,7 @@ for side in (1, -1):
     box("Metal2", side * 37.5, RING[1], side * VSS_TRUNK[1], RING[1] + 1.0)
 
     # ground trunks, Metal2 and Metal3 2 um, and supply trunks on TopMetal1 and TopMetal2 4 um:
-    # 2.9 and 1.7 mA against 118 mA
+    # 3.1 and 1.8 mA against 118 mA
     stack(side * VSS_TRUNK[0], VSS_BUS[0], side * VSS_TRUNK[1], -21.0, "Metal2", "Metal3")
     box("TopMetal1", side * VDD_TRUNK[0], VDD_LOAD[0], side * VDD_TRUNK[1], RAIL[1])
     box("TopMetal2", side * VDD_TRUNK[0], VDD_LOAD[0], side * VDD_TRUNK[1], RAIL[1])
@@ -798,8 +797,8 @@ for side in (1, -1):
     box("TopMetal2", side * 12.0, RAIL[0], side * VDD_TRUNK[1], RAIL[1])
     cuts("TopVia2", side * 12.0, RAIL[0], side * VDD_TRUNK[0], RAIL[1])
 
-# supply rail on TopMetal1 3 um: 3.2 and 2.0 mA a side against 45 mA, and the pin that the
-# centre tap meets, 6 TopVia2 cuts: 6.4 and 3.9 mA against 60 mA
+# supply rail on TopMetal1 3 um: 3.4 and 2.1 mA a side against 45 mA, and the pin that the
+# centre tap meets, 6 TopVia2 cuts: 6.7 and 4.2 mA against 60 mA
 box("TopMetal1", -VDD_TRUNK[1], RAIL[0], VDD_TRUNK[1], RAIL[1])
 box("TopMetal1", -3.0, 20.45, 3.0, TOP - 0.5)
 box("TopMetal2", -2.0, 20.45, 2.0, TOP)

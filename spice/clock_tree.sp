@@ -22,7 +22,7 @@ xnfsm fsm_clk fsm_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * Move the strobe by changing the length of xrs. Only the gates around the poly RC move with supply and MOS corner.
 * The strobe stays high until the logic clock falls, so the comparator keeps firing until the logic has read it. Its delay node is released only after the logic clock has risen.
 xps1 strobe_rc clk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrs strobe_rc strobe_late vss rppd w=0.5e-6 l=21e-6  $ holds sampled about 100 ps after the best code's steepest rise
+xrs strobe_rc strobe_late vss rppd w=0.5e-6 l=10e-6  $ strobe about 0.1 ns after the best code reaches 90% at typical
 xns1 strobe_late fsm_b vss vss sg13_lv_nmos w=1u l=0.13u
 xcs strobe_late vss cap_cmim w=3u l=3u
 

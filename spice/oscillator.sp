@@ -48,8 +48,8 @@ xce2 e2 vss cap_cmim w=9u l=9u
 
 * tail source
 * The tail current never flows through a diode, only through the switch and this mirror output.
-xmtail tail ibias vss vss sg13_lv_nmos w=140u l=1u ng=14  $ 14 times IBIAS, 0.7 mA near 0.3 V
-xctail tail vss cap_cmim w=16u l=16u  $ holds the tail up while the switches open
+xmtail tail ibias vss vss sg13_lv_nmos w=200u l=1u ng=20  $ 20 times IBIAS, loop gain near 2 at 1.08 V and 105 C
+xctail tail vss cap_cmim w=38u l=17.6u  $ 0.68 pF, charged from VSS at each edge, which sets the injection
 
 * buffer input coupling
 * The buffer bases carry about 60 fF of HBT input and 11 fF of wiring each, so the coupling capacitor sets the division from the tank.
