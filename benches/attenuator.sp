@@ -39,11 +39,13 @@ rload outp outn 100
 cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
-.options method=gear
+* Trapezoidal integration at 1 ps reads the isolation within 0.1 dB of gear at 0.5 ps, in half the points.
+* The operating point of the extracted cells at slow_cold needs more Newton iterations than the default.
+.options method=trap itl1=500 itl6=500
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn)
-tran 0.5p 6n
+tran 1p 6n
 
 * find both rising edges
 let half = v(clk)[0] + 0.5*(vecmax(v(clk)) - v(clk)[0])

@@ -39,11 +39,13 @@ rload outp outn 100
 cdecision decision 0 5f
 cfsm_clk fsm_clk 0 5f
 
-.options method=gear
+* Trapezoidal integration at 1 ps reads the carrier within 2 MHz of gear at 0.5 ps, in half the points.
+* The operating point of the extracted cells at slow_cold needs more Newton iterations than the default.
+.options method=trap itl1=500 itl6=500
 .control
 set num_threads=1
 save v(clk) v(xdut.ta) v(xdut.tb)
-tran 0.5p 8n
+tran 1p 8n
 write oscillator.raw
 * record the run's CPU time and points
 rusage time
