@@ -163,3 +163,7 @@ The first cut, with the next step of work (its repairs, the range crossings, and
      - serious
      - The merge now writes each group of equal fingers on the same nets as one device and reduces its strap exactly, assuming equal finger currents. On the carrier bench at typical the merged netlist moves the output by 3 uV in 235 mV.
      - ``tests/test_merge.py``, and the CPU of every bench and of the whole run in the README.
+   * - At 1.08 V and 105 C a settled train gave 116 and 70 mV at typical and slow MOS and started late or never.
+     - serious
+     - Tail mirror of 20 fingers, 0.68 pF tail capacitor, strobe moved earlier.
+     - Rows startup_hot_low_supply and output_hot_low_supply.

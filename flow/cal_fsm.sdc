@@ -19,13 +19,13 @@ set_load 0.005 [all_outputs]
 # after CLK falls, so the next CLK edge comes 0.310 ns after it and clk_int rises 0.382 ns after it.
 # Both library corners take these times, which is pessimistic at the fast one.
 
-# The comparator bench resolves a 12 mV input, the pair's offset at three sigma, 104 ps before
+# The comparator bench resolves a 12 mV input, the pair's offset at three sigma, 288 ps before
 # the falling edge, and its decision holds until the next firing.
-set_input_delay -clock fsm_clk -max 0.896 [get_ports decision]
+set_input_delay -clock fsm_clk -max 0.712 [get_ports decision]
 set_input_delay -clock fsm_clk -min 0.2 [get_ports decision]
 
 # CAL_EN and CODE_IN are static in use. They take the decision's budget only so that their paths stay timed.
-set_input_delay -clock fsm_clk -max 0.896 [get_ports {cal_en code_in[*]}]
+set_input_delay -clock fsm_clk -max 0.712 [get_ports {cal_en code_in[*]}]
 set_input_delay -clock fsm_clk -min 0.0 [get_ports {cal_en code_in[*]}]
 
 # Track gates the best hold, which must track from the next rise of clk_int, 0.382 ns after
@@ -33,8 +33,8 @@ set_input_delay -clock fsm_clk -min 0.0 [get_ports {cal_en code_in[*]}]
 set_output_delay -clock fsm_clk -max 0.618 [get_ports track]
 
 # The comparator moves its swap switches 0.3 ns after swap, and 0.1 ns is left for them to settle
-# before it fires on the next strobe, 1.094 ns after the falling edge.
-set_output_delay -clock fsm_clk -max 0.306 [get_ports swap]
+# before it fires on the next strobe, 0.914 ns after the falling edge.
+set_output_delay -clock fsm_clk -max 0.486 [get_ports swap]
 
 # A new code first serves a settling pulse that nothing compares, so it has until the skew
 # delay settles for the second pulse: 0.45 ns before that pulse's edge, 1.86 ns after the
