@@ -44,7 +44,7 @@ set num_threads=1
 
 * core on at several tail currents: impedance, noise and the pair current
 let reference = @iref[dc]
-foreach percent 100 150 200 250 300 350 400
+foreach percent 100 150 200 250 300 350 400 500
   let scaled = reference * $percent / 100
   alter iref = scaled
   op
