@@ -153,8 +153,8 @@ def carrier_plot(folder, target):
     bottom.set_ylabel("output, 100 ohm (mV)")
     bottom.set_xlabel("time after the CLK edge (ns)")
     bottom.legend(loc="upper right", fontsize="small")
-    figure.suptitle(f"Envelope of the third short pulse, carrier bench at {commit_of(folder)}, "
-                    f"{EXTRACTED}\ntypical carrier in grey", fontsize="medium")
+    figure.suptitle(f"Envelope of the third short pulse, carrier bench at {commit_of(folder)},\n"
+                    f"{EXTRACTED}, typical carrier in grey", fontsize="medium")
     save(figure, target)
 
 
