@@ -256,7 +256,7 @@ def write_document(crossing_rows, mismatch_rows, pending=()):
         f"over the best code's (at most {RATIO_MAX}) and on its start-up (at most {STARTUP_MAX_NS} ns). "
         "The rows are written by `python -m illsrr.crossings --mismatch FOLDER`. Rows at 4784301 "
         "ran on the drawn cells extracted as capacitance only, and later rows on the cells extracted "
-        "with their wiring resistance.",
+        "with their wiring resistance. Rows at e0c3d0e and c07681d ran on the present circuit.",
         "",
         MISMATCH_HEADER,
         "|---|---|---|---|---|---|---|---|",

@@ -58,7 +58,7 @@ Every figure below is from `signoff sim` runs of the sign-off benches outside CI
 
 The two rows at 1.08 V and 105 C are the project's own. The sign-off corners pair 1.08 V with -40 C only, and the hot low supply is where the core starts slowest. Their columns are the MOS corner (typical, slow, fast), each with the passives and IBIAS of its sign-off corner. The full bench runs there with its 16 pulses after DONE at 1 ps, because no phase row is judged, and the calibration keeps code 4, 4 and 5.
 
-The calibration keeps the best of the eight codes at every corner. Each code's start-up alone at typical, from the calibration bench, is 0.517, 0.331, 0.299, 0.288, 0.287, 0.295, 0.314 and 0.342 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The mismatch runs beyond the sign-off run in doc/crossings.md were made on earlier circuits and have not been run again on this one.
+The calibration keeps the best of the eight codes at every corner. Each code's start-up alone at typical, from the calibration bench, is 0.517, 0.331, 0.299, 0.288, 0.287, 0.295, 0.314 and 0.342 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). Of the mismatch runs beyond the sign-off run in doc/crossings.md, the four samples at slow_cold were run again on this circuit at c07681d and all keep code 3 with a ratio of 1.000; samples 5 to 12 at typical ran on an earlier circuit and have not been run again.
 
 The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.47, 0.06 and 0.12 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot, in signoff's own fault run at e0c3d0e, and the model bench on it reads a tank resonance of 17.29 GHz at typical), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV, carrier bench on a patched copy), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI run at abd95cb, logic unchanged since), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier (the configurations' own runs at 61913a0). The late starved inverter fed from the early bias no longer fails a row, because the core now starts without skew (signoff/pending). setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
 
@@ -298,7 +298,7 @@ These are known from the block benches, the range crossings and the sign-off ben
 - The core now starts without skew: code 0, which has no skew, starts in 0.52 ns at typical in the calibration bench, so something in the drawn cell still kicks the tank differentially when both switches close together. What it is has not been traced. The skew fault no longer fails a row and stands in signoff/pending. With no skew the phase would follow noise instead of the edge (the model's noise phase at typical is 6.0 deg rms with the skew fault against 0.085 deg), which no transistor row can show, because ngspice's devices are silent in transient.
 - At slow MOS, 1.08 V and 105 C the glitch generator's longest window (WIDTH 3) closes 19 ps after CLK falls, where its clk_int gate ends it (range crossings).
 - The supply pin to each buffer load drops 9.9 mV at the peak of the pulse at fast_hot against the plan's 10 mV, and the buffer's tail switch strips carry 1.53 mA while the buffer is on against their 1.56 mA limit (Layout).
-- The calibration's mismatch samples beyond the sign-off run in doc/crossings.md (twelve at typical, four at slow_cold) ran on earlier circuits and have not been run again on this one.
+- The calibration's mismatch samples 5 to 12 at typical in doc/crossings.md ran on an earlier circuit and have not been run again on this one.
 - The sign-off run's CPU (Run time) is over the plan's budget of 180 CPU minutes, and the full bench over its 30 minutes a corner. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
 - The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.447 ns at the slow library corner (`make flow` at 5fe83ab): the decision settles 288 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With the logic's delays put into the co-simulation on an earlier circuit, the calibration at slow_cold ended on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 

@@ -458,15 +458,15 @@ Each block bench from benches/blocks/ and the carrier bench runs once at each cr
 
 ## Mismatch
 
-Each row is one run of the calibration bench with mismatch on, through `signoff sim signoff/illsrr.toml calibrate --corner CORNER --samples N`, with the drawn cells extracted. The seeds are fixed, so the first four samples at typical are those of the sign-off run. A sample is judged against the specification's bounds on the calibrated code's start-up over the best code's (at most 1.1) and on its start-up (at most 0.8 ns). The rows are written by `python -m illsrr.crossings --mismatch FOLDER`. Rows at 4784301 ran on the drawn cells extracted as capacitance only, and later rows on the cells extracted with their wiring resistance.
+Each row is one run of the calibration bench with mismatch on, through `signoff sim signoff/illsrr.toml calibrate --corner CORNER --samples N`, with the drawn cells extracted. The seeds are fixed, so the first four samples at typical are those of the sign-off run. A sample is judged against the specification's bounds on the calibrated code's start-up over the best code's (at most 1.1) and on its start-up (at most 0.8 ns). The rows are written by `python -m illsrr.crossings --mismatch FOLDER`. Rows at 4784301 ran on the drawn cells extracted as capacitance only, and later rows on the cells extracted with their wiring resistance. Rows at e0c3d0e and c07681d ran on the present circuit.
 
 | Corner | Sample | Calibrated code | Best code | Ratio | Start-up (ns) | Result | Commit |
 |---|---|---|---|---|---|---|---|
-| typical | nominal | 4 | 4 | 1.000 | 0.338 | pass | 4784301 |
-| typical | 1 | 4 | 4 | 1.000 | 0.340 | pass | 4784301 |
-| typical | 2 | 3 | 4 | 1.032 | 0.347 | pass | 4784301 |
-| typical | 3 | 3 | 4 | 1.012 | 0.344 | pass | 4784301 |
-| typical | 4 | 3 | 4 | 1.005 | 0.342 | pass | 4784301 |
+| typical | nominal | 4 | 4 | 1.000 | 0.287 | pass | e0c3d0e |
+| typical | 1 | 4 | 4 | 1.000 | 0.289 | pass | e0c3d0e |
+| typical | 2 | 4 | 4 | 1.000 | 0.284 | pass | e0c3d0e |
+| typical | 3 | 4 | 4 | 1.000 | 0.287 | pass | e0c3d0e |
+| typical | 4 | 3 | 4 | 1.002 | 0.285 | pass | e0c3d0e |
 | typical | 5 | 3 | 4 | 1.018 | 0.344 | pass | 4784301 |
 | typical | 6 | 3 | 4 | 1.013 | 0.352 | pass | 4784301 |
 | typical | 7 | 2 | 4 | 1.084 | 0.367 | pass | 4784301 |
@@ -475,8 +475,8 @@ Each row is one run of the calibration bench with mismatch on, through `signoff 
 | typical | 10 | 4 | 4 | 1.000 | 0.333 | pass | 4784301 |
 | typical | 11 | 3 | 4 | 1.002 | 0.339 | pass | 4784301 |
 | typical | 12 | 3 | 3 | 1.000 | 0.337 | pass | 4784301 |
-| slow_cold | nominal | 3 | 3 | 1.000 | 0.582 | pass | 6f32bcc |
-| slow_cold | 1 | 4 | 4 | 1.000 | 0.588 | pass | 6f32bcc |
-| slow_cold | 2 | 7 | 4 | 1.023 | 0.600 | pass | 6f32bcc |
-| slow_cold | 3 | 3 | 3 | 1.000 | 0.591 | pass | 6f32bcc |
-| slow_cold | 4 | 2 | 3 | 1.023 | 0.602 | pass | 6f32bcc |
+| slow_cold | nominal | 3 | 3 | 1.000 | 0.424 | pass | c07681d |
+| slow_cold | 1 | 3 | 3 | 1.000 | 0.427 | pass | c07681d |
+| slow_cold | 2 | 3 | 3 | 1.000 | 0.423 | pass | c07681d |
+| slow_cold | 3 | 3 | 3 | 1.000 | 0.424 | pass | c07681d |
+| slow_cold | 4 | 3 | 2 | 1.000 | 0.423 | pass | c07681d |

@@ -184,7 +184,7 @@ The phase row holds 10 deg over 16 pulses without noise. Tank noise adds about 0
 
 ## Mismatch and range crossings
 
-The four mismatch samples of the sign-off run at typical keep code 3 or 4 with ratios of 1.000 to 1.002. The calibration's other mismatch runs in the crossings document (`doc/crossings.md`), twelve samples at typical and four at slow_cold, ran on earlier circuits, and each row names its commit.
+The four mismatch samples of the sign-off run at typical keep code 3 or 4 with ratios of 1.000 to 1.002, and four samples at slow_cold, run outside CI at c07681d, all keep code 3 with a ratio of 1.000 and start in at most 0.427 ns. Samples 5 to 12 at typical in the crossings document (`doc/crossings.md`) ran on an earlier circuit, and each row names its commit.
 
 Each block's shortest bench and the carrier bench ran once at every crossing of 1.08 and 1.32 V with -40 and 105 C, at each MOS corner with its passives and IBIAS, and at slow MOS against fast passives and fast MOS against slow passives, with the drawn cells extracted with their wiring resistance (`python -m illsrr.crossings` at e0c3d0e). The crossings document lists every figure. Every row of the specification that these benches measure is met at every crossing: the carrier bench's output is at least 208 mV (slow MOS at 1.08 V and 105 C), its carrier lies between 23.1 and 25.3 GHz, its leakage is at least 32.9 dB, and its largest collector-emitter voltage is 1.432 V (fast MOS at 1.32 V and -40 C). One bound of a block fails. At slow MOS, 1.08 V and 105 C, the glitch generator's longest window (WIDTH 3) closes 19 ps after CLK falls instead of before it. There the clk_int input of the window NAND ends the window, as it is meant to, about when the buffer's tail switch opens.
 
@@ -222,5 +222,5 @@ The figures above come from `signoff sim` runs of each bench outside CI. The ben
 - The core HBTs' base-collector junctions are forward biased by up to 0.64 V at slow_cold and 0.91 V at fast MOS, 1.32 V and -40 C while the tank overshoots at the start of a pulse (oscillator block bench), against the plan's 0.4 V. The largest collector-emitter voltage is 1.39 V at fast_hot and 1.43 V at fast MOS, 1.32 V and -40 C on the carrier bench, against 1.5 V.
 - With the oscillator's wiring resistance extracted, its loop gain at the start-up's pair current is 93.0 to 94.6% of the capacitance-only figure, short of the plan's 95% (`make compare`). It still starts at every corner with a loop gain of 3.41 to 4.25.
 - The sign-off run's CPU is estimated at about 240 CPU minutes against the plan's 180, and the full bench takes about 31 minutes of analysis a corner against its 30. On 2 cores the run needs about CI's whole 120 minutes.
-- Not run again on the present circuit: the calibration's twelve mismatch samples at typical and four at slow_cold beyond CI. Their rows in the crossings document name the earlier commits that ran them.
+- Not run again on the present circuit: the calibration's mismatch samples 5 to 12 at typical beyond CI. Their rows in the crossings document name the earlier commit that ran them.
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus, and a collector bus narrowed to one thin line shows in no bench (design failures).
