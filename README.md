@@ -1,6 +1,6 @@
 # illsrr: 24 GHz pulse source
 
-illsrr is a duty-cycled 24 GHz pulse source for the UWB front end of a short-range radar chip, in IHP SG13G2 at 1.2 V. Each rising edge of a 500 MHz clock starts a gated LC oscillator of npn13G2 HBTs. Its two emitter switches close a few picoseconds apart, so for that skew the whole tail current flows through one half of the tank. The current impulse leaves the tank with a large initial voltage of fixed phase, and the carrier reaches full amplitude within a few hundred picoseconds, phase-locked to the edge instead of growing from noise. The oscillator is off while the clock is low, so no carrier leaks and no current flows between pulses.
+illsrr is a duty-cycled 24 GHz pulse source for the UWB front end of a short-range radar chip, in IHP SG13G2 at 1.2 V. Each rising edge of a 500 MHz clock starts a gated LC oscillator of npn13G2 HBTs. Its two emitter switches close a few picoseconds apart, so for that skew the whole tail current flows through one half of the tank. The current impulse leaves the tank with a large initial voltage of fixed phase, and the carrier reaches full amplitude within a few hundred picoseconds, phase-locked to the edge instead of growing from noise. The oscillator is off while the clock is low, so no carrier leaks and no tail current flows between pulses. The bias diodes, the skew delay's two references and the detector's loads keep drawing current while the clock is low.
 
 The best skew moves with process, supply and temperature. After reset a state machine tries the eight skew codes, samples the tank envelope at a fixed instant after the edge, and keeps the code that starts fastest. An HBT buffer drives a pi-network NMOS attenuator, which a NAND glitch generator opens for a set window, into a 100 ohm differential load.
 
@@ -33,16 +33,17 @@ Every figure below is from `signoff sim` runs of the sign-off benches outside CI
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 |
-| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.279 ns | 0.418 ns | 0.246 ns |
-| phase | carrier phase spread over the 16 pulses | at most 10 deg | 0.50 deg | 0.15 deg | 0.17 deg |
+| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16, logic without gate delays | 16 |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.279 ns | 0.418 ns, logic without gate delays | 0.246 ns |
+| phase | carrier phase spread over the 16 pulses | at most 10 deg | 0.50 deg | 0.15 deg, logic without gate delays | 0.17 deg |
 | phase_step | largest step over the 16 pulses | at most 0.1 ps | 0.099 ps | 0.099 ps | 0.099 ps |
 | power | average at 500 MHz | at most 16 mW | 7.86 mW | | |
-| calibration | calibrated over best start-up | at most 1.10 | 1.000 | 1.000 | 1.000 |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 | 1.000, logic without gate delays | 1.000 |
 | calibration_mismatch | the same, 4 mismatch samples | at most 1.10 | 1.000 to 1.002 | | |
 | startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.284 to 0.289 ns | | |
 | frequency | carrier | 22.5 to 26.5 GHz | 24.20 GHz | 23.40 GHz | 25.09 GHz |
-| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 329 mV | 230 mV | 374 mV |
+| output | pulse peak-to-peak into 100 ohm, smallest of the carrier bench's three short pulses after a pause | at least 150 mV | 329 mV | 230 mV | 374 mV |
+| (output in a train) | least output of the 16 pulses after DONE (`full.output_min_mvpp`, judged by the function row) | at least 150 mV | 280 mV | 200 mV, logic without gate delays | 324 mV |
 | leakage | attenuator off, below the pulse peak | at least 25 dB | 37.5 dB | 36.4 dB | 35.3 dB |
 | hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.25 V | 1.12 V | 1.39 V |
 | startup_hot_low_supply | worst of the 16 pulses after DONE at 1.08 V and 105 C, each MOS corner with its passives and IBIAS | at most 0.8 ns | 0.462 ns | 0.501 ns | 0.455 ns |
@@ -62,7 +63,7 @@ The calibration keeps the best of the eight codes at every corner. Each code's s
 
 The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.47, 0.06 and 0.12 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot, in signoff's own fault run at e0c3d0e, and the model bench on it reads a tank resonance of 17.29 GHz at typical), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV, carrier bench on a patched copy), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI run at abd95cb, logic unchanged since), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier (the configurations' own runs at 61913a0). The late starved inverter fed from the early bias no longer fails a row, because the core now starts without skew (signoff/pending). setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
 
-The output row is the carrier bench's third pulse after a pause. The pulses after DONE in the full bench, at the calibrated code in a long train, sit lower, and their least output is 280.1, 199.6 and 324.2 mV at typical, slow_cold and fast_hot (`full.output_min_mvpp`). The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states.
+The output row is the smallest of the carrier bench's three short pulses after a pause. A continuous train settles lower over its first ten or so pulses: the least output of the 16 pulses after DONE in the full bench is 280.1, 199.6 and 324.2 mV at typical, slow_cold and fast_hot (`full.output_min_mvpp`). The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
@@ -234,10 +235,10 @@ The project needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation li
 |---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) |
 | CLK | input | 500 MHz CMOS clock, each rising edge starts a pulse |
-| IBIAS | input | 50 uA into the pin, reference for every mirror |
+| IBIAS | input | 50 uA into the pin from a current source, with no capacitor on the pin, reference for every mirror |
 | RST_N | input | Low resets the logic, calibration starts when it rises |
 | CAL_EN | input | High calibrates after reset, low takes CODE_IN |
-| CODE_IN[2:0] | input | Skew code used while CAL_EN is low |
+| CODE_IN[2:0] | input | Skew code used while CAL_EN is low. Use the code that calibration keeps at the chip's conditions (4, 3 and 6 at typical, slow_cold and fast_hot). Code 0 has no skew and injects no impulse, so it starts late and its phase is not pinned to the edge. |
 | WIDTH[1:0] | input | Gate window, 0 shortest |
 | GATE_EN | input | Low holds the attenuator off |
 | OUTP, OUTN | output | Differential pulse into 100 ohm |
@@ -300,7 +301,7 @@ These are known from the block benches, the range crossings and the sign-off ben
 - The supply pin to each buffer load drops 9.9 mV at the peak of the pulse at fast_hot against the plan's 10 mV, and the buffer's tail switch strips carry 1.53 mA while the buffer is on against their 1.56 mA limit (Layout).
 - The calibration's mismatch samples 5 to 12 at typical in doc/crossings.md ran on an earlier circuit and have not been run again on this one.
 - The sign-off run's CPU (Run time) is over the plan's budget of 180 CPU minutes, and the full bench over its 30 minutes a corner. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
-- The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.447 ns at the slow library corner (`make flow` at 5fe83ab): the decision settles 288 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With the logic's delays put into the co-simulation on an earlier circuit, the calibration at slow_cold ended on code 0 with a ratio of 1.90 (one run outside CI, doc/failures.md). Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
+- The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.447 ns at the slow library corner (`make flow` at 5fe83ab): the decision settles 288 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With the logic's delays put into the co-simulation on the circuit before the core change, the calibration at slow_cold ended on code 0 with a ratio of 1.90, and its pulses after DONE started in 0.94 ns with far less than 150 mV and a phase no longer pinned by the skew, so the startup, output, phase and function rows failed at slow_cold as well (one run outside CI, doc/failures.md). That run has not been repeated on the present circuit, where code 0 alone starts in 0.69 ns at slow_cold, so the slow_cold figures of the calibration, startup, phase and function rows and of the output in a train hold for logic without gate delays. Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
 

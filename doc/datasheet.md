@@ -2,7 +2,7 @@
 
 illsrr turns each rising edge of a 500 MHz clock into a short burst of 24 GHz carrier whose phase is pinned to that edge. It is built in IHP SG13G2 for the UWB front end of a short-range radar sensor and runs from 1.2 V over -40 to 105 C. You feed it a clock, a 50 uA reference current and a reset, and it drives a differential 100 ohm load.
 
-A gated LC oscillator of npn13G2 HBTs is switched on at each clock edge. Its two emitter switches close a few picoseconds apart, so for that skew the whole tail current flows through one half of the tank. The current impulse leaves the tank with a large initial voltage of fixed phase, and the carrier reaches full amplitude within about 0.35 ns instead of growing from noise at a random phase. An HBT buffer drives a pi-network NMOS attenuator, which a NAND glitch generator opens for a set window, so the load sees a shaped pulse. While the clock is low the oscillator, its buffer and the window are off, so no carrier leaks and no tail current flows between pulses.
+A gated LC oscillator of npn13G2 HBTs is switched on at each clock edge. Its two emitter switches close a few picoseconds apart, so for that skew the whole tail current flows through one half of the tank. The current impulse leaves the tank with a large initial voltage of fixed phase, and the carrier reaches 90% of its steady state 0.25 to 0.42 ns after the edge at the calibrated code (worst of the pulses after DONE at the three corners, Results) instead of growing from noise at a random phase. An HBT buffer drives a pi-network NMOS attenuator, which a NAND glitch generator opens for a set window, so the load sees a shaped pulse. While the clock is low the oscillator, its buffer and the window are off, so no carrier leaks and no tail current flows between pulses.
 
 The skew that starts the tank fastest moves with process, supply and temperature. After reset a state machine tries each of the eight skew codes, compares the tank envelope of each against the best so far at a fixed instant after the edge, and keeps the fastest code.
 
@@ -12,10 +12,10 @@ The skew that starts the tank fastest moves with process, supply and temperature
 |---|---|---|
 | VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
 | CLK | input | 500 MHz CMOS clock. Each rising edge starts a pulse, and the pulse ends before the falling edge. |
-| IBIAS | input | 50 uA into the pin, the reference of every current in the IP |
+| IBIAS | input | 50 uA into the pin from a current source, with no capacitor on the pin. It is the reference of every current in the IP. |
 | RST_N | input | Low resets the logic. Calibration starts when it rises. |
 | CAL_EN | input | High calibrates after reset. Low takes the code from CODE_IN. |
-| CODE_IN[2:0] | input | Skew code used while CAL_EN is low |
+| CODE_IN[2:0] | input | Skew code used while CAL_EN is low. Use the code that calibration keeps at the chip's conditions (4, 3 and 6 at typical, slow_cold and fast_hot). Code 0 has no skew and injects no impulse, so it starts late and its phase is not pinned to the edge. |
 | WIDTH[1:0] | input | Gate window, 0 the shortest |
 | GATE_EN | input | Low holds the attenuator off |
 | OUTP, OUTN | output | Differential pulse into 100 ohm |
@@ -28,9 +28,11 @@ The skew that starts the tank fastest moves with process, supply and temperature
 |---|---|
 | Supply | 1.2 V nominal, 1.08 to 1.32 V |
 | Junction temperature | -40 to 105 C |
-| IBIAS | 50 uA, 45 to 55 uA over the corners below |
+| IBIAS | 50 uA, 45 to 55 uA over the corners below, from a high-impedance current source with nothing else on the pin |
 | CLK | 500 MHz, 50% duty, driven through 50 ohm with 40 ps edges in every bench |
 | Load | 100 ohm differential between OUTP and OUTN |
+
+IBIAS must come from a high-impedance current source with no capacitor on the pin. At each pulse the core's tail mirror lifts the pin through its channel capacitance, and the rows depend on the pin following that lift (Design). With 2 pF from IBIAS to VSS and otherwise the same source, a 12-pulse train at code 4 at typical and code 3 at slow_cold gave 287.7 and 200.9 mV at its twelfth pulse, against 280.4 and 199.0 mV without it, but its envelope fell below 90% of the long-gate steady state before CLK fell, so no start-up was met (a copy of the carrier bench's circuit, outside CI, circuit of e0c3d0e).
 
 The figures below are judged at three corners:
 
@@ -73,6 +75,8 @@ A code wins only when it wins both ways, so the comparator's offset becomes a de
 
 A calibration, once started, runs to its end whatever CAL_EN does. With CAL_EN low after reset, the code follows CODE_IN and DONE is high. Outside a calibration, a rise of CAL_EN holds the code until the next reset starts a calibration. Keep CLK running through the calibration, because the logic steps on the falling edge of a clock derived from CLK.
 
+Code 0 has no skew. In the calibration bench it starts in 0.52, 0.69 and 0.48 ns at typical, slow_cold and fast_hot, against 0.29, 0.42 and 0.25 ns at the calibrated code, and with no injected impulse its phase is set by noise (the model's noise phase at typical is 6.0 deg rms with both starved inverters on one bias, against 0.085 deg). In bypass, set CODE_IN to the code that calibration keeps at the chip's conditions: 4, 3 and 6 at typical, slow_cold and fast_hot, and 4, 4 and 5 at 1.08 V and 105 C with typical, slow and fast MOS.
+
 ![Calibration and the first calibrated pulse](calibration.png)
 
 The calibration trace is from the calibration bench at typical in the runs of `make plot-runs` at 5fe83ab, whose circuit is that of e0c3d0e (oscillator and attenuator extracted with their wiring resistance), drawn by `illsrr.plot` (`make main` draws it from a run of its own). The start-up of each code alone, with the code that the calibration keeps circled, is from the calibration bench at each corner in the same runs, drawn by `make plots`:
@@ -87,15 +91,16 @@ Every transistor figure below comes from `signoff sim` runs of the sign-off benc
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Source, run |
 |---|---|---|---|---|---|---|
-| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16 | 16 | extracted RC, full bench |
-| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.279 ns | 0.418 ns | 0.246 ns | extracted RC, full bench |
+| function_typical, function | calibrated pulses with 150 mV and an in-band carrier | at least 16 | 16 | 16, logic without gate delays | 16 | extracted RC, full bench |
+| startup | worst of the 16 pulses after DONE, at the tank | at most 0.8 ns | 0.279 ns | 0.418 ns, logic without gate delays | 0.246 ns | extracted RC, full bench |
 | startup_mismatch | start-up at the calibrated code, 4 samples | at most 0.8 ns | 0.284 to 0.289 ns | | | extracted RC, calibrate bench |
-| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3) | 1.000 (code 6) | extracted RC, calibrate bench |
+| calibration | calibrated over best start-up | at most 1.10 | 1.000 (code 4) | 1.000 (code 3), logic without gate delays | 1.000 (code 6) | extracted RC, calibrate bench |
 | calibration_mismatch | the same, 4 samples | at most 1.10 | 1.000 to 1.002 | | | extracted RC, calibrate bench |
-| phase | carrier phase spread over 16 pulses | at most 10 deg | 0.50 deg | 0.15 deg | 0.17 deg | extracted RC, full bench |
+| phase | carrier phase spread over 16 pulses | at most 10 deg | 0.50 deg | 0.15 deg, logic without gate delays | 0.17 deg | extracted RC, full bench |
 | phase_step | largest time step over the 16 pulses | at most 0.1 ps | 0.099 ps | 0.099 ps | 0.099 ps | extracted RC, full bench |
 | frequency | carrier | 22.5 to 26.5 GHz | 24.20 GHz | 23.40 GHz | 25.09 GHz | extracted RC, carrier bench |
-| output | pulse peak-to-peak into 100 ohm | at least 150 mV | 329 mV | 230 mV | 374 mV | extracted RC, carrier bench |
+| output | pulse peak-to-peak into 100 ohm, smallest of three short pulses after a pause | at least 150 mV | 329 mV | 230 mV | 374 mV | extracted RC, carrier bench |
+| (output in a train) | least output of the 16 pulses after DONE, judged by the function row | at least 150 mV | 280 mV | 200 mV, logic without gate delays | 324 mV | extracted RC, full bench |
 | leakage | tank forced on, attenuator off, below the pulse | at least 25 dB | 37.5 dB | 36.4 dB | 35.3 dB | extracted RC, carrier bench |
 | hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.25 V | 1.12 V | 1.39 V | extracted RC, carrier bench |
 | power | average at 500 MHz | at most 16 mW | 7.86 mW | | | extracted RC, full bench |
@@ -111,7 +116,7 @@ Every transistor figure below comes from `signoff sim` runs of the sign-off benc
 | hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | | routed logic, `make flow` at 5fe83ab |
 | routing | violations after detailed routing | 0 | 0 | | | routed logic, `make flow` at 5fe83ab |
 
-The rows at 1.08 V and 105 C are the project's own, at each MOS corner (typical, slow and fast, columns in that order) with the passives and IBIAS of its sign-off corner. The sign-off corners pair 1.08 V with -40 C only, and the hot low supply is where the core starts slowest. The full bench runs its 16 pulses after DONE at 1 ps there, because no phase row is judged, and the calibration keeps codes 4, 4 and 5. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI abd95cb), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. The late starved inverter fed from the early bias fails no row, because the core now starts without skew (What is not met).
+The output row is the smallest of the carrier bench's three short pulses after a pause. A continuous train, as after DONE, settles lower over its first ten or so pulses, and the full bench's least output of its 16 pulses after DONE is the train line. The rows at 1.08 V and 105 C are the project's own, at each MOS corner (typical, slow and fast, columns in that order) with the passives and IBIAS of its sign-off corner. The sign-off corners pair 1.08 V with -40 C only, and the hot low supply is where the core starts slowest. The full bench runs its 16 pulses after DONE at 1 ps there, because no phase row is judged, and the calibration keeps codes 4, 4 and 5. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI abd95cb), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. The late starved inverter fed from the early bias fails no row, because the core now starts without skew (What is not met).
 
 ![Tank and output over one pulse](carrier_pulse.png)
 
@@ -214,7 +219,7 @@ The figures above come from `signoff sim` runs of each bench outside CI. The ben
 
 ## What is not met
 
-- setup_slack: the calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow (128 cells, 1941 um2 of cells) and timed against the circuit's own interface timing, it misses setup by 0.447 ns at the slow library corner (`make flow` at 5fe83ab). The logic clock falls 0.690 ns after CLK at slow_cold, the comparator resolves a 12 mV input 288 ps before that edge, and the best hold starts to track 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge and changes track 0.71 ns after it. With those delays put into the co-simulation on an earlier circuit, the calibration at slow_cold ended on code 0 with a ratio of 1.90 (one run outside CI). Every co-simulated bench, and so every calibration row above, runs the logic without gate delays. The kit has no slow library at -40 C, but the routed paths simulated in the kit's cells at slow_cold (logic delay block bench) take as long as at the slow library's 125 C: 0.67 ns from the logic clock to track. The interface between the analog blocks and the logic has to be planned again with the logic's own delays in it, with a decision that settles earlier at slow_cold and a logic clock edge placed for the routed logic, and that has not been built.
+- setup_slack: the calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow (128 cells, 1941 um2 of cells) and timed against the circuit's own interface timing, it misses setup by 0.447 ns at the slow library corner (`make flow` at 5fe83ab). The logic clock falls 0.690 ns after CLK at slow_cold, the comparator resolves a 12 mV input 288 ps before that edge, and the best hold starts to track 0.382 ns after it. The routed logic needs the decision 0.73 ns before the edge and changes track 0.71 ns after it. With the logic's delays put into the co-simulation on the circuit before the core change, the calibration at slow_cold ended on code 0 with a ratio of 1.90, and its pulses after DONE started in 0.94 ns with far less than 150 mV and a phase no longer pinned by the skew, so the startup, output, phase and function rows failed at slow_cold as well (one run outside CI, design failures). That run has not been repeated on the present circuit, where code 0 alone starts in 0.69 ns at slow_cold, so the slow_cold figures of the calibration, startup, phase and function rows and of the output in a train hold for logic without gate delays. Every co-simulated bench, and so every calibration row above, runs the logic without gate delays. The kit has no slow library at -40 C, but the routed paths simulated in the kit's cells at slow_cold (logic delay block bench) take as long as at the slow library's 125 C: 0.67 ns from the logic clock to track. The interface between the analog blocks and the logic has to be planned again with the logic's own delays in it, with a decision that settles earlier at slow_cold and a logic clock edge placed for the routed logic, and that has not been built.
 - width_long (stretch, at least 1.2 ns) reads 0.40 to 0.50 ns. The window must close before the clock falls, so at 50% duty the longest pulse is bounded by the clock's high time. A long-pulse mode that holds the oscillator on until the window closes and then quenches the tank is the route to it. At slow MOS, 1.08 V and 105 C the longest window closes 19 ps after CLK falls, where the clk_int gate ends it (range crossings).
 - The planted skew fault (both starved inverters on the early bias) fails no row. The core now starts without skew, in 0.52 ns at typical for code 0, and with that fault the carrier bench gives 226, 194 and 308 mV. Its effect shows only in the model, whose injected voltage falls to 3.0 mV and whose noise phase rises to 6.0 deg rms at typical, and no row judges those. It stands in signoff/pending.
 - Each change of swap moves the best sample toward live, so over 30 pulses best moves by 43.5 to 70.6 mV against a later start-up and 21.8 to 26.2 mV over 30 firings with the calibration's swaps, against a comparator offset of 12 mV at three sigma (envelope detector and comparator hold block benches, extracted RC). Calibration keeps the best code at all three corners and within 1.002 in the four mismatch samples, but this is the weakest point of the detector and comparator.
