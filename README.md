@@ -29,7 +29,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the user guide: pins, op
 
 ## Results
 
-Every figure below is from `signoff sim` runs of the sign-off benches outside CI, one bench at a time at each corner, on the circuit of commit e0c3d0e: the full, calibrate (with its four mismatch samples), carrier, width and model benches. The oscillator and attenuator rows are from `signoff run` of their own configurations at 61913a0, and the logic's figures from `make flow` at 5fe83ab. The runs simulate the oscillator and the attenuator as drawn and extracted with their wiring resistance and every other block on its schematic. signoff extracts both cells with resistance and capacitance, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The datasheet holds the same table with the source and run of every figure.
+Every figure below is from `signoff sim` runs of the sign-off benches outside CI on the circuit of commit e0c3d0e: the full, calibrate (with its four mismatch samples), carrier, width and model benches. The oscillator and attenuator rows are from `signoff run` of their own configurations at 61913a0, and the logic's figures from `make flow` at 5fe83ab. The runs simulate the oscillator and the attenuator as drawn and extracted with their wiring resistance and every other block on its schematic. signoff extracts both cells with resistance and capacitance, and the benches simulate that extraction with its parallel MOS fingers merged (see Run time). Mismatch rows use the four fixed-seed samples at the typical corner. signoff labels every row of this configuration "met on the schematic", because some of its blocks stay schematic. The datasheet holds the same table with the source and run of every figure.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -61,13 +61,13 @@ The two rows at 1.08 V and 105 C are the project's own. The sign-off corners pai
 
 The calibration keeps the best of the eight codes at every corner. Each code's start-up alone at typical, from the calibration bench, is 0.517, 0.331, 0.299, 0.288, 0.287, 0.295, 0.314 and 0.342 ns for codes 0 to 7. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). Of the mismatch runs beyond the sign-off run in doc/crossings.md, the four samples at slow_cold were run again on this circuit at c07681d and all keep code 3 with a ratio of 1.000; samples 5 to 12 at typical ran on an earlier circuit and have not been run again.
 
-The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.47, 0.06 and 0.12 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot, in signoff's own fault run at e0c3d0e, and the model bench on it reads a tank resonance of 17.29 GHz at typical), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV, carrier bench on a patched copy), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI run at abd95cb, logic unchanged since), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier (the configurations' own runs at 61913a0). The late starved inverter fed from the early bias no longer fails a row, because the core now starts without skew (signoff/pending). setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
+The largest phase change between consecutive pulses after DONE (`full.phase_max_change_deg`, printed beside the rows) is 0.47, 0.06 and 0.12 deg at typical, slow_cold and fast_hot. The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot, in a run of signoff's fault check at 5fe83ab that was stopped once those runs had ended, and the model bench on it reads a tank resonance of 17.29 GHz at typical), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV, carrier bench on a patched copy), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI run at abd95cb, logic unchanged since), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier (the configurations' own runs at 61913a0). The late starved inverter fed from the early bias no longer fails a row, because the core now starts without skew (signoff/pending). setup_slack is missed because the routed logic cannot keep up with the comparator at slow_cold (see Open design issues).
 
 The output row is the smallest of the carrier bench's three short pulses after a pause. A continuous train settles lower over its first ten or so pulses: the least output of the 16 pulses after DONE in the full bench is 280.1, 199.6 and 324.2 mV at typical, slow_cold and fast_hot (`full.output_min_mvpp`). The longest pulse is bounded by the clock's high time, so width_long is out of reach of this architecture at 50% duty, as the plan states.
 
 ![Calibration and the first calibrated pulse](doc/calibration.png)
 
-The plot is drawn by `illsrr.plot` from the calibration bench at typical in the runs of `make plot-runs` at c07681d, whose circuit is that of e0c3d0e. `make main` draws it from a run of its own.
+The plot is drawn by `illsrr.plot` from the calibration bench at typical in the runs of `make plot-runs` at 5fe83ab, whose circuit is that of e0c3d0e. `make main` draws it from a run of its own.
 
 ## Plots
 
@@ -289,7 +289,7 @@ These are known from the block benches, the range crossings and the sign-off ben
 
 - Each change of swap still moves best toward live, because best is connected to the comparator's input node, which held live. Over 30 firings with the calibration's swaps best moves 26.1, 21.8 and 26.2 mV at typical, slow_cold and fast_hot (comparator hold block bench), and over a hold of 30 pulses against the live samples of a start-up 10% later 45.9, 43.5 and 70.6 mV (envelope detector block bench), against a comparator offset at three sigma of 12 mV (the design review's estimate). The move favours later codes, because a losing code's level is higher than best. The calibration keeps the best code at every corner and within a ratio of 1.002 in the four mismatch samples of the sign-off run. A source follower between each hold and the swap was tried and dropped: at slow_cold its output sits about 0.45 V above VSS, where neither an NMOS nor a PMOS latch input has drive at 1.08 V, and its offset would sit outside the swap, where the two-way comparison does not cancel it. Shorting the two inputs during the swap made the share worse (9.8%).
 - The detector's rectifier pair runs at 80 uA into a 500 ohm level load, so that the 8 um hold switches and 108 fF holds settle within the sampling window. This raises the detector's supply by an estimated 0.3 to 0.4 mW (from its bias currents, not measured), over the plan's 0.3 mW budget for the whole detector. Its split for a 10% later start-up is below the plan's 30 mV at three of the fourteen crossings (Block benches).
-- The core HBTs' base-collector junctions are forward biased by up to 0.64 V at slow_cold, 0.73 V at fast_hot and 0.91 V at fast MOS, 1.32 V and -40 C in the oscillator block bench, against the plan's 0.4 V at slow_cold (0.33 V before the tail current was raised). The bias lift at each edge gives the first 0.3 ns of every pulse about three times the mirrored tail current, and the tank overshoots to 946 mV differential at typical before it settles at 574 mV (model bench). The rows hold, and the largest collector-emitter voltage is 1.39 V at fast_hot and 1.43 V at the crossing of fast MOS, 1.32 V and -40 C on the carrier bench (1.46 V in the oscillator block bench there), against 1.5 V.
+- The core HBTs' base-collector junctions are forward biased by up to 0.64 V at slow_cold, 0.73 V at fast_hot and 0.91 V at fast MOS, 1.32 V and -40 C in the oscillator block bench, against the plan's 0.4 V at slow_cold (0.33 V before the tail current was raised). The bias lift at each edge gives the pair about three times the mirrored tail current while the tank grows, and the tank overshoots to 946 mV differential at typical before it settles at 574 mV (model bench). The rows hold, and the largest collector-emitter voltage is 1.39 V at fast_hot and 1.43 V at the crossing of fast MOS, 1.32 V and -40 C on the carrier bench (1.46 V in the oscillator block bench there), against 1.5 V.
 - At slow_cold the first pulse after a code change is up to 1.0 ps short of its final skew, and 6.2 ps after the jump from code 7 to code 1, because the logic clock falls 0.69 ns after CLK and leaves about 0.45 ns. Calibration never compares the first pulse at a code, and every pulse after DONE is the second or a later one at its code.
 - At fast_hot only code 7 lies above the best code 6 (skew 23.3 ps at code 7). The skew delay's two 300 uA references draw 1.74 mW with the clock tree at typical (skew delay block bench), and the power row reads 7.86 mW.
 - Between pulses the tail mirror sits in triode with its drain at VSS. When the switches close, its drain lifts the gate node IBIAS through the channel capacitance, and the gate recovers through the 50 uA diode over a few nanoseconds. The pair then draws 2.73 mA while the tank grows at typical, against 0.94 mA with the clock held high, and a long gate's amplitude falls from its first maximum of 946 mV to 574 mV as the bias recovers (model bench, 679 to 434 mV at slow_cold, 1148 to 730 mV at fast_hot). The lift also reaches the buffer's reference, so the buffer draws 6.1 mA while it is on at fast_hot. In a continuous train the gate settles lower between pulses than after a pause, so the output of the pulses after DONE is 13 to 15% below the carrier bench's three pulses after a pause. The rows are measured with all of this, and the model takes its loop gain at the pair current of the start-up.

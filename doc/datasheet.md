@@ -116,7 +116,7 @@ Every transistor figure below comes from `signoff sim` runs of the sign-off benc
 | hold_slack | worst hold slack, the same | at least 0 ns | 0.121 ns | | | routed logic, `make flow` at 5fe83ab |
 | routing | violations after detailed routing | 0 | 0 | | | routed logic, `make flow` at 5fe83ab |
 
-The output row is the smallest of the carrier bench's three short pulses after a pause. A continuous train, as after DONE, settles lower over its first ten or so pulses, and the full bench's least output of its 16 pulses after DONE is the train line. The rows at 1.08 V and 105 C are the project's own, at each MOS corner (typical, slow and fast, columns in that order) with the passives and IBIAS of its sign-off corner. The sign-off corners pair 1.08 V with -40 C only, and the hot low supply is where the core starts slowest. The full bench runs its 16 pulses after DONE at 1 ps there, because no phase row is judged, and the calibration keeps codes 4, 4 and 5. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI abd95cb), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. The late starved inverter fed from the early bias fails no row, because the core now starts without skew (What is not met).
+The output row is the smallest of the carrier bench's three short pulses after a pause. A continuous train, as after DONE, settles lower over its first ten or so pulses, and the full bench's least output of its 16 pulses after DONE is the train line. The rows at 1.08 V and 105 C are the project's own, at each MOS corner (typical, slow and fast, columns in that order) with the passives and IBIAS of its sign-off corner. The sign-off corners pair 1.08 V with -40 C only, and the hot low supply is where the core starts slowest. The full bench runs its 16 pulses after DONE at 1 ps there, because no phase row is judged, and the calibration keeps codes 4, 4 and 5. DONE rises 34.1, 34.2 and 35.0 periods after RST_N at typical, slow_cold and fast_hot (limit 36). The planted faults are caught: the tank inductance slip by the frequency row (17.18, 16.64 and 17.76 GHz at typical, slow_cold and fast_hot, in a run of signoff's fault check at 5fe83ab that was stopped once those runs had ended), the shunt gates driven in the series gates' phase by the output row (118, 86 and 127 mV, carrier bench on a patched copy), the logic that keeps a code which wins either comparison by the logic bench (108 failures, CI abd95cb), the unconnected attenuator finger by LVS, and the oscillator's tank leads narrowed to a thin Metal2 line by the oscillator bench, which finds no settled carrier. The late starved inverter fed from the early bias fails no row, because the core now starts without skew (What is not met).
 
 ![Tank and output over one pulse](carrier_pulse.png)
 
