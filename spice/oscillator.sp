@@ -48,7 +48,7 @@ xce2 e2 vss cap_cmim w=9u l=9u
 
 * tail source
 * The tail current never flows through a diode, only through the switch and this mirror output.
-xmtail tail ibias vss vss sg13_lv_nmos w=200u l=1u ng=20  $ 20 times IBIAS, loop gain near 2 at 1.08 V and 105 C
+xmtail tail ibias vss vss sg13_lv_nmos w=200u l=1u ng=20  $ 20 times IBIAS, for the loop gain at 1.08 V and 105 C
 xctail tail vss cap_cmim w=38u l=17.6u  $ 0.68 pF, charged from VSS at each edge, which sets the injection
 
 * buffer input coupling

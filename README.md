@@ -47,7 +47,7 @@ Every figure below is from `signoff sim` runs of the sign-off benches outside CI
 | leakage | attenuator off, below the pulse peak | at least 25 dB | 37.5 dB | 36.4 dB | 35.3 dB |
 | hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.25 V | 1.12 V | 1.39 V |
 | startup_hot_low_supply | worst of the 16 pulses after DONE at 1.08 V and 105 C, each MOS corner with its passives and IBIAS | at most 0.8 ns | 0.462 ns | 0.501 ns | 0.455 ns |
-| output_hot_low_supply | least output of the same 16 pulses | at least 150 mV | 214.6 mV | 175.2 mV | 249.4 mV |
+| output_hot_low_supply | least output of the same 16 pulses | at least 150 mV | 214.5 mV | 175.2 mV | 249.4 mV |
 | width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.263 ns | 0.288 ns | 0.256 ns |
 | width_long (stretch) | longest pulse at half maximum | at least 1.2 ns | 0.450 ns, unmet | 0.401 ns, unmet | 0.495 ns, unmet |
 | model_agreement | model start-up against the transistors at code 4 | at most 15% | 5.7% | 5.2% | 9.0% |
@@ -300,7 +300,7 @@ These are known from the block benches, the range crossings and the sign-off ben
 - At slow MOS, 1.08 V and 105 C the glitch generator's longest window (WIDTH 3) closes 19 ps after CLK falls, where its clk_int gate ends it (range crossings).
 - The supply pin to each buffer load drops 9.9 mV at the peak of the pulse at fast_hot against the plan's 10 mV, and the buffer's tail switch strips carry 1.53 mA while the buffer is on against their 1.56 mA limit (Layout).
 - The calibration's mismatch samples 5 to 12 at typical in doc/crossings.md ran on an earlier circuit and have not been run again on this one.
-- The sign-off run's CPU (Run time) is over the plan's budget of 180 CPU minutes, and the full bench over its 30 minutes a corner. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
+- The sign-off run used 219.8 CPU minutes against the plan's 180, and the full bench 36 to 37 minutes of analysis a corner against 30 (Run time). On 2 cores the run needs at least 110 of CI's 120 minutes. The finger merge is the one lever built; the full bench's points and its co-simulation have not been cut further.
 - The calibration logic cannot keep up with the comparator at slow_cold once it has gate delays. Routed through the stock flow and timed against the circuit's own interface timing, it misses setup by 0.447 ns at the slow library corner (`make flow` at 5fe83ab): the decision settles 288 ps before the logic clock falls, where the routed logic needs it 0.73 ns before, and track changes 0.71 ns after that edge, where the best hold starts to track 0.382 ns after it. With the logic's delays put into the co-simulation on the circuit before the core change, the calibration at slow_cold ended on code 0 with a ratio of 1.90, and its pulses after DONE started in 0.94 ns with far less than 150 mV and a phase no longer pinned by the skew, so the startup, output, phase and function rows failed at slow_cold as well (one run outside CI, doc/failures.md). That run has not been repeated on the present circuit, where code 0 alone starts in 0.69 ns at slow_cold, so the slow_cold figures of the calibration, startup, phase and function rows and of the output in a train hold for logic without gate delays. Every co-simulated bench runs the logic without gate delays, so none of the rows shows it. The logic delay block bench gives the routed paths in the kit's cells at each corner (table under Block benches), and slow_cold is no faster than the slow library's 125 C. The interface has to change, and the design failure names the two ways out.
 
 ## Run time
@@ -311,22 +311,22 @@ The drawn cells are simulated as signoff extracts them, with their wiring resist
 
 Before the wiring resistance was extracted, the deck's own changes (the bound-step limiter, trapezoidal integration at 1 ps, the calibration at 2 ps and one pulse a code) had brought the full bench at typical from 3746 s of CPU on the schematic (commit 24b73bd) to 1807 s on the drawn cells extracted with capacitance alone and merged (commit fca3fae), and a whole CI run to 8243 CPU seconds (commit a7e92a6).
 
-Each bench of the runs behind Results took the following ngspice analysis time, summed over its simulations, against its `minutes`. The runs shared the machine's 8 cores with other runs, so a bench alone takes less.
+The whole `.ci/run` on a clean clone of 24846ff with an empty home folder (its circuit is that of e0c3d0e) ended with exit 0 in 41.5 minutes on 8 cores and used 219.8 CPU minutes of user time: SIGNOFF PASS for the oscillator and the attenuator, and SIGNOFF OPEN for illsrr with setup_slack and the skew fault open. Every figure of Results repeated in it to its printed digits. Each bench took the following ngspice analysis time in that run, summed over its simulations, with the benches of all three configurations sharing the 8 cores, against its `minutes`.
 
 | Bench | typical | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|
-| full | 1828 s | 1877 s | 1851 s | 110 |
-| full at 1.08 V and 105 C, 1 ps over the 16 pulses | 444 s | 428 s | 469 s | 110 |
-| calibrate (co-simulated run) | 329 s | 411 s | 489 s | 45 |
-| calibrate, each of the 4 mismatch samples at typical (co-simulated run) | 261 to 276 s | | | 45 |
-| calibrate, one pulse of each code, 8 runs | 116 s in all | 117 s in all | 135 s in all | 45 |
-| carrier | 129 s | 125 s | 106 s | 20 |
-| width | 55 s | 59 s | 54 s | 20 |
-| model (injection, tank sweep and whole source) | 161 s | 165 s | 148 s | 10 |
-| oscillator (oscillator configuration) | 83 s | 88 s | 83 s | 30, signoff's default |
-| attenuator (attenuator configuration) | 29 s | 35 s | 35 s | 30, signoff's default |
+| full | 2188 s | 2205 s | 2238 s | 110 |
+| full at 1.08 V and 105 C, 1 ps over the 16 pulses | 514 s | 499 s | 550 s | 110 |
+| calibrate (co-simulated run) | 417 s | 368 s | 373 s | 45 |
+| calibrate, each of the 4 mismatch samples at typical (co-simulated run) | 418 to 439 s | | | 45 |
+| calibrate, one pulse of each code, 8 runs | 227 s in all | 128 s in all | 123 s in all | 45 |
+| carrier | 116 s | 122 s | 120 s | 20 |
+| width | 51 s | 52 s | 49 s | 20 |
+| model (injection run and whole source; the tank's AC and noise sweeps print no analysis time) | 93 s | 91 s | 76 s | 10 |
+| oscillator (oscillator configuration) | 168 s | 180 s | 166 s | 30, signoff's default |
+| attenuator (attenuator configuration) | 60 s | 66 s | 59 s | 30, signoff's default |
 
-The rows at 1.08 V and 105 C add three runs of the full bench with the window at 1 ps, about 22 minutes of analysis, and the shunt fault three carrier runs, about 6 minutes. The oscillator and attenuator benches now integrate by the trapezoidal rule at 1 ps instead of gear at 0.5 ps, which saves about 7 minutes over their corners and the oscillator's fault. The whole CI run at abd95cb, on the circuit before these changes, used 218.5 CPU minutes of user time and took 50.2 minutes on 8 cores, so the present run needs about 240 CPU minutes, or at least 120 minutes on a machine with 2 cores, which is CI's limit. That estimate is not a measurement of the present run. The plan's budgets (Pulse source architecture, Layout) are at most 180 CPU minutes for the whole run and 30 for the full bench at a corner, and both are missed (see Open design issues). The full bench's `minutes` is 110 and the calibration command's 45.
+The rows at 1.08 V and 105 C added three runs of the full bench with the window at 1 ps, about 26 minutes of analysis in this run, and the shunt fault three carrier runs. The oscillator and attenuator benches integrate by the trapezoidal rule at 1 ps instead of gear at 0.5 ps, which about halved their time. The whole run used about as much CPU as the run at abd95cb on the circuit before (218.5 CPU minutes), so on a machine with 2 cores it needs at least 110 minutes, close to CI's 120. The plan's budgets (Pulse source architecture, Layout) are at most 180 CPU minutes for the whole run and 30 for the full bench at a corner, and both are missed (see Open design issues). The full bench's `minutes` is 110 and the calibration command's 45, each more than twice the longest time above.
 
 ## Files
 

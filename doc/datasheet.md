@@ -105,7 +105,7 @@ Every transistor figure below comes from `signoff sim` runs of the sign-off benc
 | hbt_vce | largest collector-emitter voltage of the 29 HBTs | at most 1.5 V | 1.25 V | 1.12 V | 1.39 V | extracted RC, carrier bench |
 | power | average at 500 MHz | at most 16 mW | 7.86 mW | | | extracted RC, full bench |
 | startup_hot_low_supply | worst start-up of the 16 pulses after DONE at 1.08 V and 105 C | at most 0.8 ns | 0.462 ns | 0.501 ns | 0.455 ns | extracted RC, full bench |
-| output_hot_low_supply | least output of those 16 pulses | at least 150 mV | 214.6 mV | 175.2 mV | 249.4 mV | extracted RC, full bench |
+| output_hot_low_supply | least output of those 16 pulses | at least 150 mV | 214.5 mV | 175.2 mV | 249.4 mV | extracted RC, full bench |
 | model_agreement | model start-up against the transistors, code 4 | at most 15% | 5.7% | 5.2% | 9.0% | model and extracted RC, model bench |
 | bandwidth (stretch) | -10 dB band of the shortest pulse | at least 1.5 GHz | 4.96 GHz | 4.26 GHz | 5.09 GHz | model, model bench |
 | width_short (stretch) | shortest pulse at half maximum | at most 0.6 ns | 0.263 ns | 0.288 ns | 0.256 ns | extracted RC, width bench |
@@ -215,7 +215,7 @@ The oscillator (156 um by 153 um) and the attenuator (23.4 um by 15.3 um) are dr
 
 ## Sign-off run
 
-The figures above come from `signoff sim` runs of each bench outside CI. The benches of those runs took 1828 to 1877 s of ngspice analysis time for the full bench at a corner (110 minutes allowed), 428 to 469 s for the full bench at 1.08 V and 105 C, 329 to 489 s for the calibration's co-simulated run, and 83 to 88 s and 29 to 35 s a corner for the oscillator's and the attenuator's own bench, with other runs sharing the machine (README, Run time). The whole run on the circuit before these changes, `.ci/run` on a clean clone at abd95cb with an empty home folder, used 218.5 CPU minutes of user time and took 50.2 minutes on 8 cores. The present run is estimated at about 240 CPU minutes, at least 120 minutes on a machine with 2 cores, which is CI's limit.
+The whole `.ci/run` on a clean clone of 24846ff with an empty home folder (circuit of e0c3d0e) ended with exit 0 in 41.5 minutes on 8 cores and used 219.8 CPU minutes of user time. It ended SIGNOFF PASS for the oscillator and the attenuator and SIGNOFF OPEN for illsrr, with setup_slack and the skew fault open, and it repeated every figure above to its printed digits. Its full bench took 2188 to 2238 s of ngspice analysis time a corner (110 minutes allowed), and 499 to 550 s at 1.08 V and 105 C. On a machine with 2 cores the run needs at least 110 minutes, close to CI's 120 (README, Run time).
 
 ## What is not met
 
@@ -226,6 +226,6 @@ The figures above come from `signoff sim` runs of each bench outside CI. The ben
 - The detector's split for a 10% later start-up is below the plan's 30 mV at three of the fourteen range crossings, 14.7 mV at fast MOS, 1.32 V and -40 C the least, and its supply is an estimated 0.3 to 0.4 mW over its budget, worked out from its bias currents and not simulated.
 - The core HBTs' base-collector junctions are forward biased by up to 0.64 V at slow_cold and 0.91 V at fast MOS, 1.32 V and -40 C while the tank overshoots at the start of a pulse (oscillator block bench), against the plan's 0.4 V. The largest collector-emitter voltage is 1.39 V at fast_hot and 1.43 V at fast MOS, 1.32 V and -40 C on the carrier bench, against 1.5 V.
 - With the oscillator's wiring resistance extracted, its loop gain at the start-up's pair current is 93.0 to 94.6% of the capacitance-only figure, short of the plan's 95% (`make compare`). It still starts at every corner with a loop gain of 3.41 to 4.25.
-- The sign-off run's CPU is estimated at about 240 CPU minutes against the plan's 180, and the full bench takes about 31 minutes of analysis a corner against its 30. On 2 cores the run needs about CI's whole 120 minutes.
+- The sign-off run used 219.8 CPU minutes against the plan's 180, and the full bench 36 to 37 minutes of analysis a corner against its 30. On 2 cores the run needs at least 110 of CI's 120 minutes.
 - Not run again on the present circuit: the calibration's mismatch samples 5 to 12 at typical beyond CI. Their rows in the crossings document name the earlier commit that ran them.
 - signoff joins each HBT terminal at one point of its net on the resistance extraction, so no bench sees the wiring between the HBTs of one bus, and a collector bus narrowed to one thin line shows in no bench (design failures).

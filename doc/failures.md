@@ -140,6 +140,6 @@ In the CI run at 8387177 the model bench failed at slow_cold with "the injection
 ## Output and start-up lost at 1.08 V and 105 C
 The sign-off corners pair 1.08 V with -40 C only. At 1.08 V and 105 C, with the drawn cells extracted, a train at code 4 settled at 115.8 mV of output with a start-up of 0.966 ns at typical MOS and 70.2 mV at slow MOS, where it never reached 90% of its steady state (a 12-pulse copy of the carrier bench, outside CI). The full bench there kept code 0 at typical MOS, whose pulses never start, and gave at most 145.2 mV at fast MOS. The model bench at those points read a loop gain of 1.86 and 1.55 against 2.60 at the typical corner, because gm = I/VT falls by a fifth from 27 C to 105 C and the pair current fell from 1.17 to 0.97 mA with the tail's headroom at 1.08 V. The injected voltage fell from 61 mV to about 20 mV, so the tank also started from less.
 
-The tail mirror now has 20 fingers instead of 14, and the tail capacitor is 38 um by 17.6 um (0.68 pF) instead of 16 um square. The tail capacitor starts each pulse at VSS, and the charge that lifts it to its running level flows through the first HBT alone during the skew, so it is most of the injected impulse. In the same train at slow MOS, 20 fingers alone gave 168 mV and 0.635 ns, and with the capacitor at 22, 26 and 30 um square 168, 177 and 188 mV with 0.635, 0.502 and 0.447 ns. 24 fingers gave more output but 1.44 V of collector-emitter voltage at fast_hot on the carrier bench, against 1.35 V with 20. The full bench at 1.08 V and 105 C now keeps code 4, 4 and 5 at typical, slow and fast MOS, with a worst start-up of 0.462, 0.501 and 0.455 ns and a least output of 214.6, 175.2 and 249.4 mV.
+The tail mirror now has 20 fingers instead of 14, and the tail capacitor is 38 um by 17.6 um (0.68 pF) instead of 16 um square. The tail capacitor starts each pulse at VSS, and the charge that lifts it to its running level flows through the first HBT alone during the skew, so it is most of the injected impulse. In the same train at slow MOS, 20 fingers alone gave 168 mV and 0.635 ns, and with the capacitor at 22, 26 and 30 um square 168, 177 and 188 mV with 0.635, 0.502 and 0.447 ns. 24 fingers gave more output but 1.44 V of collector-emitter voltage at fast_hot on the carrier bench, against 1.35 V with 20. The full bench at 1.08 V and 105 C now keeps code 4, 4 and 5 at typical, slow and fast MOS, with a worst start-up of 0.462, 0.501 and 0.455 ns and a least output of 214.5, 175.2 and 249.4 mV.
 
 The faster start-up left the detector's strobe on the settled envelope, where every code from 2 to 7 gives nearly the same held level, and the calibration at slow_cold kept code 7 against the best code 3, a ratio of 1.1015. The strobe's poly resistor is now 10 um long instead of 21 um, so the strobe rises 393, 604 and 289 ps after CLK at typical, slow_cold and fast_hot instead of 523, 784 and 397 ps, and the calibration keeps the best code at every corner.
