@@ -143,3 +143,9 @@ The sign-off corners pair 1.08 V with -40 C only. At 1.08 V and 105 C, with the 
 The tail mirror now has 20 fingers instead of 14, and the tail capacitor is 38 um by 17.6 um (0.68 pF) instead of 16 um square. The tail capacitor starts each pulse at VSS, and the charge that lifts it to its running level flows through the first HBT alone during the skew, so it is most of the injected impulse. In the same train at slow MOS, 20 fingers alone gave 168 mV and 0.635 ns, and with the capacitor at 22, 26 and 30 um square 168, 177 and 188 mV with 0.635, 0.502 and 0.447 ns. 24 fingers gave more output but 1.44 V of collector-emitter voltage at fast_hot on the carrier bench, against 1.35 V with 20. The full bench at 1.08 V and 105 C now keeps code 4, 4 and 5 at typical, slow and fast MOS, with a worst start-up of 0.462, 0.501 and 0.455 ns and a least output of 214.5, 175.2 and 249.4 mV.
 
 The faster start-up left the detector's strobe on the settled envelope, where every code from 2 to 7 gives nearly the same held level, and the calibration at slow_cold kept code 7 against the best code 3, a ratio of 1.1015. The strobe's poly resistor is now 10 um long instead of 21 um, so the strobe rises 393, 604 and 289 ps after CLK at typical, slow_cold and fast_hot instead of 523, 784 and 397 ps, and the calibration keeps the best code at every corner.
+
+## Model bench sweep short of the pair current
+With the larger tail mirror the model bench failed at typical and fast_hot with "the pair current 2.72 mA lies outside the sweep" (2.99 mA at fast_hot), because its tank runs swept the tail current only up to 300% of IBIAS. The sweep now runs from 100% to 500%, which also brackets the 3.18 mA of the tank inductance fault, and the model's figures at the three corners were the same with the sweep to 400% and to 500%.
+
+## Skew fault that the core now starts through
+The planted skew fault feeds both starved inverters from the early bias, so no code injects an impulse. It was caught by the output row, but with the larger tail current the core starts without skew: the carrier bench gives 226, 194 and 308 mV with it, and the model bench still agrees with the transistors within 10% while its injected voltage falls to 3.0 mV (patched copies, outside CI). No row judges the injected voltage or the noise phase, so the fault stands in signoff/pending, and a second circuit fault, the shunt gates driven in the series gates' phase, is caught by the output row.
